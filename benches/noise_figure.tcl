@@ -1,0 +1,185 @@
+# SSB noise figure with the LO frozen
+
+set harmonics {1 3 5 7}
+set frequency_tolerance 1e-3
+set pi [expr {acos(-1.0)}]
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc finite {x} {
+    if {![string is double -strict $x]} {
+        return 0
+    }
+    if {[catch {expr {abs($x) < Inf}} result]} {
+        return 0
+    }
+    return $result
+}
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Parse the command line
+set dir ""
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir $env(SIGNOFF_DIR)
+}
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    if {[llength $arguments] == 0} {
+        fail "option $option needs a value"
+    }
+    set arguments [lassign $arguments value]
+    switch -- $option {
+        -dir {
+            set dir $value
+        }
+        default {
+            fail "unknown option $option (use -dir DIR)"
+        }
+    }
+}
+if {$dir eq ""} {
+    fail "no run folder: set SIGNOFF_DIR or pass -dir DIR"
+}
+
+# Read the band table
+set path [file join $dir nf_bands.txt]
+if {![file readable $path]} {
+    fail "cannot read $path"
+}
+set channel [open $path r]
+set text [read $channel]
+close $channel
+
+set rows {}
+set line_number 0
+foreach line [split $text \n] {
+    incr line_number
+    set trimmed [string trim $line]
+    if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+        continue
+    }
+    set fields [regexp -all -inline {\S+} $trimmed]
+    if {[llength $fields] != 6} {
+        fail "$path line $line_number: expected six numbers, got '$trimmed'"
+    }
+    foreach field $fields {
+        if {![is_number $field] || ![finite $field]} {
+            fail "$path line $line_number: '$field' is not a finite number"
+        }
+    }
+    lassign $fields frequency n total load source h2
+    if {abs($n - round($n)) > 1e-6 || round($n) ni {0 1 3 5 7}} {
+        fail "$path line $line_number: harmonic '$n' is not 0, 1, 3, 5 or 7"
+    }
+    if {$frequency <= 0} {
+        fail "$path line $line_number: frequency $frequency is not positive"
+    }
+    if {$h2 <= 0} {
+        fail "$path line $line_number: h2 $h2 is not positive"
+    }
+    foreach {name value} [list onoise2_total $total onoise2_load $load onoise2_source $source] {
+        if {$value < 0} {
+            fail "$path line $line_number: $name $value is negative"
+        }
+    }
+    lappend rows [list [expr {double($frequency)}] [expr {round($n)}] \
+        [expr {double($total)}] [expr {double($load)}] [expr {double($source)}] [expr {double($h2)}]]
+}
+puts "read [file tail $path]: [llength $rows] rows"
+
+# Sort the rows into bands
+set if_rows [lsearch -all -inline -index 1 -integer $rows 0]
+if {[llength $if_rows] != 1} {
+    fail "$path: n = 0 needs exactly one row, found [llength $if_rows]"
+}
+set if_row [lindex $if_rows 0]
+foreach n $harmonics {
+    set pair [lsort -real -index 0 [lsearch -all -inline -index 1 -integer $rows $n]]
+    if {[llength $pair] != 2} {
+        fail "$path: n = $n needs a row for each sideband, found [llength $pair]"
+    }
+    if {[lindex $pair 0 0] == [lindex $pair 1 0]} {
+        fail "$path: both rows with n = $n are at [lindex $pair 0 0] Hz"
+    }
+    set band($n,lower) [lindex $pair 0]
+    set band($n,upper) [lindex $pair 1]
+}
+
+# Check the band frequencies against the LO and IF of the n = 1 pair
+set f_lo [expr {([lindex $band(1,lower) 0] + [lindex $band(1,upper) 0]) / 2.0}]
+set f_if [expr {([lindex $band(1,upper) 0] - [lindex $band(1,lower) 0]) / 2.0}]
+set expected_frequencies [list $f_if [lindex $if_row 0]]
+foreach n $harmonics {
+    lappend expected_frequencies [expr {$n * $f_lo - $f_if}] [lindex $band($n,lower) 0]
+    lappend expected_frequencies [expr {$n * $f_lo + $f_if}] [lindex $band($n,upper) 0]
+}
+foreach {expected found} $expected_frequencies {
+    if {abs($found - $expected) > $frequency_tolerance * $expected} {
+        fail [format "%s: row at %.6g Hz does not fit LO %.6g Hz and IF %.6g Hz (expected %.6g Hz)" \
+            $path $found $f_lo $f_if $expected]
+    }
+}
+puts [format "LO %.3f MHz, IF %.3f MHz, RF %.3f MHz" \
+    [expr {$f_lo / 1e6}] [expr {$f_if / 1e6}] [expr {[lindex $band(1,lower) 0] / 1e6}]]
+
+# Weigh the bands
+set weight_sum 0.0
+foreach n $harmonics {
+    foreach side {lower upper} {
+        set weight($n,$side) [expr {pow(2.0 / ($n * $pi), 2)}]
+        set weight_sum [expr {$weight_sum + $weight($n,$side)}]
+    }
+}
+set last [lindex $harmonics end]
+set rest [expr {1.0 - $weight_sum}]
+foreach side {lower upper} {
+    set weight($last,$side) [expr {$weight($last,$side) + $rest / 2.0}]
+}
+
+# Refer every band to the IF
+set if_load [lindex $if_row 3]
+set h2_if [lindex $if_row 5]
+set noise $if_load
+foreach n $harmonics {
+    foreach side {lower upper} {
+        lassign $band($n,$side) frequency n_band total load source h2
+        set share($n,$side) [expr {$weight($n,$side) * ($total - $load) * $h2_if / $h2}]
+        set noise [expr {$noise + $share($n,$side)}]
+    }
+}
+
+set rf_source [lindex $band(1,lower) 4]
+set h2_rf [lindex $band(1,lower) 5]
+set signal [expr {pow(2.0 / $pi, 2) * $rf_source * $h2_if / $h2_rf}]
+if {![finite $signal] || $signal <= 0} {
+    fail "source noise of the RF band gives no signal ($signal V^2/Hz)"
+}
+if {![finite $noise] || $noise <= 0} {
+    fail "IF noise $noise V^2/Hz is not positive"
+}
+
+# Log the shares
+foreach n $harmonics {
+    foreach side {lower upper} {
+        puts [format "band n=%d %s %.3f MHz: weight %.5f, %.2f %% of the IF noise" \
+            $n $side [expr {[lindex $band($n,$side) 0] / 1e6}] $weight($n,$side) \
+            [expr {100.0 * $share($n,$side) / $noise}]]
+    }
+}
+puts [format "IF load %.3f MHz: %.2f %% of the IF noise" \
+    [expr {[lindex $if_row 0] / 1e6}] [expr {100.0 * $if_load / $noise}]]
+puts [format "IF noise %.4g V^2/Hz, RF source share %.4g V^2/Hz" $noise $signal]
+
+# Print the figure
+set nf [expr {10.0 * log10($noise / $signal)}]
+if {![finite $nf]} {
+    fail "nf_ssb_db is not finite ($nf)"
+}
+puts [format "nf_ssb_db = %.4f" $nf]

@@ -1,0 +1,243 @@
+# Two-tone figures
+
+set window_start 40e-9
+set window_length 200e-9
+set min_samples 2000
+set step_tolerance 1e-3
+set pi [expr {acos(-1.0)}]
+
+set bins {345 355 365 375}
+set fundamentals {355 365}
+set products {345 375}
+set cases {high_on high_off low_on low_off floor}
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc finite {x} {
+    if {![string is double -strict $x]} {
+        return 0
+    }
+    if {[catch {expr {abs($x) < Inf}} result]} {
+        return 0
+    }
+    return $result
+}
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc db {amplitude} {
+    if {![finite $amplitude] || $amplitude <= 0} {
+        fail "amplitude $amplitude has no finite level in dB"
+    }
+    expr {20.0 * log10($amplitude)}
+}
+
+# Parse the command line
+set dir ""
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir $env(SIGNOFF_DIR)
+}
+set power_dbm -26.0
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    if {[llength $arguments] == 0} {
+        fail "option $option needs a value"
+    }
+    set arguments [lassign $arguments value]
+    switch -- $option {
+        -dir {
+            set dir $value
+        }
+        -power_dbm {
+            if {![is_number $value] || ![finite $value]} {
+                fail "-power_dbm needs a number, got '$value'"
+            }
+            set power_dbm $value
+        }
+        default {
+            fail "unknown option $option (use -dir DIR and -power_dbm P)"
+        }
+    }
+}
+if {$dir eq ""} {
+    fail "no run folder: set SIGNOFF_DIR or pass -dir DIR"
+}
+if {![file isdirectory $dir]} {
+    fail "run folder $dir does not exist"
+}
+
+# Read one waveform and keep the window
+proc read_window {path} {
+    global window_start window_length min_samples step_tolerance
+
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set times {}
+    set values {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            fail "$path line $line_number: expected two columns, got '[string trim $line]'"
+        }
+        foreach field $fields {
+            if {![is_number $field] || ![finite $field]} {
+                fail "$path line $line_number: '$field' is not a finite number"
+            }
+        }
+        lappend times [expr {double([lindex $fields 0])}]
+        lappend values [expr {double([lindex $fields 1])}]
+    }
+
+    set count [llength $times]
+    if {$count < 2} {
+        fail "$path holds $count samples"
+    }
+
+    # Check the step over the whole file
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    if {$step <= 0} {
+        fail "$path: time does not increase"
+    }
+    set previous [lindex $times 0]
+    for {set index 1} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        set delta [expr {$time - $previous}]
+        if {abs($delta - $step) > $step_tolerance * $step} {
+            fail [format "%s: non-uniform step at t = %.6g s (%.6g s against %.6g s)" \
+                $path $time $delta $step]
+        }
+        set previous $time
+    }
+
+    # Require a whole number of steps, because a partial step leaks the fundamentals into the IM3 bins
+    set steps_exact [expr {$window_length / $step}]
+    set expected [expr {round($steps_exact)}]
+    if {abs($steps_exact - $expected) > 0.01} {
+        fail [format "%s: step %.6g s does not divide the %.6g s window, so the bins would leak" \
+            $path $step $window_length]
+    }
+    if {$expected < $min_samples} {
+        fail "$path: $expected samples in the window, at least $min_samples needed"
+    }
+
+    # Place the edges half a step early because printed times are rounded
+    set low [expr {$window_start - 0.5 * $step}]
+    set high [expr {$window_start + $window_length - 0.5 * $step}]
+    set window_times {}
+    set window_values {}
+    foreach time $times value $values {
+        if {$time >= $low && $time < $high} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    set found [llength $window_times]
+    if {$found != $expected} {
+        fail [format "%s: covers %.6g s to %.6g s, window %.6g s to %.6g s needs %d samples, found %d" \
+            $path [lindex $times 0] [lindex $times end] $window_start \
+            [expr {$window_start + $window_length}] $expected $found]
+    }
+
+    puts [format "read %s: %d samples, step %.4g ps, %d in the window" \
+        [file tail $path] $count [expr {$step * 1e12}] $found]
+    return [list $window_times $window_values]
+}
+
+# Compute a single-bin DFT amplitude
+proc amplitude {times values frequency} {
+    global pi
+    set omega [expr {2.0 * $pi * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    foreach time $times value $values {
+        set phase [expr {$omega * $time}]
+        set real [expr {$real + $value * cos($phase)}]
+        set imaginary [expr {$imaginary - $value * sin($phase)}]
+    }
+    expr {2.0 / [llength $times] * hypot($real, $imaginary)}
+}
+
+# Measure the bins of every case
+foreach case $cases {
+    lassign [read_window [file join $dir if_$case.txt]] times values
+    set line "case $case:"
+    foreach bin $bins {
+        set level($case,$bin) [db [amplitude $times $values [expr {$bin * 1e6}]]]
+        append line [format " %d MHz %.2f dBV" $bin $level($case,$bin)]
+    }
+    puts $line
+}
+
+# Refer gains to half the source EMF
+set power_w [expr {pow(10.0, ($power_dbm - 30.0) / 10.0)}]
+set emf [expr {sqrt(8.0 * 50.0 * $power_w)}]
+set reference_db [db [expr {$emf / 2.0}]]
+
+proc mean_fundamental {case} {
+    global level fundamentals
+    set sum 0.0
+    foreach bin $fundamentals {
+        set sum [expr {$sum + $level($case,$bin)}]
+    }
+    expr {$sum / [llength $fundamentals]}
+}
+
+proc gain {case} {
+    global reference_db
+    expr {[mean_fundamental $case] - $reference_db}
+}
+
+# Compute the conversion gains
+set figure(gain_high_db) [gain high_on]
+set figure(gain_low_db) [gain low_on]
+set figure(range_step_db) [expr {$figure(gain_high_db) - $figure(gain_low_db)}]
+set figure(gain_loss_db) [expr {max([gain high_off] - [gain high_on], [gain low_off] - [gain low_on])}]
+
+# Take the worst IM3 reduction
+set reductions {}
+foreach range {high low} {
+    foreach bin $products {
+        lappend reductions [expr {$level(${range}_off,$bin) - $level(${range}_on,$bin)}]
+    }
+}
+set figure(im3_reduction_db) [tcl::mathfunc::min {*}$reductions]
+
+# Extrapolate the low-range IIP3
+set im3_low [expr {max($level(low_on,345), $level(low_on,375))}]
+set figure(iip3_low_dbm) [expr {$power_dbm + ([mean_fundamental low_on] - $im3_low) / 2.0}]
+
+# Compare the floor with the low-range IM3
+set im3_low_least [expr {min($level(low_on,345), $level(low_on,375))}]
+set floor [expr {max($level(floor,345), $level(floor,375))}]
+set figure(floor_margin_db) [expr {$im3_low_least - $floor}]
+
+# Print the figures
+set names {gain_high_db gain_low_db range_step_db gain_loss_db im3_reduction_db iip3_low_dbm floor_margin_db}
+foreach name $names {
+    if {![finite $figure($name)]} {
+        fail "$name is not finite ($figure($name))"
+    }
+}
+foreach name $names {
+    puts [format "%s = %.4f" $name $figure($name)]
+}
+if {$figure(floor_margin_db) < 15.0} {
+    fail [format "numerical floor is too close to the IM3: margin %.2f dB, 15 dB needed" \
+        $figure(floor_margin_db)]
+}

@@ -1,0 +1,93 @@
+Mauve two-tone test
+.include benches/application.sp
+.include ip/mauve_core.sp
+.include ip/mauve.sp
+.csparam vddc={vdd}
+
+* supply, reference and static pins
+Vdd vdd 0 {vdd}
+Iref vdd iref 50u
+Vrange range 0 {vdd}
+Vaux aux_en 0 {vdd}
+
+* RF source: two tones of -26 dBm, 15.85 mV EMF per side, antiphase halves of 25 ohm
+V1p s1p 0 sin(0 15.85m 865e6)
+V2p src_p s1p sin(0 15.85m 875e6)
+V1n s1n 0 sin(0 -15.85m 865e6)
+V2n src_n s1n sin(0 -15.85m 875e6)
+Rsp src_p in_p 25
+Rsn src_n in_n 25
+Xmp in_p rf_p 0 board_match
+Xmn in_n rf_n 0 board_match
+
+* LO: 1230 MHz, 50 ps 10-90% edges, 50 ohm each
+Vlop lsp 0 pulse(0 {vdd} 0 62.5p 62.5p 344.0p 813.008p)
+Vlon lsn 0 pulse({vdd} 0 0 62.5p 62.5p 344.0p 813.008p)
+Rlop lsp lo_p 50
+Rlon lsn lo_n 50
+
+* mixer and board parts
+Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en vdd 0 mauve
+Xcoil deg_p deg_n 0 board_coil
+Xifl if_p if_n 0 board_ifload
+
+.options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear
+.control
+set num_threads=1
+save v(if_p) v(if_n) v(deg_p) v(deg_n) v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
+
+* high range, aux on
+tran 20p 240n 0 4p
+let vd = v(deg_p)
+let dmin = vecmin(v(deg_p))
+linearize v(if_p) v(if_n) v(deg_p) v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
+let gate = (time ge 40n) * (time lt 239.9999n)
+let vif = v(if_p) - v(if_n)
+wrdata if_high_on.txt vif
+let sum_low = vecmin(v(xdut.xcore.sum_p)*gate + 10*(1-gate))
+let sum_min = vecmin(v(xdut.xcore.sum_n)*gate + 10*(1-gate))
+if sum_low < sum_min
+  let sum_min = sum_low
+end
+let deg = mean(v(deg_p)*gate)/mean(gate)
+let cm_high = mean((v(if_p)+v(if_n))*gate)/mean(gate)/2
+echo "sum_min_v = $&sum_min"
+echo "deg_v = $&deg"
+echo "if_cm_high_v = $&cm_high"
+set cmh = "$&cm_high"
+
+* high range, aux off
+alter vaux dc = 0
+tran 20p 240n 0 4p
+linearize v(if_p) v(if_n)
+let vif = v(if_p) - v(if_n)
+wrdata if_high_off.txt vif
+
+* low range, aux off
+alter vrange dc = 0
+tran 20p 240n 0 4p
+linearize v(if_p) v(if_n)
+let vif = v(if_p) - v(if_n)
+wrdata if_low_off.txt vif
+
+* low range, aux on
+alter vaux dc = $&vddc
+tran 20p 240n 0 4p
+linearize v(if_p) v(if_n)
+let gate = (time ge 40n) * (time lt 239.9999n)
+let vif = v(if_p) - v(if_n)
+wrdata if_low_on.txt vif
+let cm_low = mean((v(if_p)+v(if_n))*gate)/mean(gate)/2
+let cm_shift = cm_low - $cmh
+echo "if_cm_low_v = $&cm_low"
+echo "if_cm_shift_v = $&cm_shift"
+
+* floor: low range, aux on, the 865 MHz tone alone
+alter @v2p[sin] = [ 0 0 875e6 ]
+alter @v2n[sin] = [ 0 0 875e6 ]
+tran 20p 240n 0 4p
+linearize v(if_p) v(if_n)
+let vif = v(if_p) - v(if_n)
+wrdata if_floor.txt vif
+.endc
+.end
