@@ -28,3 +28,7 @@ RL IF_P IF_N 2k
 CLP IF_P VSS 0.5p
 CLN IF_N VSS 0.5p
 .ends board_ifload
+
+* LO timing
+* 1230 MHz exactly, because a rounded period leaks the tones into the IM3 bins
+.param lo_period={1/1230e6} lo_ramp=62.5p lo_width={0.5/1230e6-62.5p}

@@ -61,6 +61,7 @@ let vgm_v = unset
 let vtm_v = unset
 let vta_v = unset
 let idd = unset
+let idd_off = unset
 
 * measure with the auxiliary path on
 meas tran pair_p avg vsump#branch from=$&t_on1 to=$&t_on2 > /dev/null
@@ -78,6 +79,7 @@ meas tran idd avg vidd#branch from=$&t_on1 to=$&t_on2 > /dev/null
 * measure with the auxiliary path off
 meas tran aux_off_p avg voutn#branch from=$&t_off1 to=$&t_off2 > /dev/null
 meas tran aux_off_n avg voutp#branch from=$&t_off1 to=$&t_off2 > /dev/null
+meas tran idd_off avg vidd#branch from=$&t_off1 to=$&t_off2 > /dev/null
 
 * report each figure that was measured
 let failed = 0
@@ -137,6 +139,12 @@ end
 if idd > unset
   let bias_idd = idd*1e6
   echo "bias_idd_ua = $&bias_idd"
+else
+  let failed = failed + 1
+end
+if idd_off > unset
+  let bias_idd_off = idd_off*1e6
+  echo "bias_idd_off_ua = $&bias_idd_off"
 else
   let failed = failed + 1
 end

@@ -21,8 +21,8 @@ Xmp in_p rf_p 0 board_match
 Xmn in_n rf_n 0 board_match
 
 * LO: 1230 MHz, 50 ps 10-90% edges, 50 ohm each
-Vlop lsp 0 pulse(0 {vdd} 0 62.5p 62.5p 344.0p 813.008p)
-Vlon lsn 0 pulse({vdd} 0 0 62.5p 62.5p 344.0p 813.008p)
+Vlop lsp 0 pulse(0 {vdd} 0 {lo_ramp} {lo_ramp} {lo_width} {lo_period})
+Vlon lsn 0 pulse({vdd} 0 0 {lo_ramp} {lo_ramp} {lo_width} {lo_period})
 Rlop lsp lo_p 50
 Rlon lsn lo_n 50
 
@@ -51,9 +51,13 @@ if sum_low < sum_min
 end
 let deg = mean(v(deg_p)*gate)/mean(gate)
 let cm_high = mean((v(if_p)+v(if_n))*gate)/mean(gate)/2
+let drop_high = vddc - cm_high
+let sum_margin = sum_min - deg
 echo "sum_min_v = $&sum_min"
 echo "deg_v = $&deg"
+echo "sum_margin_v = $&sum_margin"
 echo "if_cm_high_v = $&cm_high"
+echo "if_drop_high_v = $&drop_high"
 set cmh = "$&cm_high"
 
 * high range, aux off
@@ -79,7 +83,9 @@ let vif = v(if_p) - v(if_n)
 wrdata if_low_on.txt vif
 let cm_low = mean((v(if_p)+v(if_n))*gate)/mean(gate)/2
 let cm_shift = cm_low - $cmh
+let drop_low = vddc - cm_low
 echo "if_cm_low_v = $&cm_low"
+echo "if_drop_low_v = $&drop_low"
 echo "if_cm_shift_v = $&cm_shift"
 
 * floor: low range, aux on, the 865 MHz tone alone

@@ -10,42 +10,48 @@ XMT1 DEGR IREF TS1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 XRT1 TS1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16
 
 * filter the tail gate
-* 20 kohm with the 1.6 pF bypass keeps the replica's noise off the tails above a few MHz
-XRFT IREF VTM VSS sky130_fd_pr__res_high_po w=0.35 l=20.2
+* 2 kohm and 1.6 pF (28 x 28 um) roll the replica's noise off above 50 MHz. What is
+* left is common to both tails, so the quad rejects it.
+XRFT IREF VTM VSS sky130_fd_pr__res_high_po w=0.35 l=1.0
 XCT VTM VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * copy the reference into the PMOS mirror
-* same cascoded 1/40 stack as the reference, so it draws 50 uA at the same V_DS
-XMC2 PG VGM DEGM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 DEGM IREF TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Leave this copy uncascoded, because the PMOS diode leaves its drain only about 0.47 V at ss_cold.
+* same 10/0.5 over 4 kohm as the reference, 50 uA
+XMT2 PG IREF TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRT2 TS2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16
-* five 10/1 fingers: about 0.15 V of overdrive, leaves room under VGM at 1.7 V
-XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* ten 10/1 fingers hold V_SG near 1.1 V against a threshold of about 1 V
+XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * main gate bias
-* 50 uA from five fingers
-XMP1 GD PG VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-* narrower than the 1/40 main replica, so its extra V_GS is the tail's drain-source margin
-XMG GD GD GS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* 40 times the tail's 100 ohm, tracks the tail's source drop
-XRG GS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16
-* 20 kohm with the 1.6 pF bypass, carries no DC current
-XRFG GD VGM VSS sky130_fd_pr__res_high_po w=0.35 l=20.2
+* 50 uA, same as the diode
+XMP1 GD PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+* 5/0.5 over 7.6 kohm puts DEG near 0.43 V: the resistor rises at ss_cold while
+* the diode's V_GS falls, so DEG holds within 10 mV over the corners
+XMG GD GD GS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRG GS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=31.5
+* 2 kohm and 1.6 pF filter VGM. A slower filter lets the bias settle into the
+* two-tone window and lifts the floor at the IM3 bins.
+XRFG GD VGM VSS sky130_fd_pr__res_high_po w=0.35 l=1.0
 XCG VGM VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * invert the enable
-* minimum logic sizes, static current is leakage only
+* small logic sizes, only leakage when static
 XMNI ENB AUX_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPI ENB AUX_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * auxiliary tail reference
-* seven 10/1 fingers against five: 70 uA
-XMP2 PA PG VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
-* 10/0.15 switch drops a few mV at 70 uA and cuts the branch when disabled
-XMPS VTA ENB PA VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* same 4/2 as each auxiliary tail, 1:1
-XMA VTA VTA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fourteen fingers against ten: 70 uA
+XMP2 PA PG VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=1 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
+* 20/0.15 switch: its source sits near the PMOS threshold, so it drops 25 to 90 mV,
+* which the mirror can spare
+XMPS VTA ENB PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* copy of one auxiliary input device at VGM, so the replica tail's drain sits where the real one does
+XMAC VTA VGM AS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* same 10/2 as each auxiliary tail, 1:1
+XMA AS VTA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pull the tail gates down when disabled
+* 1/0.15 discharges the 1.6 pF bypass in a few ns
 XMNS VTA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA VTA VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 .ends mauve_bias

@@ -7,7 +7,7 @@ XRP IN_P OUT_P VSS sky130_fd_pr__res_high_po w=0.35 l=5.15
 XRN IN_N OUT_N VSS sky130_fd_pr__res_high_po w=0.35 l=5.15
 
 * cross arms
-* about 24 fF with the aux gates and wires gives the lag that the main path's IM3 needs
-XCP IN_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCN IN_N OUT_P sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* about 21 fF with the aux gates and wires gives the lag that the main path's IM3 needs
+XCP IN_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+XCN IN_N OUT_P sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 .ends mauve_phase

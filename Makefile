@@ -1,0 +1,20 @@
+# Mauve make targets, driven by scripts/flow.tcl
+
+TCLSH ?= tclsh
+
+.PHONY: all build test convergence clean
+
+all:
+	$(TCLSH) scripts/flow.tcl main
+
+build:
+	$(TCLSH) scripts/flow.tcl build
+
+test:
+	$(TCLSH) scripts/flow.tcl test
+
+convergence:
+	$(TCLSH) scripts/flow.tcl convergence
+
+clean:
+	rm -rf build

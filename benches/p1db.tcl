@@ -1,0 +1,140 @@
+# Input 1 dB compression
+
+set compression_db 1.0
+set min_points 3
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc finite {x} {
+    if {![string is double -strict $x]} {
+        return 0
+    }
+    if {[catch {expr {abs($x) < Inf}} result]} {
+        return 0
+    }
+    return $result
+}
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Parse the command line
+set dir ""
+if {[info exists env(SIGNOFF_DIR)]} {
+    set dir $env(SIGNOFF_DIR)
+}
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    if {[llength $arguments] == 0} {
+        fail "option $option needs a value"
+    }
+    set arguments [lassign $arguments value]
+    switch -- $option {
+        -dir {
+            set dir $value
+        }
+        default {
+            fail "unknown option $option (use -dir DIR)"
+        }
+    }
+}
+if {$dir eq ""} {
+    fail "no run folder: set SIGNOFF_DIR or pass -dir DIR"
+}
+
+# Read the sweep table
+set path [file join $dir p1db.txt]
+if {![file readable $path]} {
+    fail "cannot read $path"
+}
+set channel [open $path r]
+set text [read $channel]
+close $channel
+
+set names {1 on 0 off}
+foreach {aux name} $names {
+    set powers($name) {}
+    set gains($name) {}
+}
+set line_number 0
+foreach line [split $text \n] {
+    incr line_number
+    set trimmed [string trim $line]
+    if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+        continue
+    }
+    set fields [regexp -all -inline {\S+} $trimmed]
+    if {[llength $fields] != 3} {
+        fail "$path line $line_number: expected three numbers (aux power_dbm gain_db), got '$trimmed'"
+    }
+    foreach field $fields {
+        if {![is_number $field] || ![finite $field]} {
+            fail "$path line $line_number: '$field' is not a finite number"
+        }
+    }
+    lassign $fields aux power gain
+    if {$aux != 0 && $aux != 1} {
+        fail "$path line $line_number: aux '$aux' is not 0 or 1"
+    }
+    set name [dict get $names [expr {int($aux)}]]
+    if {[llength $powers($name)] > 0 && $power <= [lindex $powers($name) end]} {
+        fail "$path line $line_number: aux $name power $power dBm does not increase"
+    }
+    lappend powers($name) [expr {double($power)}]
+    lappend gains($name) [expr {double($gain)}]
+}
+puts "read [file tail $path]: [llength $powers(on)] points with aux on, [llength $powers(off)] with aux off"
+
+# Find each state's compression point
+foreach name {on off} {
+    set count [llength $powers($name)]
+    if {$count < $min_points} {
+        fail "aux $name has $count points, at least $min_points needed"
+    }
+    set small_signal [lindex $gains($name) 0]
+    set threshold [expr {$small_signal - $compression_db}]
+    puts [format "aux %s: small-signal gain %.3f dB at %.2f dBm" \
+        $name $small_signal [lindex $powers($name) 0]]
+
+    set found 0
+    for {set index 1} {$index < $count} {incr index} {
+        set gain [lindex $gains($name) $index]
+        if {$gain <= $threshold} {
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        fail [format "aux %s never compresses by %.1f dB up to %.2f dBm (last gain %.3f dB)" \
+            $name $compression_db [lindex $powers($name) end] [lindex $gains($name) end]]
+    }
+
+    # Interpolate in dB between the bracketing points
+    set power_low [lindex $powers($name) [expr {$index - 1}]]
+    set gain_low [lindex $gains($name) [expr {$index - 1}]]
+    set power_high [lindex $powers($name) $index]
+    set gain_high [lindex $gains($name) $index]
+    set p1db($name) [expr {$power_low + ($threshold - $gain_low) * ($power_high - $power_low) \
+        / ($gain_high - $gain_low)}]
+    puts [format "aux %s: gain %.3f dB at %.2f dBm and %.3f dB at %.2f dBm, crossing at %.3f dBm" \
+        $name $gain_low $power_low $gain_high $power_high $p1db($name)]
+}
+
+# Print the figures
+set figure(p1db_on_dbm) $p1db(on)
+set figure(p1db_off_dbm) $p1db(off)
+set figure(p1db_delta_db) [expr {abs($p1db(on) - $p1db(off))}]
+set figures {p1db_on_dbm p1db_off_dbm p1db_delta_db}
+foreach name $figures {
+    if {![finite $figure($name)]} {
+        fail "$name is not finite ($figure($name))"
+    }
+}
+foreach name $figures {
+    puts [format "%s = %.4f" $name $figure($name)]
+}

@@ -1,0 +1,123 @@
+Mauve architecture
+==================
+
+Mauve is a double-balanced active downconversion mixer for an 870 MHz receiver
+on SKY130 at 1.8 V. A main transconductor with inductive degeneration and a
+small auxiliary transconductor both feed one NMOS switching quad. The auxiliary
+path makes IM3 of equal amplitude and opposite phase to the main path's, so IM3
+cancels at the quad's input while most of the fundamental survives. The
+technique is the IM3 cancellation of "A +10-dBm IIP3 SiGe Mixer With IM3
+Cancellation Technique" (Otaka et al., IEEE Journal of Solid-State Circuits,
+2004, Sections III and IV), rebuilt here in CMOS with an RC lattice as the
+phase shifter.
+
+With the input matched, the main path's IM3 keeps about the phase relation to
+its own fundamental that a memoryless compressive stage has (172 deg in the
+main-path block run at typical). The auxiliary drains are therefore crossed
+onto the summing nodes, and an RC lattice at the auxiliary input lags its
+signal by about the main path's own lag (89 deg in that run). A CMOS inverter
+buffer drives the quad from a 1230 MHz LO, and a switched differential shunt
+across the IF gives a low range about 6 dB below the high range.
+
+::
+
+   RF_P/RF_N --[match]--+----------> gm_main -----+-> SUM_P/SUM_N --> quad --> loads --> IF_P/IF_N
+    (board)             |            | DEG_P/DEG_N    (crossed)   ^    | RANGE shunt   --> IF load (board)
+                        +--> phase --> gm_aux ----+                |
+                             (lag)     (VTA)       coil (board)   lo_buffer <-- LO_P/LO_N
+   IREF, AUX_EN --> bias --> VGM, VTM, VTA
+
+The core (gm_main, gm_aux, phase and quad) is to be drawn. The LO buffer and the
+bias stay schematic. The match, the coil and the IF load are board parts,
+written as lumped models with their stated losses in benches/application.sp.
+
+Ports
+-----
+
+============  =====  ==========================  ==========================================
+Pin           Dir    Level                       Function
+============  =====  ==========================  ==========================================
+RF_P, RF_N    in     VGM, set inside             RF input, AC-coupled through the match
+LO_P, LO_N    in     0 to VDD                    LO, 1230 MHz, 50% duty
+IF_P, IF_N    out    VDD - 0.53 to 0.66 V        IF output, 345 to 375 MHz, the same level
+                                                 in both ranges
+DEG_P, DEG_N  inout  0.40 to 0.45 V              main sources, to the external coil
+IREF          in     50 uA into the pin          bias reference
+RANGE         in     CMOS                        1 selects the high range
+AUX_EN        in     CMOS                        1 enables the auxiliary path
+VDD, VSS      supply 1.7 to 1.9 V
+============  =====  ==========================  ==========================================
+
+Blocks
+------
+
+===============  =============================================================  ====================
+Block            Devices                                                        Budget at typical
+===============  =============================================================  ====================
+mauve_gm_main    NMOS pair 160/0.15, 1.8 pF gate-source MIM, 20 kohm gate       2.0 mA per side
+                 bias from VGM, split tails 400/0.5 over 100 ohm poly
+mauve_phase      lattice: 6 kohm res_high_po series arms, 21 fF MIM cross       lag about 90 deg,
+                 arms, aux gate DC through the series arms                      input load > 2 kohm
+mauve_gm_aux     NMOS pair 20/0.15, R_A 100 ohm between the sources, split      70 uA per side
+                 tails 10/2 gated by VTA, drains crossed onto SUM
+mauve_quad       four nfet_01v8_lvt 24/0.15 switches, 290 ohm res_high_po       load drop about
+                 loads, low-range shunt 2 x 180 ohm with a 200/0.15 PMOS        0.6 V
+                 between the IF pins
+mauve_lo_buffer  two inverters per phase, last stage 36/12 for a crossing       0.7 mA, edges under
+                 near 1.4 V                                                     40 ps at ss_cold
+mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    0.22 mA
+                 the VGM stack and the aux tail replica, AUX_EN inverter
+===============  =============================================================  ====================
+
+The auxiliary current is set from the IM3 balance, not from a share of the main
+current. The main path's IM3 at the summing nodes is about 0.55 uA per side
+pair at -26 dBm per tone. A 20/0.15 pair at 70 uA per side with 100 ohm between
+its sources matches it with a fundamental ratio r of about 0.05. A pair at 0.3
+to 0.4 mA per side with 1 kohm between its sources made about 20 times too
+little IM3, and without degeneration and with its input attenuated it would
+lose about 2.2 dB of gain, over the 1.5 dB that the specification allows.
+
+The low-range shunt sits across IF_P and IF_N, so it carries no DC and the IF
+common mode is the same in both ranges. Its PMOS is wide (44 ohm on) because a
+switch that carries half the shunt's resistance makes IM3 of its own after the
+quad, which the auxiliary path cannot cancel.
+
+Budgets
+-------
+
+===================  ====================================  ==============================
+Item                 Typical design                        Limit
+===================  ====================================  ==============================
+Supply current       main 4.0, aux 0.14, LO buffer 0.7,    24 mW at typical
+                     bias 0.22, total about 5.1 mA
+Auxiliary share      about 4%                              20% at every corner
+High-range gain      about 9.5 dB                          8 dB at every corner
+Range step           about 6 dB                            5 to 7 dB at typical,
+                                                           4 to 8 dB at every corner
+IM3 reduction        about 20 dB at typical                12 dB at typical, 6 dB at
+                                                           every corner and over mismatch
+Gain loss            about 0.8 dB (lattice loading and     1.5 dB at typical
+                     r of about 0.05)
+SSB NF, 85 C         about 13.5 dB                         14 dB
+===================  ====================================  ==============================
+
+Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.40 to 0.45 V, set by the
+bias's replica stack. SUM averages about 0.75 V at typical and must stay at
+least 0.15 V above DEG during LO edges. The IF common mode sits about 0.6 V
+below VDD.
+
+Cancellation must track over corners without trimming. The residual IM3 is
+abs(1 - a e^(j e)), where a is the amplitude ratio of the two IM3 products and
+e their phase error. The design aims at a residual of at most 0.18 at typical
+(15 dB) and 0.35 at every corner (9 dB).
+
+Benches
+-------
+
+Each bench is a plain ngspice deck in benches/ that includes the top netlist and
+the board parts. twotone runs four transients (both ranges, auxiliary path on
+and off) and a floor run with the 865 MHz tone alone, and benches/tones.tcl
+prints the figures. noise runs .noise and .ac with the LO frozen, and
+benches/noise_figure.tcl refers each band to the IF. power, stability, p1db,
+main_phase, lo_buffer and bias complete the set. CI runs signoff/mauve.toml at
+tt, ss_cold and ff_hot, with 8 mismatch samples of twotone at tt.

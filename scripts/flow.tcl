@@ -1,0 +1,160 @@
+#!/usr/bin/env tclsh
+# Mauve make targets
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set config signoff/mauve.toml
+
+proc say {text} {
+    puts $text
+    flush stdout
+}
+
+# Run a command with its output shown, and return its exit status
+proc run {args} {
+    say "+ [join $args]"
+    set status 0
+    if {[catch {exec {*}$args >@ stdout 2>@ stderr} result options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        } else {
+            say "error: $result"
+            set status 1
+        }
+    }
+    return $status
+}
+
+# Run a command and keep its output too
+proc capture {args} {
+    say "+ [join $args]"
+    set status 0
+    set channel [open |[list {*}$args 2>@1] r]
+    set text ""
+    while {[gets $channel line] >= 0} {
+        say $line
+        append text $line\n
+    }
+    if {[catch {close $channel} result options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    return [list $status $text]
+}
+
+proc require_tools {} {
+    foreach tool {ngspice tclsh signoff patch} {
+        if {[auto_execok $tool] eq ""} {
+            say "error: $tool is not installed"
+            exit 1
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        say "error: PDK_ROOT does not hold sky130A"
+        exit 1
+    }
+}
+
+# Check the tools and the configuration
+proc build {} {
+    require_tools
+    if {[run signoff validate signoff/mauve.limits.toml]} { exit 1 }
+    if {[run signoff validate $::config]} { exit 1 }
+}
+
+# Print a table of the figures that one bench printed
+proc table {bench corner text} {
+    set prefix "$bench $corner: "
+    foreach line [split $text \n] {
+        if {[string first $prefix $line] == 0} {
+            say ""
+            say [format "%-22s %12s" figure "$corner, schematic"]
+            foreach pair [split [string range $line [string length $prefix] end] ,] {
+                lassign [split [string trim $pair] =] name value
+                say [format "%-22s %12s" $name $value]
+            }
+            return 1
+        }
+    }
+    return 0
+}
+
+proc main {} {
+    require_tools
+    lassign [capture signoff sim $::config twotone --corner tt --samples 0] status text
+    if {$status || ![table twotone tt $text]} {
+        say "error: the two-tone run printed no figures"
+        exit 1
+    }
+}
+
+proc minutes {seconds} {
+    return [format "%.1f min" [expr {$seconds / 60.0}]]
+}
+
+# Measurement tests and the whole sign-off, timed by phase
+proc test {} {
+    set start [clock seconds]
+    build
+    set built [clock seconds]
+
+    if {[run tclsh tests/run.tcl]} {
+        say "error: measurement tests failed"
+        exit 1
+    }
+    set tested [clock seconds]
+
+    say "+ cat signoff/pending"
+    say [string trimright [read [set channel [open signoff/pending]]]][close $channel]
+    lassign [capture signoff run $::config] status text
+    set signed [clock seconds]
+
+    set faults [fault_seconds]
+    say ""
+    say "CI time by phase"
+    say [format "  %-22s %s" build [minutes [expr {$built - $start}]]]
+    say [format "  %-22s %s" tests [minutes [expr {$tested - $built}]]]
+    if {$faults ne ""} {
+        say [format "  %-22s %s" "sign-off rows" [minutes [expr {$signed - $tested - $faults}]]]
+        say [format "  %-22s %s" faults [minutes $faults]]
+    } else {
+        say [format "  %-22s %s" "sign-off rows and faults" [minutes [expr {$signed - $tested}]]]
+    }
+    say [format "  %-22s %s" total [minutes [expr {$signed - $start}]]]
+    if {$status} { exit $status }
+}
+
+# Time spent on planted faults, from the fault copies' folders
+proc fault_seconds {} {
+    set folders [glob -nocomplain -type d build/signoff/mauve/faults/* build/signoff/mauve/fault*]
+    if {![llength $folders]} { return "" }
+    set total 0
+    foreach folder $folders {
+        set times {}
+        foreach file [glob -nocomplain -directory $folder -type f *] {
+            lappend times [file mtime $file]
+        }
+        foreach sub [glob -nocomplain -directory $folder -type d *] {
+            foreach file [glob -nocomplain -directory $sub -type f *] {
+                lappend times [file mtime $file]
+            }
+        }
+        if {[llength $times] > 1} {
+            set times [lsort -integer $times]
+            incr total [expr {[lindex $times end] - [file mtime $folder] > 0 ? [lindex $times end] - [lindex $times 0] : 0}]
+        }
+    }
+    return $total
+}
+
+switch -- [lindex $argv 0] {
+    build { build }
+    main { main }
+    test { test }
+    convergence { source [file join $root scripts convergence.tcl] }
+    default {
+        say "usage: flow.tcl build|main|test|convergence"
+        exit 2
+    }
+}
