@@ -99,7 +99,7 @@ foreach n 0 1 3 5 7
 
         * check that every poly resistor of the core makes noise
         set failed = 0
-        foreach resistor xq.xrlp xq.xrln xq.xrsp xq.xrsn xgm.xrbp xgm.xrbn xgm.xrtp1 xgm.xrtp2 xgm.xrtn1 xgm.xrtn2 xga.xra xph.xrp xph.xrn
+        foreach resistor xq.xrlp xq.xrln xq.xrsp xq.xrsn xgm.xrbp xgm.xrbn xgm.xrtp1 xgm.xrtp2 xgm.xrtn1 xgm.xrtn2 xga.xra1 xga.xra2 xph.xrp xph.xrn
           foreach part rhead rbody
             let part_noise = -1
             let part_noise = onoise_r.xdut.xcore.{$resistor}.{$part}
@@ -139,7 +139,7 @@ foreach n 0 1 3 5 7
         end
         let share[8] = onoise.m.xdut.xcore.xga.xm1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xga.xm2.msky130_fd_pr__nfet_01v8^2
         let share[9] = onoise.m.xdut.xcore.xga.xtp.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xcore.xga.xtn.msky130_fd_pr__nfet_01v8^2
-        let share[10] = onoise_r.xdut.xcore.xga.xra.rhead^2 + onoise_r.xdut.xcore.xga.xra.rbody^2
+        let share[10] = onoise_r.xdut.xcore.xga.xra1.rhead^2 + onoise_r.xdut.xcore.xga.xra1.rbody^2 + onoise_r.xdut.xcore.xga.xra2.rhead^2 + onoise_r.xdut.xcore.xga.xra2.rbody^2
         let share[11] = 0
         foreach switch xs1 xs2 xs3 xs4
           let share[11] = share[11] + onoise.m.xdut.xcore.xq.{$switch}.msky130_fd_pr__nfet_01v8_lvt^2

@@ -20,8 +20,8 @@ Xmp in_p rf_p 0 board_match
 Xmn in_n rf_n 0 board_match
 
 * LO: 1230 MHz, 50 ps 10-90% edges, 50 ohm each
-Vlop lsp 0 pulse(0 {vdd} 0 62.5p 62.5p 344.0p 813.008p)
-Vlon lsn 0 pulse({vdd} 0 0 62.5p 62.5p 344.0p 813.008p)
+Vlop lsp 0 pulse(0 {vdd} 0 {lo_ramp} {lo_ramp} {lo_width} {lo_period})
+Vlon lsn 0 pulse({vdd} 0 0 {lo_ramp} {lo_ramp} {lo_width} {lo_period})
 Rlop lsp lo_p 50
 Rlon lsn lo_n 50
 

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the
+specification, and each finding was fixed in the plan before circuits were
+drawn. Later findings come from the second review of the plan, from the review
+of the changed plan in doc/architecture.rst, and from simulation while
+building. The last column names the test or run that now covers each case.
+Figures are from the schematic at tt unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 8 22 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The first phase rule gave no cancellation.
+     - With a matched input the main fundamental lags the pin voltage by
+       about 75 deg and the main IM3 keeps a compressive stage's relation to
+       it. Same-polarity auxiliary drains with a 50 deg lead left the IM3
+       phasors 125 deg apart, a 0.7 dB reduction.
+     - serious
+     - Auxiliary drains crossed onto the summing nodes, and an RC lattice lag
+       set from a block run of the main path.
+     - main_phase bench (main fundamental -89 deg, IM3 80.6 deg against the
+       pin's third-order term, lattice lag 90.7 deg) and the twotone rows.
+   * - 2
+     - The cancellation tolerance was a box and left out the largest term.
+     - Inside the old box, a = 1.4 with 25 deg leaves a residual of 0.65
+       (3.7 dB). An RC ladder's gain moves the auxiliary IM3 as the cube of
+       its gain over corners.
+     - serious
+     - Residual abs(1 - a e^(j e)) budgeted at 0.18 at typical and 0.35 at
+       every corner, term by term. An RC lattice, whose gain does not move
+       with RC.
+     - Tolerance table in the design notes, typical column filled. The
+       corner columns and the crossing runs are not run yet (corner issue).
+   * - 3
+     - The input shows negative resistance at the pins.
+     - In common mode the split tails leave the sources capacitive, and the
+       gate conductance goes negative (-0.38 mS per side at 2.2 GHz in the
+       stability bench's sweep).
+     - serious
+     - Row input_passive through the match at the board's RF port, both
+       modes, both LO states, AUX_EN high and low, with a kick transient.
+     - stability bench: min_rin_ohm 1.27 ohm at tt (common mode, 871 MHz),
+       kick decay 37.6 dB. The margin rests on the match inductor's loss.
+   * - 4
+     - The auxiliary current budget was wrong.
+     - The plan raised the auxiliary pair to 0.3 to 0.4 mA per side from a
+       square-law estimate. Simulated, a 0.35 mA pair with 1 kohm of
+       degeneration makes 0.025 uA of IM3 against the main path's 0.5 uA,
+       and an undegenerated one with its input attenuated would cost about
+       2.2 dB of gain.
+     - serious
+     - Current set from the simulated IM3 balance: 70 uA per side with
+       100 ohm between the sources, fundamental ratio about 0.05.
+     - twotone rows (reduction 21.6 dB, gain loss 0.82 dB) and the power
+       bench (aux share 4.2%).
+   * - 5
+     - The planted mirror fault was not caught.
+     - Five times the auxiliary current gives a share under 20%, so
+       aux_share passes with the fault in.
+     - serious
+     - The fault is aimed at im3_reduction_typ, held at tt only.
+     - The [[fault]] entry in signoff/mauve.toml.
+   * - 6
+     - The headroom stack did not close with quiet tails.
+     - A 2 mA tail no noisier than 150 ohm needs about 0.4 V, and 20 um
+       switches need about 1.1 V of V_GS at ss_cold, so the summing node's
+       dip at each LO edge eats the main pair's V_DS.
+     - serious
+     - DEG at 0.40 to 0.45 V from a replica stack, lvt switches 24/0.15, and
+       every transient bench prints sum_min_v and DEG.
+     - Row sum_headroom (sum_min_v minus DEG at least 0.15 V) at every corner,
+       0.20 V at tt.
+   * - 7
+     - The noise estimate read low.
+     - A source at 85 C scales F - 1 by 290/358, and bands read through the
+       output pole at their own frequency put the folded tail noise 1.6 dB
+       low.
+     - serious
+     - Source resistors at 290 K, each band referred to SUM through its own
+       frozen transfer, harmonic bands to the 7th.
+     - Known-answer tests of benches/noise_figure.tcl, and the noise bench,
+       which checks its source temperature on every run.
+   * - 8
+     - The numerical floor of IM3 was not shown.
+     - IM3 at -64 to -75 dBc is close to reltol times the signal, and a linear
+       test network cannot show the floor.
+     - serious
+     - A floor run inside twotone that fails the bench below 15 dB of margin,
+       and a recorded convergence run outside CI.
+     - floor_margin_db in twotone, and make convergence (design notes).
+   * - 9
+     - A model fitted to DC transfers could not agree.
+     - Without the gate-source, pad and source-node capacitances the model's
+       main IM3 moves about 30 deg and 10 dB.
+     - serious
+     - Per-side polynomials with the capacitances as elements from a block
+       .ac, and a check of the complex a3/a1 against a block two-tone run.
+     - Not yet. The model issue adds the model bench and model_agreement.
+   * - 10
+     - The CPU budget left out faults and extraction.
+     - Schematic rows alone were estimated at 18 minutes on 8 cores.
+     - serious
+     - CI budgeted by phase, faults aimed at rows held at tt only.
+     - CI time by phase, printed by make test.
+   * - 11
+     - The IF common mode moved by about 0.3 V in the low range.
+     - A shunt to VDD that halves the gain carries DC, and lifts the IF level
+       from VDD - 0.59 V to VDD - 0.26 V, so a DC-coupled next stage leaves
+       its input range.
+     - serious
+     - The low-range shunt sits across IF_P and IF_N, so it carries no DC.
+     - Rows if_range_cm_step (-1.4 uV at tt) and if_level (0.60 V at tt) on
+       the twotone bench at every corner.
