@@ -159,8 +159,8 @@ proc read_window {path} {
     return [list $window_times $window_values]
 }
 
-# Compute a single-bin DFT amplitude
-proc amplitude {times values frequency} {
+# Compute a single-bin DFT phasor, real and imaginary parts
+proc phasor {times values frequency} {
     global pi
     set omega [expr {2.0 * $pi * $frequency}]
     set real 0.0
@@ -170,7 +170,8 @@ proc amplitude {times values frequency} {
         set real [expr {$real + $value * cos($phase)}]
         set imaginary [expr {$imaginary - $value * sin($phase)}]
     }
-    expr {2.0 / [llength $times] * hypot($real, $imaginary)}
+    set scale [expr {2.0 / [llength $times]}]
+    list [expr {$scale * $real}] [expr {$scale * $imaginary}]
 }
 
 # Measure the bins of every case
@@ -178,7 +179,8 @@ foreach case $cases {
     lassign [read_window [file join $dir if_$case.txt]] times values
     set line "case $case:"
     foreach bin $bins {
-        set level($case,$bin) [db [amplitude $times $values [expr {$bin * 1e6}]]]
+        set phasor($case,$bin) [phasor $times $values [expr {$bin * 1e6}]]
+        set level($case,$bin) [db [expr {hypot([lindex $phasor($case,$bin) 0], [lindex $phasor($case,$bin) 1])}]]
         append line [format " %d MHz %.2f dBV" $bin $level($case,$bin)]
     }
     puts $line
@@ -217,6 +219,23 @@ foreach range {high low} {
     }
 }
 set figure(im3_reduction_db) [tcl::mathfunc::min {*}$reductions]
+
+# Split the auxiliary path's IM3 from the main path's
+# The ratio is (on - off) / -off: a is its magnitude and e its phase, so a
+# perfect balance reads a 1 with e 0.
+foreach range {high low} {
+    foreach bin $products {
+        lassign $phasor(${range}_off,$bin) off_re off_im
+        lassign $phasor(${range}_on,$bin) on_re on_im
+        set share_re [expr {$on_re - $off_re}]
+        set share_im [expr {$on_im - $off_im}]
+        set norm [expr {$off_re * $off_re + $off_im * $off_im}]
+        set ratio_re [expr {-($share_re * $off_re + $share_im * $off_im) / $norm}]
+        set ratio_im [expr {-($share_im * $off_re - $share_re * $off_im) / $norm}]
+        puts [format "cancellation %s %d MHz: a %.3f e %.1f deg" $range $bin \
+            [expr {hypot($ratio_re, $ratio_im)}] [expr {atan2($ratio_im, $ratio_re) * 180.0 / $pi}]]
+    }
+}
 
 # Extrapolate the low-range IIP3
 set im3_low [expr {max($level(low_on,345), $level(low_on,375))}]

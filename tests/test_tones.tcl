@@ -31,15 +31,20 @@ variable expected_reference {
 proc write_wave {path levels {options {}}} {
     variable pi
     variable spurs
-    set settings [dict merge {start 0.0 stop 250e-9 step 50e-12} $options]
+    set settings [dict merge {start 0.0 stop 250e-9 step 50e-12 phases {}} $options]
+    set phases [dict get $settings phases]
     set start [dict get $settings start]
     set stop [dict get $settings stop]
     set step [dict get $settings step]
 
     set tones {}
     foreach {mhz level} $levels {
-        lappend tones [expr {2.0 * $pi * $mhz * 1e6}] [expr {pow(10.0, $level / 20.0)}] \
-            [expr {fmod($mhz * 0.37, 2.0 * $pi)}]
+        if {[dict exists $phases $mhz]} {
+            set phase [expr {[dict get $phases $mhz] * $pi / 180.0}]
+        } else {
+            set phase [expr {fmod($mhz * 0.37, 2.0 * $pi)}]
+        }
+        lappend tones [expr {2.0 * $pi * $mhz * 1e6}] [expr {pow(10.0, $level / 20.0)}] $phase
     }
     foreach {mhz volts} $spurs {
         lappend tones [expr {2.0 * $pi * $mhz * 1e6}] $volts [expr {fmod($mhz * 0.37, 2.0 * $pi)}]
@@ -56,6 +61,32 @@ proc write_wave {path levels {options {}}} {
         puts $channel [format " %.8e  %.8e " $time $value]
     }
     close $channel
+}
+
+# Write a set whose high_on 345 MHz bin is the high_off one plus an auxiliary
+# share of ratio a at phase error e, the off bin lying at 30 deg
+proc write_cancellation {dir a error_deg} {
+    variable reference
+    variable cases
+    variable pi
+    set off_level [dict get $reference high_off 345]
+    set off [expr {pow(10.0, $off_level / 20.0)}]
+    set angle [expr {(30.0 + 180.0 + $error_deg) * $pi / 180.0}]
+    set on_re [expr {$off * cos($pi / 6.0) + $a * $off * cos($angle)}]
+    set on_im [expr {$off * sin($pi / 6.0) + $a * $off * sin($angle)}]
+    set on_level [expr {20.0 * log10(hypot($on_re, $on_im))}]
+    set on_phase [expr {atan2($on_im, $on_re) * 180.0 / $pi}]
+    foreach case $cases {
+        set levels [dict get $reference $case]
+        set phases {}
+        if {$case eq "high_off"} {
+            set phases {345 30.0}
+        } elseif {$case eq "high_on"} {
+            dict set levels 345 $on_level
+            set phases [list 345 $on_phase]
+        }
+        write_wave [file join $dir if_$case.txt] $levels [list phases $phases]
+    }
 }
 
 # Write all five waveforms
@@ -120,6 +151,22 @@ case "tones: reference set, every figure" {
         "expected a progress line per file\n$output"
     expect {[regexp -line {^case low_on: 345 MHz -90\.00 dBV 355 MHz -30\.00 dBV} $output]} \
         "bin levels of low_on missing from the log\n$output"
+}
+
+case "tones: cancellation split, a 0.8 with e +10 deg" {
+    set dir [scratch_dir]
+    write_cancellation $dir 0.8 10.0
+    set output [dict get [run_script $script -dir $dir] output]
+    expect {[regexp -line {^cancellation high 345 MHz: a 0\.800 e 10\.0 deg$} $output]} \
+        "expected a 0.800 e 10.0 deg\n$output"
+}
+
+case "tones: cancellation split, a 1.25 with e -10 deg" {
+    set dir [scratch_dir]
+    write_cancellation $dir 1.25 -10.0
+    set output [dict get [run_script $script -dir $dir] output]
+    expect {[regexp -line {^cancellation high 345 MHz: a 1\.250 e -10\.0 deg$} $output]} \
+        "expected a 1.250 e -10.0 deg\n$output"
 }
 
 case "tones: -power_dbm -20 moves the gains and IIP3 by 6 dB" {
