@@ -16,10 +16,10 @@ Xbuf lo_p lo_n loq_p loq_n vdd 0 mauve_lo_buffer
 * quad gate and wire loads
 * The quad switches' sources and drains sit at their 1.1 V bias, so only the gate charge is seen.
 Vquad quad 0 1.1
-XQP1 quad loq_p quad 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XQP2 quad loq_p quad 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XQN1 quad loq_n quad 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XQN2 quad loq_n quad 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XQP1 quad loq_p quad 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
+XQP2 quad loq_p quad 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
+XQN1 quad loq_n quad 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
+XQN2 quad loq_n quad 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
 CWP loq_p 0 20f
 CWN loq_n 0 20f
 

@@ -76,7 +76,7 @@ foreach n 0 1 3 5 7
       let load = -1
       let source = -1
       let total = onoise_spectrum^2
-      let load = onoise_r.xdut.xcore.xq.xrlp.rbody^2 + onoise_r.xdut.xcore.xq.xrlp.rhead^2 + onoise_r.xdut.xcore.xq.xrln.rbody^2 + onoise_r.xdut.xcore.xq.xrln.rhead^2 + onoise_r.xdut.xcore.xq.xrsp.rbody^2 + onoise_r.xdut.xcore.xq.xrsp.rhead^2 + onoise_r.xdut.xcore.xq.xrsn.rbody^2 + onoise_r.xdut.xcore.xq.xrsn.rhead^2 + onoise_r.xifl.rl^2
+      let load = onoise_r.xdut.xcore.xq.xrlp.rbody^2 + onoise_r.xdut.xcore.xq.xrlp.rhead^2 + onoise_r.xdut.xcore.xq.xrln.rbody^2 + onoise_r.xdut.xcore.xq.xrln.rhead^2 + onoise_r.xdut.xcore.xq.xrsp.rbody^2 + onoise_r.xdut.xcore.xq.xrsp.rhead^2 + onoise_r.xdut.xcore.xq.xrsn.rbody^2 + onoise_r.xdut.xcore.xq.xrsn.rhead^2 + onoise_r.xdut.xcore.xq.xrbp.rbody^2 + onoise_r.xdut.xcore.xq.xrbp.rhead^2 + onoise_r.xdut.xcore.xq.xrbn.rbody^2 + onoise_r.xdut.xcore.xq.xrbn.rhead^2 + onoise_r.xifl.rl^2
       let source = onoise_rsp^2 + onoise_rsn^2
       if (total <= 0) | (load <= 0) | (source <= 0) | (load >= total) | (source >= total)
         echo "error: noise analysis at $freq Hz failed"
@@ -99,7 +99,7 @@ foreach n 0 1 3 5 7
 
         * check that every poly resistor of the core makes noise
         set failed = 0
-        foreach resistor xq.xrlp xq.xrln xq.xrsp xq.xrsn xgm.xrbp xgm.xrbn xgm.xrtp1 xgm.xrtp2 xgm.xrtn1 xgm.xrtn2 xga.xra1 xga.xra2 xph.xrp xph.xrn
+        foreach resistor xq.xrlp xq.xrln xq.xrsp xq.xrsn xq.xrbp xq.xrbn xgm.xrbp xgm.xrbn xgm.xrtp1 xgm.xrtp2 xgm.xrtn1 xgm.xrtn2 xga.xra1 xga.xra2 xph.xrp xph.xrn
           foreach part rhead rbody
             let part_noise = -1
             let part_noise = onoise_r.xdut.xcore.{$resistor}.{$part}
@@ -148,8 +148,8 @@ foreach n 0 1 3 5 7
         foreach resistor xq.xrlp xq.xrln
           let share[12] = share[12] + onoise_r.xdut.xcore.{$resistor}.rhead^2 + onoise_r.xdut.xcore.{$resistor}.rbody^2
         end
-        let share[13] = onoise.m.xdut.xcore.xq.xsw.msky130_fd_pr__pfet_01v8^2
-        foreach resistor xq.xrsp xq.xrsn
+        let share[13] = onoise.m.xdut.xcore.xq.xsw.msky130_fd_pr__nfet_01v8^2
+        foreach resistor xq.xrsp xq.xrsn xq.xrbp xq.xrbn
           let share[13] = share[13] + onoise_r.xdut.xcore.{$resistor}.rhead^2 + onoise_r.xdut.xcore.{$resistor}.rbody^2
         end
         let share[14] = onoise_r.xifl.rl^2

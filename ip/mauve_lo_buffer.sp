@@ -6,22 +6,22 @@
 * and nf/2+1 sources, and perimeters that include the gate edge (permod=1).
 
 * pre-driver nfets
-* 8 um drives the 48 um output inverter at a fan-out of two, and the board's 50 ohm source carries its gate charge
-XN1P MP LO_P VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XN1N MN LO_N VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* 12 um drives the 72 um output inverter at a fan-out of two, and the board's 50 ohm source carries its gate charge
+XN1P MP LO_P VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
+XN1N MN LO_N VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
 
 * pre-driver pfets
-* 16 um, twice the nfet, balances the pre-driver so that the skew comes from the output stage alone
-XP1P MP LO_P VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XP1N MN LO_N VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* 24 um, twice the nfet, balances the pre-driver so that the skew comes from the output stage alone
+XP1P MP LO_P VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=27.48 ps=34.35
+XP1N MN LO_N VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=27.48 ps=34.35
 
 * output pfets
-* 36 um gives a 31 ps rise at ss_cold into two quad gates and 20 fF of wire
-XP2P LOQ_P MP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=16 ad=5.22 as=5.87 pd=40.64 ps=45.72
-XP2N LOQ_N MN VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=16 ad=5.22 as=5.87 pd=40.64 ps=45.72
+* 54 um keeps the rise near 30 ps at ss_cold into two 36 um quad gates and 20 fF of wire
+XP2P LOQ_P MP VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=16 ad=7.83 as=8.81 pd=60.96 ps=68.58
+XP2N LOQ_N MN VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=16 ad=7.83 as=8.81 pd=60.96 ps=68.58
 
 * output nfets
-* 12 um, a third of the pfet, delays the fall so that the phases cross near 1.4 V, above VDD/2
-XN2P LOQ_P MP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-XN2N LOQ_N MN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+* 18 um, a third of the pfet, delays the fall so that the phases cross near 1.4 V, above VDD/2
+XN2P LOQ_P MP VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=20.61 ps=27.48
+XN2N LOQ_N MN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 ad=2.61 as=3.48 pd=20.61 ps=27.48
 .ends mauve_lo_buffer
