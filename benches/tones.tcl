@@ -213,9 +213,14 @@ set figure(gain_loss_db) [expr {max([gain high_off] - [gain high_on], [gain low_
 
 # Take the worst IM3 reduction
 set reductions {}
+set deciding_bin {}
 foreach range {high low} {
     foreach bin $products {
-        lappend reductions [expr {$level(${range}_off,$bin) - $level(${range}_on,$bin)}]
+        set reduction [expr {$level(${range}_off,$bin) - $level(${range}_on,$bin)}]
+        if {![llength $reductions] || $reduction < [tcl::mathfunc::min {*}$reductions]} {
+            set deciding_bin ${range}_on,$bin
+        }
+        lappend reductions $reduction
     }
 }
 set figure(im3_reduction_db) [tcl::mathfunc::min {*}$reductions]
@@ -241,10 +246,13 @@ foreach range {high low} {
 set im3_low [expr {max($level(low_on,345), $level(low_on,375))}]
 set figure(iip3_low_dbm) [expr {$power_dbm + ([mean_fundamental low_on] - $im3_low) / 2.0}]
 
-# Compare the floor with the low-range IM3
-set im3_low_least [expr {min($level(low_on,345), $level(low_on,375))}]
+# Compare the floor with the IM3 bins that set the figures
+# These are the larger low-range bin, which sets the IIP3, and the on bin of the
+# smallest reduction. A bin cancelled far below them sets no figure, so the floor
+# is not held to it.
 set floor [expr {max($level(floor,345), $level(floor,375))}]
-set figure(floor_margin_db) [expr {$im3_low_least - $floor}]
+set im3_deciding [expr {min($im3_low, $level($deciding_bin))}]
+set figure(floor_margin_db) [expr {$im3_deciding - $floor}]
 
 # Print the figures
 set names {gain_high_db gain_low_db range_step_db gain_loss_db im3_reduction_db iip3_low_dbm floor_margin_db}

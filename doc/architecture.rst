@@ -16,8 +16,8 @@ its own fundamental that a memoryless compressive stage has (172 deg in the
 main-path block run at typical). The auxiliary drains are therefore crossed
 onto the summing nodes, and an RC lattice at the auxiliary input lags its
 signal by about the main path's own lag (89 deg in that run). A CMOS inverter
-buffer drives the quad from a 1230 MHz LO, and a switched differential shunt
-across the IF gives a low range about 6 dB below the high range.
+buffer drives the quad from a 1230 MHz LO, and a switched shunt, AC-coupled
+across the IF pins, gives a low range about 6 dB below the high range.
 
 ::
 
@@ -60,10 +60,10 @@ mauve_phase      lattice: 6 kohm res_high_po series arms, 21 fF MIM cross       
                  arms, aux gate DC through the series arms                      input load > 2 kohm
 mauve_gm_aux     NMOS pair 20/0.15, R_A 100 ohm between the sources, split      70 uA per side
                  tails 10/2 gated by VTA, drains crossed onto SUM
-mauve_quad       four nfet_01v8_lvt 24/0.15 switches, 290 ohm res_high_po       load drop about
-                 loads, low-range shunt 2 x 180 ohm with a 200/0.15 PMOS        0.6 V
-                 between the IF pins
-mauve_lo_buffer  two inverters per phase, last stage 36/12 for a crossing       0.7 mA, edges under
+mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 291 ohm res_high_po       load drop about
+                 loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      0.6 V
+                 40/0.15 NMOS switch at VSS, RANGE inverter
+mauve_lo_buffer  two inverters per phase, last stage 54/18 for a crossing       1.0 mA, edges under
                  near 1.4 V                                                     40 ps at ss_cold
 mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    0.22 mA
                  the VGM stack and the aux tail replica, AUX_EN inverter
@@ -77,10 +77,13 @@ to 0.4 mA per side with 1 kohm between its sources made about 20 times too
 little IM3, and without degeneration and with its input attenuated it would
 lose about 2.2 dB of gain, over the 1.5 dB that the specification allows.
 
-The low-range shunt sits across IF_P and IF_N, so it carries no DC and the IF
-common mode is the same in both ranges. Its PMOS is wide (44 ohm on) because a
-switch that carries half the shunt's resistance makes IM3 of its own after the
-quad, which the auxiliary path cannot cancel.
+The low-range shunt is coupled to IF_P and IF_N through 6 pF capacitors, so it
+carries no DC and the IF common mode is the same in both ranges. Its NMOS switch
+sits at VSS behind the capacitors, so it has the whole supply as gate drive at
+every corner. A switch at the IF common mode would have under 0.1 V of overdrive
+at typical and none at ss_cold, and a switch that carries much of the shunt's
+resistance makes IM3 of its own after the quad, which the auxiliary path cannot
+cancel.
 
 Budgets
 -------
@@ -88,13 +91,13 @@ Budgets
 ===================  ====================================  ==============================
 Item                 Typical design                        Limit
 ===================  ====================================  ==============================
-Supply current       main 4.0, aux 0.14, LO buffer 0.7,    24 mW at typical
-                     bias 0.22, total about 5.1 mA
+Supply current       main 4.0, aux 0.14, LO buffer 1.0,    24 mW at typical
+                     bias 0.22, total about 5.4 mA
 Auxiliary share      about 4%                              20% at every corner
-High-range gain      about 9.5 dB                          8 dB at every corner
+High-range gain      about 9.7 dB                          8 dB at every corner
 Range step           about 6 dB                            5 to 7 dB at typical,
                                                            4 to 8 dB at every corner
-IM3 reduction        about 20 dB at typical                12 dB at typical, 6 dB at
+IM3 reduction        about 18 dB at typical                12 dB at typical, 6 dB at
                                                            every corner and over mismatch
 Gain loss            about 0.8 dB (lattice loading and     1.5 dB at typical
                      r of about 0.05)
@@ -102,8 +105,8 @@ SSB NF, 85 C         about 13.5 dB                         14 dB
 ===================  ====================================  ==============================
 
 Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.40 to 0.45 V, set by the
-bias's replica stack. SUM averages about 0.75 V at typical and must stay at
-least 0.15 V above DEG during LO edges. The IF common mode sits about 0.6 V
+bias's replica stack. SUM must stay at least 0.15 V above DEG during LO edges,
+which the 36/0.15 lvt switches and an LO crossing near 1.4 V provide. The IF common mode sits about 0.6 V
 below VDD.
 
 Cancellation must track over corners without trimming. The residual IM3 is

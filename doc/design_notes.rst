@@ -73,13 +73,23 @@ The auxiliary current from the plan made too little IM3
    instead would have cost about 2.2 dB of gain. The current is now set from the
    balance, 70 uA per side with 100 ohm between the sources.
 
-The low-range switch made IM3 of its own
+The low-range switch made IM3 of its own, then turned off at ss_cold
    With a 40/0.15 PMOS in the shunt, the low range reduced IM3 by only 12.9 dB
    against 21 to 24 dB in the high range. The PMOS sees about 1.2 V of V_SG
    against a threshold of about 1 V, so it carried 219 ohm of the 437 ohm shunt,
    and its IM3 arises after the quad, where the auxiliary path cannot cancel it.
    A 200/0.15 switch (55 ohm) with 180 ohm arms brought the low range to 20.7 dB
-   at the same 6.0 dB step.
+   at tt, but at ss_cold the switch was off (range step 2.8 dB, twotone in the
+   first full sign-off run). The shunt is now coupled through 6 pF capacitors,
+   and a 40/0.15 NMOS at VSS switches it with the whole supply on its gate
+   (range step 6.3 dB at ss_cold).
+
+The summing node dipped at the LO edges at ss_cold
+   With 24/0.15 switches, SUM came within 0.098 V of DEG at ss_cold in the first
+   full sign-off run, and the IM3 reduction there was 5.3 dB because the main
+   pair's edge-time triode distortion is not copied by the auxiliary pair. The
+   switches are now 36/0.15 and the LO buffer is scaled by 1.5 to drive them,
+   which gives 0.17 V of margin and 11.1 dB of reduction at ss_cold.
 
 A rounded LO period leaked the tones into the IM3 bins
    The LO pulse period was written as 813.008 ps, 197 Hz off 1230 MHz. Over the
@@ -93,6 +103,14 @@ Slow bias filters settled inside the window
    fell in a later window, so it was settling, not numerical error. The VGM and
    VTM filters (20 kohm with 1.6 pF, 32 ns) were cut to 2 kohm, which took the
    345 MHz floor bin from -139.8 to -146.1 dBV.
+
+The output grid set part of the floor
+   Once cancellation reached 30 dB in one bin, the floor margin fell to 14.5 dB
+   at tt. Floor runs with the step halved, with reltol cut tenfold and with a
+   finer output grid showed that the 345 and 355 MHz floor bins came from the
+   20 ps grid of ``linearize`` (-144 dBV, against -159 dBV on a 5 ps grid), while
+   the 375 MHz bin stayed near -141 dBV in every variant. The deck now writes a
+   5 ps grid. The source of the 375 MHz floor is not found yet.
 
 The auxiliary tails left saturation at ff_hot
    The first 4/2 tails needed 0.53 V of V_DS,sat at ff_hot with 0.50 V across

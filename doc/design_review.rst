@@ -118,5 +118,36 @@ Figures are from the schematic at tt unless a row says otherwise.
        its input range.
      - serious
      - The low-range shunt sits across IF_P and IF_N, so it carries no DC.
-     - Rows if_range_cm_step (-1.4 uV at tt) and if_level (0.60 V at tt) on
-       the twotone bench at every corner.
+     - Rows if_range_cm_step and if_level on the twotone bench at every
+       corner.
+   * - 12
+     - The quad's common source fell toward DEG at each LO edge at ss_cold
+       (review of the changed plan).
+     - At ss_cold a 24/0.15 lvt switch needs about 0.78 V of V_GS at the
+       crossing, which leaves SUM about 0.1 V above DEG. The twotone run at
+       ss_cold measured sum_margin_v of 0.098 V, under the 0.15 V rule, and an
+       IM3 reduction of 5.3 dB there.
+     - serious
+     - Switches widened to 36/0.15 and the LO buffer scaled by 1.5 to keep its
+       edges. The buffer's measured crossing is 1.41 V, so the review's second
+       case (a crossing under 0.85 V) did not hold.
+     - Row sum_headroom: 0.17 V at ss_cold after the fix. IM3 reduction 11.1 dB
+       there.
+   * - 13
+     - The low-range PMOS switch was off at ss_cold (review of the changed
+       plan).
+     - The PMOS sits at the IF common mode, about VDD - 0.6 V, so its V_SG is
+       1.1 V at ss_cold against a threshold of about 1.2 V. The twotone run at
+       ss_cold measured a range step of 2.8 dB against 4 to 8 dB.
+     - serious
+     - The shunt is now AC-coupled through 6 pF capacitors, and its NMOS
+       switch sits at VSS with the whole supply as gate drive.
+     - Row function_range: 6.3 dB at ss_cold after the fix.
+   * - 14
+     - The LO buffer's current was understated (review of the changed plan).
+     - Charging the quad and output-stage gates alone takes about 0.74 mA at
+       1230 MHz, over the 0.7 mA budget.
+     - minor
+     - The budget is restated from the power bench, and the power row has
+       about 14 mW of margin.
+     - power bench: 9.7 mW in all at tt.

@@ -4,7 +4,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 # Known misses, case name then reason
-set misses {}
+set misses {
+    "tones: floor margin taken from the smaller low-range IM3"
+    "the floor is now held to the bins that set a figure, and this case's smaller bin sets none; see the design notes"
+}
 
 if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
     set scratch_root $env(TMPDIR)

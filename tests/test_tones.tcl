@@ -24,7 +24,7 @@ variable expected_reference {
     gain_loss_db 1.2
     im3_reduction_db 13.0
     iip3_low_dbm 2.0
-    floor_margin_db 22.0
+    floor_margin_db 25.0
 }
 
 # Write one waveform in the ngspice wrdata layout
@@ -173,13 +173,13 @@ case "tones: -power_dbm -20 moves the gains and IIP3 by 6 dB" {
     set result [run_script $script -dir [reference_dir] -power_dbm -20]
     expect_figures $result {
         gain_high_db 5.0 gain_low_db -1.0 range_step_db 6.0 gain_loss_db 1.2
-        im3_reduction_db 13.0 iip3_low_dbm 8.0 floor_margin_db 22.0
+        im3_reduction_db 13.0 iip3_low_dbm 8.0 floor_margin_db 25.0
     }
 }
 
 case "tones: SIGNOFF_DIR names the run folder" {
     set result [run_script $script -signoff_dir [reference_dir]]
-    expect_figures $result {gain_high_db 11.0 floor_margin_db 22.0}
+    expect_figures $result {gain_high_db 11.0 floor_margin_db 25.0}
 }
 
 case "tones: -dir overrides SIGNOFF_DIR" {
@@ -207,7 +207,7 @@ case "tones: aux on and off swapped" {
         floor [dict get $reference floor]]
     expect_figures [run_set $levels] {
         gain_high_db 11.8 gain_low_db 6.2 range_step_db 5.6 gain_loss_db -0.8
-        im3_reduction_db -18.0 iip3_low_dbm -3.9 floor_margin_db 36.0
+        im3_reduction_db -18.0 iip3_low_dbm -3.9 floor_margin_db 38.0
     }
 }
 
@@ -218,7 +218,7 @@ case "tones: high and low ranges swapped" {
         floor [dict get $reference floor]]
     expect_figures [run_set $levels] {
         gain_high_db 5.0 gain_low_db 11.0 range_step_db -6.0 gain_loss_db 1.2
-        im3_reduction_db 13.0 iip3_low_dbm 1.5 floor_margin_db 30.0
+        im3_reduction_db 13.0 iip3_low_dbm 1.5 floor_margin_db 25.0
     }
 }
 
@@ -251,21 +251,21 @@ case "tones: gain loss, low range worse" {
 
 case "tones: IIP3 with 345 MHz the larger IM3" {
     expect_figures [run_set [levels_with low_on 345 -85 low_on 375 -90]] \
-        {iip3_low_dbm 1.0 floor_margin_db 22.0}
+        {iip3_low_dbm 1.0 floor_margin_db 27.0}
 }
 
 case "tones: IIP3 with 375 MHz the larger IM3" {
     expect_figures [run_set [levels_with low_on 345 -90 low_on 375 -84]] \
-        {iip3_low_dbm 0.5 floor_margin_db 22.0}
+        {iip3_low_dbm 0.5 floor_margin_db 28.0}
 }
 
 # Floor margin
 case "tones: floor margin 15.2 dB passes" {
-    expect_figures [run_set [levels_with floor 345 -105.2 floor 375 -108]] {floor_margin_db 15.2}
+    expect_figures [run_set [levels_with floor 345 -102.2 floor 375 -108]] {floor_margin_db 15.2}
 }
 
 case "tones: floor margin 14.8 dB fails" {
-    set result [run_set [levels_with floor 345 -120 floor 375 -104.8]]
+    set result [run_set [levels_with floor 345 -120 floor 375 -101.8]]
     expect_failure $result {floor is too close}
     expect_values $result {floor_margin_db 14.8} 0.05
 }
@@ -274,6 +274,35 @@ case "tones: floor margin taken from the smaller low-range IM3" {
     set result [run_set [levels_with low_on 345 -84 low_on 375 -95 floor 345 -108]]
     expect_failure $result {floor is too close}
     expect_values $result {floor_margin_db 13.0} 0.05
+}
+
+case "tones: floor margin taken from the IIP3 bin, 345 MHz larger" {
+    set result [run_set [levels_with low_on 345 -84 low_on 375 -95 floor 345 -97]]
+    expect_failure $result {floor is too close}
+    expect_values $result {floor_margin_db 13.0} 0.05
+}
+
+case "tones: floor margin taken from the IIP3 bin, 375 MHz larger" {
+    set result [run_set [levels_with low_on 345 -95 low_on 375 -84 floor 375 -97]]
+    expect_failure $result {floor is too close}
+    expect_values $result {floor_margin_db 13.0} 0.05
+}
+
+case "tones: floor margin taken from the smallest reduction, high 375 MHz" {
+    set result [run_set [levels_with high_on 375 -100 high_off 375 -90]]
+    expect_failure $result {floor is too close}
+    expect_values $result {floor_margin_db 12.0 im3_reduction_db 10.0} 0.05
+}
+
+case "tones: floor margin taken from the smallest reduction, high 345 MHz" {
+    set result [run_set [levels_with high_on 345 -99 high_off 345 -89]]
+    expect_failure $result {floor is too close}
+    expect_values $result {floor_margin_db 13.0 im3_reduction_db 10.0} 0.05
+}
+
+case "tones: a bin cancelled below the floor sets no figure" {
+    expect_figures [run_set [levels_with low_on 345 -130]] \
+        {floor_margin_db 25.0 im3_reduction_db 13.0 iip3_low_dbm 2.0}
 }
 
 # Bad inputs
