@@ -1,60 +1,16 @@
 # Input 1 dB compression
 
+source [file join [file dirname [info script]] measure.tcl]
+
 set compression_db 1.0
 set min_points 3
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc finite {x} {
-    if {![string is double -strict $x]} {
-        return 0
-    }
-    if {[catch {expr {abs($x) < Inf}} result]} {
-        return 0
-    }
-    return $result
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 # Parse the command line
-set dir ""
-if {[info exists env(SIGNOFF_DIR)]} {
-    set dir $env(SIGNOFF_DIR)
-}
-set arguments $argv
-while {[llength $arguments] > 0} {
-    set arguments [lassign $arguments option]
-    if {[llength $arguments] == 0} {
-        fail "option $option needs a value"
-    }
-    set arguments [lassign $arguments value]
-    switch -- $option {
-        -dir {
-            set dir $value
-        }
-        default {
-            fail "unknown option $option (use -dir DIR)"
-        }
-    }
-}
-if {$dir eq ""} {
-    fail "no run folder: set SIGNOFF_DIR or pass -dir DIR"
-}
+set dir [dict get [parse_options $argv {}] dir]
 
 # Read the sweep table
 set path [file join $dir p1db.txt]
-if {![file readable $path]} {
-    fail "cannot read $path"
-}
-set channel [open $path r]
-set text [read $channel]
-close $channel
+set text [read_run_file $dir p1db.txt]
 
 set names {1 on 0 off}
 foreach {aux name} $names {

@@ -1,5 +1,7 @@
 # Two-tone figures
 
+source [file join [file dirname [info script]] measure.tcl]
+
 set window_start 40e-9
 set window_length 200e-9
 set min_samples 2000
@@ -11,25 +13,6 @@ set fundamentals {355 365}
 set products {345 375}
 set cases {high_on high_off low_on low_off floor}
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc finite {x} {
-    if {![string is double -strict $x]} {
-        return 0
-    }
-    if {[catch {expr {abs($x) < Inf}} result]} {
-        return 0
-    }
-    return $result
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 proc db {amplitude} {
     if {![finite $amplitude] || $amplitude <= 0} {
         fail "amplitude $amplitude has no finite level in dB"
@@ -38,36 +21,9 @@ proc db {amplitude} {
 }
 
 # Parse the command line
-set dir ""
-if {[info exists env(SIGNOFF_DIR)]} {
-    set dir $env(SIGNOFF_DIR)
-}
-set power_dbm -26.0
-set arguments $argv
-while {[llength $arguments] > 0} {
-    set arguments [lassign $arguments option]
-    if {[llength $arguments] == 0} {
-        fail "option $option needs a value"
-    }
-    set arguments [lassign $arguments value]
-    switch -- $option {
-        -dir {
-            set dir $value
-        }
-        -power_dbm {
-            if {![is_number $value] || ![finite $value]} {
-                fail "-power_dbm needs a number, got '$value'"
-            }
-            set power_dbm $value
-        }
-        default {
-            fail "unknown option $option (use -dir DIR and -power_dbm P)"
-        }
-    }
-}
-if {$dir eq ""} {
-    fail "no run folder: set SIGNOFF_DIR or pass -dir DIR"
-}
+set options [parse_options $argv {power_dbm -26.0 P}]
+set dir [dict get $options dir]
+set power_dbm [dict get $options power_dbm]
 if {![file isdirectory $dir]} {
     fail "run folder $dir does not exist"
 }

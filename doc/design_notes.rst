@@ -37,30 +37,46 @@ lag, about 91 deg in all. The cross-arm capacitors were set to 3.1 x 3.1 um from
 a sweep of the pre-quad sum (summing nodes on DC sources): 30 fF left a 9 deg
 error and 22 fF about 1 deg.
 
-Cancellation budget at typical
-------------------------------
+Cancellation budget
+-------------------
 
-The residual IM3 is abs(1 - a e^(j e)). The amplitude ratio a and phase error
-e below come from the twotone run at tt (``signoff sim signoff/mauve.toml
-twotone --corner tt``) by dividing the auxiliary path's share of IM3 (IM3 with
-the path on minus off) by the IM3 with it off, taken from the IF waveforms that
-the bench writes. That division was done outside the project's scripts.
+The residual IM3 is abs(1 - a e^(j e)). The two-tone script prints the
+amplitude ratio a and phase error e of the auxiliary path's share of IM3 (IM3
+with the path on minus off, over minus the IM3 with it off) for each range and
+sideband. The table below is from the sign-off run of the schematic
+(``signoff run signoff/mauve.toml``, twotone at each corner, and ``signoff sim
+signoff/mauve.toml main_phase --corner C`` for the block terms).
 
-==========  ========  ======  =======  ==============
-Range       Sideband  a       e        Reduction
-==========  ========  ======  =======  ==============
-high        345 MHz   1.03    2.7 deg  24.8 dB
-high        375 MHz   1.06    3.1 deg  21.5 dB
-low         345 MHz   1.06    2.7 deg  22.7 dB
-low         375 MHz   1.09    1.9 deg  20.7 dB
-==========  ========  ======  =======  ==============
+=====================  ==========  ==========  ==========
+Term                   tt          ss_cold     ff_hot
+=====================  ==========  ==========  ==========
+R_A (two 198 ohm       99 ohm      about +14%  about -15%
+segments)                          (res high)  (res low)
+Lattice lag            90.7 deg    101.4 deg   78.9 deg
+Lattice gain           0.690       0.675       0.718
+Main fundamental       -89.2 deg   -91.1 deg   -86.7 deg
+phase
+Main IM3 phase         80.2 deg    79.7 deg    78.3 deg
+Main IM3 at SUM        0.55 uA     0.61 uA     0.56 uA
+a, high range          0.90        0.99        0.94
+e, high range          +3.7 to     +13.4 to    -5.9 to
+                       +5.3 deg    +16.0 deg   -4.4 deg
+a, low range           1.01        1.14        1.02 to 1.03
+e, low range           +0.5 to     +9.0 to     -8.5 to
+                       +1.1 deg    +10.5 deg   -7.6 deg
+IM3 reduction (worse)  17.7 dB     11.1 dB     16.4 dB
+=====================  ==========  ==========  ==========
 
-The terms and their signs at the slow and fast corners (R_A, lattice gain and
-lag, mirror ratio and the main path's phase) are not tabulated yet. They come
-with the corner issue, from the block runs at each corner. The typical terms are
-R_A of 99 ohm (two 198 ohm segments, at 325 ohm/sq nominal), a lattice gain of
-0.69 with a 90.7 deg lag, a mirror error of 0.3% on the auxiliary tail (bias
-bench at tt) and a main-path fundamental phase of -89.2 deg.
+The lattice's RC spread dominates. With res and cap both high at ss_cold the lag
+grows by 10.7 deg and e follows it, and at ff_hot it shrinks by 11.8 deg. The
+amplitude term stays within 0.9 to 1.15 over the corners, so a corner design
+that holds the lag (for example a lattice resistor that tracks the auxiliary
+bias) would recover most of the corner reduction. The auxiliary mirror's error
+is under 3.3% at every corner in the bias bench.
+
+The high range balances at a lower a than the low range (0.90 against 1.01 at
+tt) because part of its IM3 arises after the quad, where the IF swing is 6 dB
+larger, and the auxiliary path cannot cancel it.
 
 Design failures
 ---------------
@@ -126,6 +142,36 @@ The noise bench's source temperature
    290 K, in this ngspice. The noise bench reads the circuit temperature and
    sets each source resistor's dtemp instead, and checks the resulting source
    noise temperature on every run.
+
+The floor check was held to the wrong bins
+   The two-tone script first compared the floor run with the smaller of the two
+   low-range auxiliary-on IM3 bins. Mismatch sample 8 then cancelled one low-range
+   bin to -152 dBV, 61 dB under the path-off IM3, and the check failed although
+   no figure rests on that bin. The check now holds the floor 15 dB under the
+   bins that set a figure: the larger low-range bin, which sets the IIP3, and the
+   path-on bin of the smallest reduction. The case that encoded the old rule
+   stays in the tests as a listed miss. Sample 8 still fails the check, because
+   its larger low-range bin lies only 10.2 dB over the floor run's 375 MHz bin.
+
+The 375 MHz floor bin
+   The floor run's 375 MHz bin sits near -141 dBV at tt (about -108 dBc). It
+   did not move with the maximum step halved (-141.7 dBV), with reltol cut
+   tenfold (-140.3 dBV), with a 5 ps output grid (-144.1 dBV) or in later
+   windows up to 440 ns (-142.5 dBV). It fell 8.3 dB for a tone 10 dB lower, and
+   vanished with no tone. With 5 kohm gate-bias resistors in place of 20 kohm it
+   fell to -147.9 dBV, so the gate-bias network is involved, but no product of
+   the 865 MHz tone and the LO below order 40 lands there. Its source is not
+   found yet, and it limits how deep a cancellation the bench can verify.
+
+The noise figure at ss_cold
+   The noise bench gives 14.04 dB at ss_cold and 85 C against the 14 dB limit
+   (13.53 dB at tt). Three attempts were recorded on scratch copies of the
+   cells. Lattice series arms of 9 kohm with 14 fF cross arms gave 13.82 dB, but
+   the heavier relative load of the auxiliary gates cut the auxiliary IM3 ratio
+   to 0.62 and the reduction at tt to 8.2 dB. Arms of 7.5 kohm with the
+   auxiliary current raised to 80 uA gave 14.05 dB. A third 198 ohm segment in
+   R_A (66 ohm) gave 14.06 dB. The auxiliary pair's own noise rises with every
+   change that restores its IM3, so the row stays open for the corner issue.
 
 Convergence record
 ------------------

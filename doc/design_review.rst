@@ -27,7 +27,7 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Auxiliary drains crossed onto the summing nodes, and an RC lattice lag
        set from a block run of the main path.
-     - main_phase bench (main fundamental -89 deg, IM3 80.6 deg against the
+     - main_phase bench (main fundamental -89.2 deg, IM3 80.2 deg against the
        pin's third-order term, lattice lag 90.7 deg) and the twotone rows.
    * - 2
      - The cancellation tolerance was a box and left out the largest term.
@@ -38,8 +38,8 @@ Figures are from the schematic at tt unless a row says otherwise.
      - Residual abs(1 - a e^(j e)) budgeted at 0.18 at typical and 0.35 at
        every corner, term by term. An RC lattice, whose gain does not move
        with RC.
-     - Tolerance table in the design notes, typical column filled. The
-       corner columns and the crossing runs are not run yet (corner issue).
+     - Tolerance table in the design notes, filled at tt, ss_cold and
+       ff_hot from the sign-off run. The crossing runs are not run yet.
    * - 3
      - The input shows negative resistance at the pins.
      - In common mode the split tails leave the sources capacitive, and the
@@ -48,8 +48,9 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Row input_passive through the match at the board's RF port, both
        modes, both LO states, AUX_EN high and low, with a kick transient.
-     - stability bench: min_rin_ohm 1.27 ohm at tt (common mode, 871 MHz),
-       kick decay 37.6 dB. The margin rests on the match inductor's loss.
+     - stability bench: min_rin_ohm 1.18 ohm at tt and 1.14 ohm at ss_cold
+       (common mode, near 870 MHz), kick decay 37.2 dB in common mode. The
+       margin rests on the match inductor's loss.
    * - 4
      - The auxiliary current budget was wrong.
      - The plan raised the auxiliary pair to 0.3 to 0.4 mA per side from a
@@ -60,8 +61,8 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Current set from the simulated IM3 balance: 70 uA per side with
        100 ohm between the sources, fundamental ratio about 0.05.
-     - twotone rows (reduction 21.6 dB, gain loss 0.82 dB) and the power
-       bench (aux share 4.2%).
+     - twotone rows (reduction 17.7 dB, gain loss 0.81 dB at tt) and the power
+       bench (aux share 3.9%).
    * - 5
      - The planted mirror fault was not caught.
      - Five times the auxiliary current gives a share under 20%, so
@@ -78,7 +79,7 @@ Figures are from the schematic at tt unless a row says otherwise.
      - DEG at 0.40 to 0.45 V from a replica stack, lvt switches 24/0.15, and
        every transient bench prints sum_min_v and DEG.
      - Row sum_headroom (sum_min_v minus DEG at least 0.15 V) at every corner,
-       0.20 V at tt.
+       0.28 V at tt and 0.17 V at ss_cold.
    * - 7
      - The noise estimate read low.
      - A source at 85 C scales F - 1 by 290/358, and bands read through the
@@ -151,3 +152,42 @@ Figures are from the schematic at tt unless a row says otherwise.
      - The budget is restated from the power bench, and the power row has
        about 14 mW of margin.
      - power bench: 9.7 mW in all at tt.
+   * - 15
+     - The LO buffer was said to be unable to cross near 1.4 V, so SUM would
+       fall to DEG at every edge at ss_cold (second review of the changed
+       plan).
+     - A hand estimate of the inverter's P/N strength put the crossing at 0.35
+       to 0.85 V at ss_cold and SUM at 0.36 to 0.56 V during the edges.
+     - serious as claimed, did not hold
+     - None. The buffer's inputs are complementary, and the skewed last stage
+       crosses high in simulation.
+     - lo_buffer bench at ss_cold: crossing 1.40 V, worst edge 33 ps. twotone
+       at ss_cold: sum_margin_v 0.17 V.
+   * - 16
+     - The 6 kohm lattice makes the cancellation depend on a few fF at the
+       auxiliary gates (second review of the changed plan).
+     - The lattice's output impedance is near 10 kohm, and the auxiliary IM3
+       scales as the cube of its gain, so 8 fF of extracted wiring per gate
+       would cut the reduction at tt to about 10 dB.
+     - moderate
+     - Not yet. Lower lattice arms lower the sensitivity but raise the noise
+       figure, which has no margin at ss_cold (9 kohm arms gave 0.2 dB less
+       noise but cut the auxiliary IM3 ratio to 0.62). The estimated 5 fF wire
+       load per auxiliary gate is in mauve_core.
+     - Not yet: the extracted core, which will show the real wire load. Listed
+       in signoff/pending.
+   * - 17
+     - The LO buffer budget left out its first stages (second review).
+     - C V f over all its gates gives about 1.6 mA.
+     - minor
+     - The budget is taken from simulation.
+     - lo_buffer bench: 1.04 mA at tt with the LO running. power bench.
+   * - 18
+     - The two-tone load of CI would not fit 30 minutes once the core is
+       extracted (second review).
+     - With 1 ps steps and 250 ns runs, an extracted corner set and 8 seeds
+       were estimated at 2.4 hours of CPU.
+     - moderate
+     - The decks use a 4 ps maximum step. CI time is printed by phase.
+     - CI time by phase in make test, schematic only so far. The extracted
+       timing waits for the layout.

@@ -36,20 +36,30 @@ close $channel
 set jobs {}
 foreach name {base quiet fine} {
     say "starting $name"
-    lappend jobs $name [open |[list signoff sim $folder/convergence.toml $name --corner tt --samples 0 2>@1] r]
+    lappend jobs $name [open |[list signoff sim $folder/convergence.toml $name --corner tt --samples 0 --out $folder/out_$name 2>@1] r]
 }
 array set level {}
 foreach {name channel} $jobs {
-    while {[gets $channel line] >= 0} {
+    while {[gets $channel line] >= 0} {}
+    set failed [catch {close $channel}]
+    say "finished $name[expr {$failed ? ", with a failed check" : ""}]"
+
+    # Read the bins from the post script's log, which the floor check does not stop
+    set log $folder/out_$name/spec/$name/tt/post.log
+    if {![file readable $log]} {
+        say "error: run $name left no post log ($log)"
+        exit 1
+    }
+    set channel [open $log r]
+    foreach line [split [read $channel] \n] {
         if {[regexp {^case (\S+): 345 MHz (\S+) dBV 355 MHz \S+ dBV 365 MHz \S+ dBV 375 MHz (\S+) dBV} $line -> case low high]} {
             set level($name,$case) [list $low $high]
         }
+        if {[string match "error:*" $line]} {
+            say "  $name: $line"
+        }
     }
-    if {[catch {close $channel} message]} {
-        say "error: run $name failed: $message"
-        exit 1
-    }
-    say "finished $name"
+    close $channel
 }
 
 # Compare the IM3 bins

@@ -110,42 +110,27 @@ proc test {} {
     lassign [capture signoff run $::config] status text
     set signed [clock seconds]
 
-    set faults [fault_seconds]
+    # Take the rows' and faults' times from the checks' own summary lines
+    set rows ""
+    set faults ""
+    foreach line [split $text \n] {
+        if {[regexp {^\S+\s+spec\s.*, ([0-9.]+) s$} $line -> seconds]} { set rows $seconds }
+        if {[regexp {^\S+\s+faults\s.*, ([0-9.]+) s$} $line -> seconds]} { set faults $seconds }
+    }
     say ""
     say "CI time by phase"
     say [format "  %-22s %s" build [minutes [expr {$built - $start}]]]
     say [format "  %-22s %s" tests [minutes [expr {$tested - $built}]]]
-    if {$faults ne ""} {
-        say [format "  %-22s %s" "sign-off rows" [minutes [expr {$signed - $tested - $faults}]]]
-        say [format "  %-22s %s" faults [minutes $faults]]
-    } else {
-        say [format "  %-22s %s" "sign-off rows and faults" [minutes [expr {$signed - $tested}]]]
+    foreach {name seconds} [list "sign-off rows" $rows faults $faults] {
+        if {$seconds eq ""} {
+            say [format "  %-22s %s" $name "not reported by signoff"]
+        } else {
+            say [format "  %-22s %s" $name [minutes $seconds]]
+        }
     }
+    say [format "  %-22s %s" "sign-off in all" [minutes [expr {$signed - $tested}]]]
     say [format "  %-22s %s" total [minutes [expr {$signed - $start}]]]
     if {$status} { exit $status }
-}
-
-# Time spent on planted faults, from the fault copies' folders
-proc fault_seconds {} {
-    set folders [glob -nocomplain -type d build/signoff/mauve/faults/* build/signoff/mauve/fault*]
-    if {![llength $folders]} { return "" }
-    set total 0
-    foreach folder $folders {
-        set times {}
-        foreach file [glob -nocomplain -directory $folder -type f *] {
-            lappend times [file mtime $file]
-        }
-        foreach sub [glob -nocomplain -directory $folder -type d *] {
-            foreach file [glob -nocomplain -directory $sub -type f *] {
-                lappend times [file mtime $file]
-            }
-        }
-        if {[llength $times] > 1} {
-            set times [lsort -integer $times]
-            incr total [expr {[lindex $times end] - [file mtime $folder] > 0 ? [lindex $times end] - [lindex $times 0] : 0}]
-        }
-    }
-    return $total
 }
 
 switch -- [lindex $argv 0] {

@@ -1,0 +1,69 @@
+# Measurement script helpers
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc finite {x} {
+    if {![string is double -strict $x]} {
+        return 0
+    }
+    if {[catch {expr {abs($x) < Inf}} result]} {
+        return 0
+    }
+    return $result
+}
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Parse -dir and the numeric options given as name, default and value label
+# The run folder defaults to SIGNOFF_DIR. Returns a dict of dir and every option.
+proc parse_options {arguments numeric} {
+    global env
+    set options [dict create dir ""]
+    if {[info exists env(SIGNOFF_DIR)]} {
+        dict set options dir $env(SIGNOFF_DIR)
+    }
+    set usage "-dir DIR"
+    foreach {name default label} $numeric {
+        dict set options $name $default
+        append usage " and -$name $label"
+    }
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {[llength $arguments] == 0} {
+            fail "option $option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        set name [string range $option 1 end]
+        if {$option eq "-dir"} {
+            dict set options dir $value
+        } elseif {[string index $option 0] eq "-" && $name ne "dir" && [dict exists $options $name]} {
+            if {![is_number $value] || ![finite $value]} {
+                fail "$option needs a number, got '$value'"
+            }
+            dict set options $name $value
+        } else {
+            fail "unknown option $option (use $usage)"
+        }
+    }
+    if {[dict get $options dir] eq ""} {
+        fail "no run folder: set SIGNOFF_DIR or pass -dir DIR"
+    }
+    return $options
+}
+
+# Read a whole file of the run folder
+proc read_run_file {dir name} {
+    set path [file join $dir $name]
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}

@@ -25,7 +25,33 @@ with the test that covers each.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, from
+`signoff run signoff/mauve.toml` (its run folder is build/signoff/mauve), bench
+named in the last column. Nothing is extracted yet, and the model is not
+written. The noise figure is an estimate from .noise with the LO frozen.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| High-range conversion gain | at least 8 dB | 9.75 dB | 10.41 dB | 8.95 dB | twotone |
+| Range step (high minus low) | 5 to 7 dB at tt, 4 to 8 dB | 6.26 dB | 6.29 dB | 6.10 dB | twotone |
+| IIP3, low range, -26 dBm per tone | at least 0 dBm | 19.5 dBm | 8.5 dBm | 11.9 dBm | twotone |
+| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 17.7 dB | 11.1 dB | 16.4 dB | twotone |
+| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 15.1 to 17.9 dB (7 samples, see below) | | | twotone |
+| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.81 dB | 0.86 dB | 0.80 dB | twotone |
+| SSB noise figure, high range, at 85 C | at most 14 dB | 13.53 dB | 14.04 dB (missed) | 13.05 dB | noise |
+| Supply power | at most 24 mW at tt | 9.73 mW | | | power |
+| Auxiliary share of the supply current | at most 20% | 3.9% | 3.9% | 3.9% | power |
+| Least input resistance through the match | at least 0 ohm | 1.18 ohm | 1.14 ohm | 1.21 ohm | stability |
+| Kick decay, common mode (differential is over 80 dB) | | 37.2 dB | 37.4 dB | 37.0 dB | stability |
+| P1dB, path on against off (stretch) | at most 1 dB | 1.76 dB | 2.00 dB | 1.69 dB | p1db |
+| VDD minus the IF common mode, either range | 0.53 to 0.66 V | 0.599 V | 0.658 V | 0.531 V | twotone |
+| IF common mode, low minus high range | within 20 mV | under 5 uV | under 5 uV | under 5 uV | twotone |
+| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.28 V | 0.17 V | 0.42 V | twotone |
+
+The mismatch row is open: sample 8 cancels the low-range IM3 by 39 dB, and its
+run fails the two-tone bench's floor check, so only seven samples give figures.
+The noise figure at ss_cold and 85 C is 0.04 dB over its limit. Both stand in
+signoff/pending with the rest of the open items.
 
 ## Pins
 
