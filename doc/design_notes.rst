@@ -171,7 +171,7 @@ The noise figure at ss_cold
    to 0.62 and the reduction at tt to 8.2 dB. Arms of 7.5 kohm with the
    auxiliary current raised to 80 uA gave 14.05 dB. A third 198 ohm segment in
    R_A (66 ohm) gave 14.06 dB. The auxiliary pair's own noise rises with every
-   change that restores its IM3, so the row stays open for the corner issue.
+   change that restores its IM3, so the row stays open until the corners are designed.
 
 Convergence record
 ------------------

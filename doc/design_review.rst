@@ -105,7 +105,7 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Per-side polynomials with the capacitances as elements from a block
        .ac, and a check of the complex a3/a1 against a block two-tone run.
-     - Not yet. The model issue adds the model bench and model_agreement.
+     - Not yet. The model bench and model_agreement come with the model.
    * - 10
      - The CPU budget left out faults and extraction.
      - Schematic rows alone were estimated at 18 minutes on 8 cores.
