@@ -180,3 +180,32 @@ Convergence record
 lower, and with the maximum step halved and reltol cut tenfold, and prints how
 far each IM3 bin moves.
 
+The record below is from ``make convergence`` on the schematic at tt. Each
+column is the IM3 bin level in dBV. The quiet and fine runs failed the floor
+check (6.7 and 12.0 dB of margin), which the record reports and reads past.
+
+==========  ====  =========  =========  =======  ==========
+Case        Bin   Base dBV   Quiet dBV  Fall dB  Fine move
+==========  ====  =========  =========  =======  ==========
+high_on     345   -101.69    -132.58    30.89    -0.36 dB
+high_on     375   -100.84    -131.16    30.32    -0.49 dB
+high_off    345   -83.17     -113.52    30.35    +0.01 dB
+high_off    375   -83.17     -113.57    30.40    +0.01 dB
+low_on      345   -128.51    -143.58    15.07    -5.68 dB
+low_on      375   -123.41    -143.36    19.95    -5.07 dB
+low_off     345   -90.94     -121.20    30.26    +0.04 dB
+low_off     375   -90.95     -121.26    30.31    +0.01 dB
+==========  ====  =========  =========  =======  ==========
+
+Every bin of the high range and of the low range with the auxiliary path off
+falls within 0.9 dB of 30 dB and moves less than 0.5 dB with the finer
+settings, so the IM3 reduction at tt (17.7 dB, set by the high range) and the
+path-off levels are converged. The high_on 345 MHz bin falls 30.89 dB, 0.39 dB
+more than the 0.5 dB aim allows. The low range with the path on is not
+converged: it is cancelled by more than 30 dB, it moves about 5 dB with the
+finer settings, and 10 dB less tone power takes it to the floor. The low-range
+IIP3 (19.5 dBm at tt) rests on it and is therefore a lower bound, because the
+finer run puts the IM3 lower. The floor run's 18 dB margin did not show this,
+because the floor run with one tone carries less numerical error than the
+two-tone runs with the auxiliary path cancelling.
+

@@ -50,7 +50,10 @@ written. The noise figure is an estimate from .noise with the LO frozen.
 
 The mismatch row is open: sample 8 cancels the low-range IM3 by 39 dB, and its
 run fails the two-tone bench's floor check, so only seven samples give figures.
-The noise figure at ss_cold and 85 C is 0.04 dB over its limit. Both stand in
+The noise figure at ss_cold and 85 C is 0.04 dB over its limit. The low-range
+IIP3 rests on an IM3 bin that is cancelled by more than 30 dB and is not
+converged (it moves about 5 dB with half the step), so it is a lower bound. The
+IM3 reduction, set by the high range, moves less than 0.5 dB. Both stand in
 signoff/pending with the rest of the open items.
 
 ## Pins
