@@ -67,3 +67,28 @@ proc read_run_file {dir name} {
     close $channel
     return $text
 }
+
+# Read a table of numbers, skipping blank and '#' lines
+# Returns a list of line number and fields, each line with exactly count numbers.
+proc read_number_table {path text count expected} {
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $trimmed]
+        if {[llength $fields] != $count} {
+            fail "$path line $line_number: expected $expected, got '$trimmed'"
+        }
+        foreach field $fields {
+            if {![is_number $field] || ![finite $field]} {
+                fail "$path line $line_number: '$field' is not a finite number"
+            }
+        }
+        lappend rows [list $line_number $fields]
+    }
+    return $rows
+}

@@ -14,22 +14,8 @@ set path [file join $dir nf_bands.txt]
 set text [read_run_file $dir nf_bands.txt]
 
 set rows {}
-set line_number 0
-foreach line [split $text \n] {
-    incr line_number
-    set trimmed [string trim $line]
-    if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-        continue
-    }
-    set fields [regexp -all -inline {\S+} $trimmed]
-    if {[llength $fields] != 6} {
-        fail "$path line $line_number: expected six numbers, got '$trimmed'"
-    }
-    foreach field $fields {
-        if {![is_number $field] || ![finite $field]} {
-            fail "$path line $line_number: '$field' is not a finite number"
-        }
-    }
+foreach row [read_number_table $path $text 6 {six numbers}] {
+    lassign $row line_number fields
     lassign $fields frequency n total load source h2
     if {abs($n - round($n)) > 1e-6 || round($n) ni {0 1 3 5 7}} {
         fail "$path line $line_number: harmonic '$n' is not 0, 1, 3, 5 or 7"

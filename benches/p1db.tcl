@@ -17,22 +17,8 @@ foreach {aux name} $names {
     set powers($name) {}
     set gains($name) {}
 }
-set line_number 0
-foreach line [split $text \n] {
-    incr line_number
-    set trimmed [string trim $line]
-    if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-        continue
-    }
-    set fields [regexp -all -inline {\S+} $trimmed]
-    if {[llength $fields] != 3} {
-        fail "$path line $line_number: expected three numbers (aux power_dbm gain_db), got '$trimmed'"
-    }
-    foreach field $fields {
-        if {![is_number $field] || ![finite $field]} {
-            fail "$path line $line_number: '$field' is not a finite number"
-        }
-    }
+foreach row [read_number_table $path $text 3 {three numbers (aux power_dbm gain_db)}] {
+    lassign $row line_number fields
     lassign $fields aux power gain
     if {$aux != 0 && $aux != 1} {
         fail "$path line $line_number: aux '$aux' is not 0 or 1"
