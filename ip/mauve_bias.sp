@@ -47,7 +47,7 @@ XMP2 PA PG VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=1 nf=14 ad=20.3 as=23.2 pd=14
 * which the mirror can spare
 XMPS VTA ENB PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * copy of one auxiliary input device at VGM, so the replica tail's drain sits where the real one does
-XMAC VTA VGM AS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMAC VTA VGM AS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.42 ps=28.84
 * same 10/2 as each auxiliary tail, 1:1
 XMA AS VTA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pull the tail gates down when disabled

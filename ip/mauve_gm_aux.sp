@@ -2,9 +2,10 @@
 .subckt mauve_gm_aux IN_P IN_N OUT_P OUT_N VTA VSS
 
 * input pair, drains crossed to the summing nodes
-* 20/0.15 at 70 uA is a small pair with a large IM3 per unit fundamental, so little fundamental is lost
-XM1 OUT_N IN_P S_P VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
-XM2 OUT_P IN_N S_N VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
+* 14/0.15 at 70 uA is a small pair with a large IM3 per unit fundamental, so little
+* fundamental is lost, and its gate capacitance loads the lattice lightly
+XM1 OUT_N IN_P S_P VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=7.42 ps=14.84
+XM2 OUT_P IN_N S_N VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=7.42 ps=14.84
 
 * source degeneration R_A
 * about 100 ohm in two parallel segments, set with the lattice from the IM3 balance at typical
