@@ -56,9 +56,9 @@ Block            Devices                                                        
 ===============  =============================================================  ====================
 mauve_gm_main    NMOS pair 160/0.15, 1.8 pF gate-source MIM, 20 kohm gate       2.0 mA per side
                  bias from VGM, split tails 400/0.5 over 100 ohm poly
-mauve_phase      lattice: 6 kohm res_high_po series arms, 21 fF MIM cross       lag about 90 deg,
+mauve_phase      lattice: 7 kohm res_high_po series arms, 17 fF MIM cross       lag about 90 deg,
                  arms, aux gate DC through the series arms                      input load > 2 kohm
-mauve_gm_aux     NMOS pair 20/0.15, R_A 100 ohm between the sources, split      70 uA per side
+mauve_gm_aux     NMOS pair 14/0.15, R_A 100 ohm between the sources, split      70 uA per side
                  tails 10/2 gated by VTA, drains crossed onto SUM
 mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 291 ohm res_high_po       load drop about
                  loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      0.6 V
@@ -71,8 +71,10 @@ mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    
 
 The auxiliary current is set from the IM3 balance, not from a share of the main
 current. The main path's IM3 at the summing nodes is about 0.55 uA per side
-pair at -26 dBm per tone. A 20/0.15 pair at 70 uA per side with 100 ohm between
-its sources matches it with a fundamental ratio r of about 0.05. A pair at 0.3
+pair at -26 dBm per tone. A 14/0.15 pair at 70 uA per side with 100 ohm between
+its sources matches it with a fundamental ratio r of about 0.05. Its gate
+capacitance is the largest load on the lattice, so a smaller pair keeps more of
+the lattice's gain, and the lattice arms can be higher for less noise. A pair at 0.3
 to 0.4 mA per side with 1 kohm between its sources made about 20 times too
 little IM3, and without degeneration and with its input attenuated it would
 lose about 2.2 dB of gain, over the 1.5 dB that the specification allows.
@@ -94,14 +96,14 @@ Item                 Typical design                        Limit
 Supply current       main 4.0, aux 0.14, LO buffer 1.0,    24 mW at typical
                      bias 0.22, total about 5.4 mA
 Auxiliary share      about 4%                              20% at every corner
-High-range gain      about 9.7 dB                          8 dB at every corner
+High-range gain      about 9.8 dB                          8 dB at every corner
 Range step           about 6 dB                            5 to 7 dB at typical,
                                                            4 to 8 dB at every corner
-IM3 reduction        about 18 dB at typical                12 dB at typical, 6 dB at
+IM3 reduction        about 14 dB at typical                12 dB at typical, 6 dB at
                                                            every corner and over mismatch
 Gain loss            about 0.8 dB (lattice loading and     1.5 dB at typical
                      r of about 0.05)
-SSB NF, 85 C         about 13.5 dB                         14 dB
+SSB NF, 85 C         about 13.4 dB at tt, 14 dB at ss_cold                         14 dB
 ===================  ====================================  ==============================
 
 Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.40 to 0.45 V, set by the
