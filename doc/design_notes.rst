@@ -23,19 +23,20 @@ and the summing nodes held at 0.75 V:
 Figure                     tt           Meaning
 =========================  ===========  ==============================================
 main_fund_phase_deg        -89.2 deg    main drain current against the pin voltage
-main_im3_phase_deg         80.6 deg     IM3 at 855 MHz against the pin's 2 x 865 - 875
-                                        term, so IM3 sits 170 deg from the fundamental
-lattice_lag_deg            90.7 deg     lattice output against its input, loaded
-lattice_gain               0.69         the same, magnitude
-main_fund_ua               442 uA       differential, per tone, at -26 dBm
-main_im3_ua                0.55 uA      differential, at 855 MHz
+main_im3_phase_deg         80.2 deg     IM3 at 855 MHz against the pin's 2 x 865 - 875
+                                        term, so IM3 sits 169 deg from the fundamental
+lattice_lag_deg            89.8 deg     lattice output against its input, loaded
+lattice_gain               0.73         the same, magnitude
+main_fund_ua               444 uA       differential, per tone, at -26 dBm
+main_im3_ua                0.56 uA      differential, at 855 MHz
 =========================  ===========  ==============================================
 
 The auxiliary IM3 lands in antiphase with the main IM3 when the lattice lags by
 the main IM3's own lead over a compressive stage plus the auxiliary pair's small
-lag, about 91 deg in all. The cross-arm capacitors were set to 3.1 x 3.1 um from
-a sweep of the pre-quad sum (summing nodes on DC sources): 30 fF left a 9 deg
-error and 22 fF about 1 deg.
+lag, about 91 deg in all. The cross-arm capacitors were first set from a sweep
+of the pre-quad sum (summing nodes on DC sources), where 30 fF left a 9 deg
+error and 22 fF about 1 deg, and then trimmed in the whole mixer to 2.9 x 2.9 um
+with the 7 kohm arms.
 
 Cancellation budget
 -------------------
@@ -52,29 +53,30 @@ Term                   tt          ss_cold     ff_hot
 =====================  ==========  ==========  ==========
 R_A (two 198 ohm       99 ohm      about +14%  about -15%
 segments)                          (res high)  (res low)
-Lattice lag            90.7 deg    101.4 deg   78.9 deg
-Lattice gain           0.690       0.675       0.718
+Lattice lag            89.8 deg    101.0 deg   77.5 deg
+Lattice gain           0.731       0.717       0.756
 Main fundamental       -89.2 deg   -91.1 deg   -86.7 deg
 phase
-Main IM3 phase         80.2 deg    79.7 deg    78.3 deg
-Main IM3 at SUM        0.55 uA     0.61 uA     0.56 uA
-a, high range          0.90        0.99        0.94
-e, high range          +3.7 to     +13.4 to    -5.9 to
-                       +5.3 deg    +16.0 deg   -4.4 deg
-a, low range           1.01        1.14        1.02 to 1.03
-e, low range           +0.5 to     +9.0 to     -8.5 to
-                       +1.1 deg    +10.5 deg   -7.6 deg
-IM3 reduction (worse)  17.7 dB     11.1 dB     16.4 dB
+Main IM3 phase         80.2 deg    79.6 deg    78.3 deg
+Main IM3 at SUM        0.56 uA     0.62 uA     0.57 uA
+a, high range          0.82        0.89 to     0.84 to
+                                   0.90        0.85
+e, high range          +2.7 to     +12.9 to    -7.2 to
+                       +4.3 deg    +15.3 deg   -5.7 deg
+a, low range           0.92        1.03        0.92 to 0.93
+e, low range           -0.1 to     +8.7 to     -9.8 to
+                       +0.5 deg    +10.2 deg   -8.9 deg
+IM3 reduction (worse)  14.3 dB     11.3 dB     14.2 dB
 =====================  ==========  ==========  ==========
 
 The lattice's RC spread dominates. With res and cap both high at ss_cold the lag
-grows by 10.7 deg and e follows it, and at ff_hot it shrinks by 11.8 deg. The
+grows by 11.2 deg and e follows it, and at ff_hot it shrinks by 12.3 deg. The
 amplitude term stays within 0.9 to 1.15 over the corners, so a corner design
 that holds the lag (for example a lattice resistor that tracks the auxiliary
 bias) would recover most of the corner reduction. The auxiliary mirror's error
 is under 3.3% at every corner in the bias bench.
 
-The high range balances at a lower a than the low range (0.90 against 1.01 at
+The high range balances at a lower a than the low range (0.82 against 0.92 at
 tt) because part of its IM3 arises after the quad, where the IF swing is 6 dB
 larger, and the auxiliary path cannot cancel it.
 
@@ -150,8 +152,11 @@ The floor check was held to the wrong bins
    no figure rests on that bin. The check now holds the floor 15 dB under the
    bins that set a figure: the larger low-range bin, which sets the IIP3, and the
    path-on bin of the smallest reduction. The case that encoded the old rule
-   stays in the tests as a listed miss. Sample 8 still fails the check, because
-   its larger low-range bin lies only 10.2 dB over the floor run's 375 MHz bin.
+   stays in the tests as a listed miss. Sample 8 still failed the check, because
+   its larger low-range bin lay only 10.2 dB over the floor run's 375 MHz bin.
+   With the 7 kohm lattice and the 14/0.15 pair (see the noise figure below) the
+   low range no longer cancels that deeply, and every sample passes with at
+   least 27.0 dB of margin.
 
 The 375 MHz floor bin
    The floor run's 375 MHz bin sits near -141 dBV at tt (about -108 dBc). It
@@ -164,14 +169,18 @@ The 375 MHz floor bin
    found yet, and it limits how deep a cancellation the bench can verify.
 
 The noise figure at ss_cold
-   The noise bench gives 14.04 dB at ss_cold and 85 C against the 14 dB limit
-   (13.53 dB at tt). Three attempts were recorded on scratch copies of the
-   cells. Lattice series arms of 9 kohm with 14 fF cross arms gave 13.82 dB, but
-   the heavier relative load of the auxiliary gates cut the auxiliary IM3 ratio
-   to 0.62 and the reduction at tt to 8.2 dB. Arms of 7.5 kohm with the
-   auxiliary current raised to 80 uA gave 14.05 dB. A third 198 ohm segment in
-   R_A (66 ohm) gave 14.06 dB. The auxiliary pair's own noise rises with every
-   change that restores its IM3, so the row stays open until the corners are designed.
+   With 6 kohm lattice arms and a 20/0.15 auxiliary pair, the noise bench gave
+   14.04 dB at ss_cold and 85 C against the 14 dB limit (13.53 dB at tt). Four
+   attempts were recorded on scratch copies of the cells. Arms of 9 kohm with
+   14 fF cross arms gave 13.82 dB, but the relatively heavier load of the
+   auxiliary gates cut the auxiliary IM3 ratio to 0.62 and the reduction at tt
+   to 8.2 dB. Arms of 7.5 kohm with the auxiliary current raised to 80 uA gave
+   14.05 dB, and a third 198 ohm segment in R_A (66 ohm) gave 14.06 dB, because
+   the auxiliary pair's own noise rises with every change that restores its IM3.
+   Arms of 7 kohm with a 14/0.15 pair, whose smaller gate loads the lattice
+   less, gave 13.98 dB with a reduction of 14.3 dB at tt, and that is the design
+   now. The noise figure has only 0.02 dB of margin at ss_cold, and the typical
+   reduction dropped from 17.7 to 14.3 dB in the trade.
 
 Convergence record
 ------------------
@@ -181,31 +190,28 @@ lower, and with the maximum step halved and reltol cut tenfold, and prints how
 far each IM3 bin moves.
 
 The record below is from ``make convergence`` on the schematic at tt. Each
-column is the IM3 bin level in dBV. The quiet and fine runs failed the floor
-check (6.7 and 12.0 dB of margin), which the record reports and reads past.
+column is the IM3 bin level in dBV. The quiet run failed the floor check (3.3 dB
+of margin, because the floor falls 10 dB while the IM3 falls 30 dB), which the
+record reports and reads past.
 
 ==========  ====  =========  =========  =======  ==========
 Case        Bin   Base dBV   Quiet dBV  Fall dB  Fine move
 ==========  ====  =========  =========  =======  ==========
-high_on     345   -101.69    -132.58    30.89    -0.36 dB
-high_on     375   -100.84    -131.16    30.32    -0.49 dB
-high_off    345   -83.17     -113.52    30.35    +0.01 dB
-high_off    375   -83.17     -113.57    30.40    +0.01 dB
-low_on      345   -128.51    -143.58    15.07    -5.68 dB
-low_on      375   -123.41    -143.36    19.95    -5.07 dB
-low_off     345   -90.94     -121.20    30.26    +0.04 dB
-low_off     375   -90.95     -121.26    30.31    +0.01 dB
+high_on     345   -97.56     -128.85    31.29    -0.04 dB
+high_on     375   -97.38     -128.69    31.31    -0.09 dB
+high_off    345   -83.07     -113.26    30.19    +0.01 dB
+high_off    375   -83.06     -113.27    30.21    -0.01 dB
+low_on      345   -112.31    -147.91    35.60    +0.46 dB
+low_on      375   -112.53    -153.60    41.07    +0.33 dB
+low_off     345   -90.83     -120.94    30.11    +0.04 dB
+low_off     375   -90.84     -121.07    30.23    +0.01 dB
 ==========  ====  =========  =========  =======  ==========
 
-Every bin of the high range and of the low range with the auxiliary path off
-falls within 0.9 dB of 30 dB and moves less than 0.5 dB with the finer
-settings, so the IM3 reduction at tt (17.7 dB, set by the high range) and the
-path-off levels are converged. The high_on 345 MHz bin falls 30.89 dB, 0.39 dB
-more than the 0.5 dB aim allows. The low range with the path on is not
-converged: it is cancelled by more than 30 dB, it moves about 5 dB with the
-finer settings, and 10 dB less tone power takes it to the floor. The low-range
-IIP3 (19.5 dBm at tt) rests on it and is therefore a lower bound, because the
-finer run puts the IM3 lower. The floor run's 18 dB margin did not show this,
-because the floor run with one tone carries less numerical error than the
-two-tone runs with the auxiliary path cancelling.
-
+Every bin moves less than 0.5 dB with the step halved and reltol cut tenfold,
+so the two-tone figures at tt are converged. With the auxiliary path off, IM3
+falls 30.1 to 30.2 dB for tones 10 dB lower, as a third-order product should.
+With the path on it falls 31.3 dB in the high range and 35.6 to 41.1 dB in the
+low range, which misses the 0.5 dB aim. The cancelled residual is not a pure
+third-order term: the third-order parts cancel, and what is left carries
+fifth-order terms, which fall faster with the tone power. That part of the
+record stays open.

@@ -28,7 +28,7 @@ Figures are from the schematic at tt unless a row says otherwise.
      - Auxiliary drains crossed onto the summing nodes, and an RC lattice lag
        set from a block run of the main path.
      - main_phase bench (main fundamental -89.2 deg, IM3 80.2 deg against the
-       pin's third-order term, lattice lag 90.7 deg) and the twotone rows.
+       pin's third-order term, lattice lag 89.8 deg) and the twotone rows.
    * - 2
      - The cancellation tolerance was a box and left out the largest term.
      - Inside the old box, a = 1.4 with 25 deg leaves a residual of 0.65
@@ -48,7 +48,7 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Row input_passive through the match at the board's RF port, both
        modes, both LO states, AUX_EN high and low, with a kick transient.
-     - stability bench: min_rin_ohm 1.18 ohm at tt and 1.14 ohm at ss_cold
+     - stability bench: min_rin_ohm 1.16 ohm at tt and 1.12 ohm at ss_cold
        (common mode, near 870 MHz), kick decay 37.2 dB in common mode. The
        margin rests on the match inductor's loss.
    * - 4
@@ -61,7 +61,7 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Current set from the simulated IM3 balance: 70 uA per side with
        100 ohm between the sources, fundamental ratio about 0.05.
-     - twotone rows (reduction 17.7 dB, gain loss 0.81 dB at tt) and the power
+     - twotone rows (reduction 14.3 dB, gain loss 0.79 dB at tt) and the power
        bench (aux share 3.9%).
    * - 5
      - The planted mirror fault was not caught.
@@ -132,7 +132,7 @@ Figures are from the schematic at tt unless a row says otherwise.
      - Switches widened to 36/0.15 and the LO buffer scaled by 1.5 to keep its
        edges. The buffer's measured crossing is 1.41 V, so the review's second
        case (a crossing under 0.85 V) did not hold.
-     - Row sum_headroom: 0.17 V at ss_cold after the fix. IM3 reduction 11.1 dB
+     - Row sum_headroom: 0.17 V at ss_cold after the fix. IM3 reduction 11.3 dB
        there.
    * - 13
      - The low-range PMOS switch was off at ss_cold (review of the changed
@@ -171,9 +171,10 @@ Figures are from the schematic at tt unless a row says otherwise.
        would cut the reduction at tt to about 10 dB.
      - moderate
      - Not yet. Lower lattice arms lower the sensitivity but raise the noise
-       figure, which has no margin at ss_cold (9 kohm arms gave 0.2 dB less
-       noise but cut the auxiliary IM3 ratio to 0.62). The estimated 5 fF wire
-       load per auxiliary gate is in mauve_core.
+       figure, which has 0.02 dB of margin at ss_cold. The arms went from 6 to
+       7 kohm with a smaller auxiliary pair, whose lighter gate keeps more of
+       the lattice's gain. The estimated 5 fF wire load per auxiliary gate is in
+       mauve_core.
      - Not yet: the extracted core, which will show the real wire load. Listed
        in signoff/pending.
    * - 17

@@ -32,29 +32,28 @@ written. The noise figure is an estimate from .noise with the LO frozen.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| High-range conversion gain | at least 8 dB | 9.75 dB | 10.41 dB | 8.95 dB | twotone |
-| Range step (high minus low) | 5 to 7 dB at tt, 4 to 8 dB | 6.26 dB | 6.29 dB | 6.10 dB | twotone |
-| IIP3, low range, -26 dBm per tone | at least 0 dBm | 19.5 dBm | 8.5 dBm | 11.9 dBm | twotone |
-| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 17.7 dB | 11.1 dB | 16.4 dB | twotone |
-| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 15.1 to 17.9 dB (7 samples, see below) | | | twotone |
-| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.81 dB | 0.86 dB | 0.80 dB | twotone |
-| SSB noise figure, high range, at 85 C | at most 14 dB | 13.53 dB | 14.04 dB (missed) | 13.05 dB | noise |
+| High-range conversion gain | at least 8 dB | 9.81 dB | 10.47 dB | 9.02 dB | twotone |
+| Range step (high minus low) | 5 to 7 dB at tt, 4 to 8 dB | 6.26 dB | 6.30 dB | 6.11 dB | twotone |
+| IIP3, low range, -26 dBm per tone | at least 0 dBm | 13.9 dBm | 9.7 dBm | 11.1 dBm | twotone |
+| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 14.3 dB | 11.3 dB | 14.2 dB | twotone |
+| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 12.0 to 14.6 dB | | | twotone |
+| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.79 dB | | | twotone |
+| SSB noise figure, high range, at 85 C | at most 14 dB | 13.48 dB | 13.98 dB | 13.01 dB | noise |
 | Supply power | at most 24 mW at tt | 9.73 mW | | | power |
 | Auxiliary share of the supply current | at most 20% | 3.9% | 3.9% | 3.9% | power |
-| Least input resistance through the match | at least 0 ohm | 1.18 ohm | 1.14 ohm | 1.21 ohm | stability |
-| Kick decay, common mode (differential is over 80 dB) | | 37.2 dB | 37.4 dB | 37.0 dB | stability |
-| P1dB, path on against off (stretch) | at most 1 dB | 1.76 dB | 2.00 dB | 1.69 dB | p1db |
+| Least input resistance through the match | at least 0 ohm | 1.16 ohm | 1.12 ohm | 1.18 ohm | stability |
+| Kick decay, common mode (differential is over 80 dB) | | 37.2 dB | 37.4 dB | 36.9 dB | stability |
+| P1dB, path on against off (stretch) | at most 1 dB | 1.69 dB | 1.92 dB | 1.59 dB | p1db |
 | VDD minus the IF common mode, either range | 0.53 to 0.66 V | 0.599 V | 0.658 V | 0.531 V | twotone |
 | IF common mode, low minus high range | within 20 mV | under 5 uV | under 5 uV | under 5 uV | twotone |
-| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.28 V | 0.17 V | 0.42 V | twotone |
+| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.28 V | 0.17 V | 0.41 V | twotone |
 
-The mismatch row is open: sample 8 cancels the low-range IM3 by 39 dB, and its
-run fails the two-tone bench's floor check, so only seven samples give figures.
-The noise figure at ss_cold and 85 C is 0.04 dB over its limit. The low-range
-IIP3 rests on an IM3 bin that is cancelled by more than 30 dB and is not
-converged (it moves about 5 dB with half the step), so it is a lower bound. The
-IM3 reduction, set by the high range, moves less than 0.5 dB. Both stand in
-signoff/pending with the rest of the open items.
+Every binding row that runs on transistors is met at every corner on the
+schematic. The noise figure at ss_cold has 0.02 dB of margin. The stretch row
+on P1dB is missed, because the auxiliary path raises the low-range P1dB by about
+1.7 dB. A recorded convergence run (`make convergence`) shows every IM3 bin moving
+less than 0.5 dB with the time step halved and reltol cut tenfold. The model rows wait for the model, and signoff/pending
+lists them with the rest of the open items.
 
 ## Pins
 
@@ -101,8 +100,9 @@ make test     # measurement tests, then signoff run on signoff/mauve.toml, timed
 ```
 
 `.ci/run` installs what is missing (Debian packages) and runs `make test`.
-`make convergence` records, outside CI, that IM3 falls 30 dB for tones 10 dB
-lower and stays put with the time step halved and reltol cut tenfold.
+`make convergence` runs the two-tone testbench outside CI with both tones 10 dB
+lower and with the time step halved and reltol cut tenfold, and prints how far
+each IM3 bin moves. Its last record is in doc/design_notes.rst.
 
 ## Open items
 
