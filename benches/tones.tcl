@@ -168,18 +168,16 @@ set figure(range_step_db) [expr {$figure(gain_high_db) - $figure(gain_low_db)}]
 set figure(gain_loss_db) [expr {max([gain high_off] - [gain high_on], [gain low_off] - [gain low_on])}]
 
 # Take the worst IM3 reduction
-set reductions {}
 set deciding_bin {}
 foreach range {high low} {
     foreach bin $products {
         set reduction [expr {$level(${range}_off,$bin) - $level(${range}_on,$bin)}]
-        if {![llength $reductions] || $reduction < [tcl::mathfunc::min {*}$reductions]} {
+        if {$deciding_bin eq "" || $reduction < $figure(im3_reduction_db)} {
+            set figure(im3_reduction_db) $reduction
             set deciding_bin ${range}_on,$bin
         }
-        lappend reductions $reduction
     }
 }
-set figure(im3_reduction_db) [tcl::mathfunc::min {*}$reductions]
 
 # Split the auxiliary path's IM3 from the main path's
 # The ratio is (on - off) / -off: a is its magnitude and e its phase, so a

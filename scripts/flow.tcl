@@ -10,18 +10,22 @@ proc say {text} {
     flush stdout
 }
 
+# Exit status of a failed child, 1 where it did not run
+proc child_status {result options} {
+    set errorcode [dict get $options -errorcode]
+    if {[lindex $errorcode 0] eq "CHILDSTATUS"} {
+        return [lindex $errorcode 2]
+    }
+    say "error: $result"
+    return 1
+}
+
 # Run a command with its output shown, and return its exit status
 proc run {args} {
     say "+ [join $args]"
     set status 0
     if {[catch {exec {*}$args >@ stdout 2>@ stderr} result options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code eq "CHILDSTATUS"} {
-            set status [lindex [dict get $options -errorcode] 2]
-        } else {
-            say "error: $result"
-            set status 1
-        }
+        set status [child_status $result $options]
     }
     return $status
 }
@@ -37,8 +41,7 @@ proc capture {args} {
         append text $line\n
     }
     if {[catch {close $channel} result options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+        set status [child_status $result $options]
     }
     return [list $status $text]
 }

@@ -88,6 +88,30 @@ proc run_script {script args} {
     return [dict create status $status output $output]
 }
 
+# Table helpers of the post-script tests
+# The table's file name is the calling test file's own table_file variable.
+proc table_dir {name} {
+    set file [set [uplevel 1 {namespace current}]::table_file]
+    set dir [scratch_dir]
+    file copy [file join tests cases $name] [file join $dir $file]
+    return $dir
+}
+
+proc read_table {dir} {
+    set file [set [uplevel 1 {namespace current}]::table_file]
+    set channel [open [file join $dir $file] r]
+    set text [read -nonewline $channel]
+    close $channel
+    return $text
+}
+
+proc write_table {dir text} {
+    set file [set [uplevel 1 {namespace current}]::table_file]
+    set channel [open [file join $dir $file] w]
+    puts $channel $text
+    close $channel
+}
+
 # Read one judged figure from the output
 proc figure {result name} {
     set values [regexp -all -inline -line "^$name = (\\S+)\$" [dict get $result output]]

@@ -2,25 +2,7 @@
 
 variable script benches/noise_figure.tcl
 
-# Place a table as nf_bands.txt in a fresh folder
-proc table_dir {name} {
-    set dir [scratch_dir]
-    file copy [file join tests cases $name] [file join $dir nf_bands.txt]
-    return $dir
-}
-
-proc read_table {dir} {
-    set channel [open [file join $dir nf_bands.txt] r]
-    set text [read -nonewline $channel]
-    close $channel
-    return $text
-}
-
-proc write_table {dir text} {
-    set channel [open [file join $dir nf_bands.txt] w]
-    puts $channel $text
-    close $channel
-}
+variable table_file nf_bands.txt
 
 # Known answers
 case "noise: equal source noise in every band gives pi^2/4" {

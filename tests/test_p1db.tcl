@@ -2,25 +2,7 @@
 
 variable script benches/p1db.tcl
 
-# Place a table as p1db.txt in a fresh folder
-proc table_dir {name} {
-    set dir [scratch_dir]
-    file copy [file join tests cases $name] [file join $dir p1db.txt]
-    return $dir
-}
-
-proc read_table {dir} {
-    set channel [open [file join $dir p1db.txt] r]
-    set text [read -nonewline $channel]
-    close $channel
-    return $text
-}
-
-proc write_table {dir text} {
-    set channel [open [file join $dir p1db.txt] w]
-    puts $channel $text
-    close $channel
-}
+variable table_file p1db.txt
 
 # Exchange the aux column of every data line
 proc swap_states {text} {
