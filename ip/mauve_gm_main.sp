@@ -25,4 +25,13 @@ XRTP1 TSP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.22
 XRTP2 TSP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.22
 XRTN1 TSN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.22
 XRTN2 TSN VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.22
+
+* common-mode damping at the sources
+* The coil carries no common-mode current, so the sources float on their pads and
+* the gates show a negative resistance. 5 kohm from each source to a bypassed midpoint
+* damps the common mode; in differential mode it sits across the coil and adds only
+* about a third of the coil's own loss.
+XRCP DEG_P DEG_M VSS sky130_fd_pr__res_high_po w=0.35 l=5.0
+XRCN DEG_N DEG_M VSS sky130_fd_pr__res_high_po w=0.35 l=5.0
+XCCM DEG_M VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends mauve_gm_main

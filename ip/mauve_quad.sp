@@ -18,11 +18,18 @@ XRLN VDD IF_N VSS sky130_fd_pr__res_high_po w=5.73 l=3.83
 * The shunt is AC-coupled across IF_P and IF_N, so it carries no DC and the IF common
 * mode stays where the high range puts it. Its NMOS switch sits at VSS behind the
 * coupling capacitors, so it has the whole supply as gate drive at every corner.
-* 165 ohm arms and 6 pF (74 ohm at 360 MHz) halve the differential load with the next stage counted
+* 165 ohm arms and 6 pF in four MIMs (74 ohm at 360 MHz) halve the differential load with the next stage counted
 XRSP IF_P SH_P VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
-XCSP SH_P SW_P sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* four 27.5 um MIMs a side, because the generator draws at most 30 um
+XCSP1 SH_P SW_P sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCSP2 SH_P SW_P sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCSP3 SH_P SW_P sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCSP4 SH_P SW_P sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XRSN IF_N SH_N VSS sky130_fd_pr__res_high_po w=5.73 l=1.6
-XCSN SH_N SW_N sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCSN1 SH_N SW_N sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCSN2 SH_N SW_N sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCSN3 SH_N SW_N sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCSN4 SH_N SW_N sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 * 40/0.15 is about 20 ohm with VDD on its gate
 XSW SW_P RANGE_B SW_N VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
 * 20 kohm holds the switch terminals at VSS
