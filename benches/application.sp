@@ -1,15 +1,19 @@
 * Mauve board parts
 
+* quality factors of the board parts
+* The stability bench raises them to 1000 with alterparam to show the input passive without the board's loss.
+.param q_block=100 q_match_l=30 q_match_c=100 q_coil=20
+
 * RF match, one side
-* DC block 20 pF (Q 100), series 15.6 nH (Q 30), shunt 1.59 pF at the pin (Q 100)
+* DC block 20 pF (Q 100), series 21 nH (Q 30), shunt 0.2 pF at the pin (Q 100)
 .subckt board_match SRC PIN VSS
 .param fq=870e6 twopi=6.283185307
 CB SRC B1 20p
-RCB B1 B2 {1/(twopi*fq*20p*100)}
-LM B2 B3 15.6n
-RLM B3 PIN {twopi*fq*15.6n/30}
-CP PIN C1 1.59p
-RCP C1 VSS {1/(twopi*fq*1.59p*100)}
+RCB B1 B2 {1/(twopi*fq*20p*q_block)}
+LM B2 B3 21n
+RLM B3 PIN {twopi*fq*21n/q_match_l}
+CP PIN C1 0.2p
+RCP C1 VSS {1/(twopi*fq*0.2p*q_match_c)}
 .ends board_match
 
 * degeneration coil
@@ -17,7 +21,7 @@ RCP C1 VSS {1/(twopi*fq*1.59p*100)}
 .subckt board_coil DEG_P DEG_N VSS
 .param fq=870e6 twopi=6.283185307
 LD DEG_P D1 30n
-RLD D1 DEG_N {twopi*fq*30n/20}
+RLD D1 DEG_N {twopi*fq*30n/q_coil}
 CPP DEG_P VSS 0.3p
 CPN DEG_N VSS 0.3p
 .ends board_coil

@@ -47,115 +47,141 @@ set failed = 0
 * measure the input impedance with the LO frozen
 * Both are taken at the match inputs. Differential mode is (V_p - V_n)/((I_p - I_n)/2), the load
 * of the 50 ohm differential source. Common mode is V/(I_p + I_n), the load of the two 25 ohm
-* halves in parallel.
-alter rsp = 1m
-alter rsn = 1m
-set rmin_dm = 1e9
-set rmin_cm = 1e9
-set fmin_dm = 0
-set fmin_cm = 0
-set aux_dm = 1
-set aux_cm = 1
-set lo_dm = 1
-set lo_cm = 1
-foreach aux 1 0
-  set auxtext = high
-  if $aux eq 0
-    alter vaux dc = 0
-    set auxtext = low
+* halves in parallel. The sweeps run twice: through the stated board, then through a lossless
+* one with every board part at Q 1000, so the input must be passive without the board's loss.
+foreach lossless 0 1
+  set board = lossy
+  if $lossless eq 1
+    set board = lossless
+    alterparam q_block = 1000
+    alterparam q_match_l = 1000
+    alterparam q_match_c = 1000
+    alterparam q_coil = 1000
+    reset
   end
-  foreach lo 1 0
-    alter vlop dc = $&vddc
-    alter vlon dc = 0
-    if $lo eq 0
-      alter vlop dc = 0
-      alter vlon dc = $&vddc
-    end
-    foreach mode 1 0
-      ac dec 100 10meg 10g
-      let ip = -i(vinp)
-      let in = -i(vinn)
-      if $mode eq 1
-        let z = (v(in_p) - v(in_n)) / ((ip - in) / 2)
-        set modetext = differential
-      else
-        let z = (v(in_p) + v(in_n)) / 2 / (ip + in)
-        set modetext = common
-      end
-      let r = real(z)
-      let rlow = vecmin(r)
-      let flow = vecmax(real(frequency) * (r le rlow))
-      if $lo eq 1
-        echo "sweep: AUX_EN $auxtext, LO_P high, $modetext mode, least real part $&rlow ohm at $&flow Hz"
-      else
-        echo "sweep: AUX_EN $auxtext, LO_N high, $modetext mode, least real part $&rlow ohm at $&flow Hz"
-      end
-      if length(r) ne 301
-        echo "error: AC sweep incomplete"
-        set failed = 1
-      end
-
-      * keep the worst sweep per mode
-      if $mode eq 1
-        if rlow lt $rmin_dm
-          set rmin_dm = "$&rlow"
-          set fmin_dm = "$&flow"
-          set aux_dm = $aux
-          set lo_dm = $lo
-        end
-      else
-        if rlow lt $rmin_cm
-          set rmin_cm = "$&rlow"
-          set fmin_cm = "$&flow"
-          set aux_cm = $aux
-          set lo_cm = $lo
-        end
-      end
-
-      * switch the source to common mode for the next sweep
-      alter @vinn[acphase] = 0
-    end
-    alter @vinn[acphase] = 180
-  end
-end
-
-* report the least real part
-foreach mode 1 0
-  if $mode eq 1
-    set modetext = differential
-    set rmin = $rmin_dm
-    set fmin = $fmin_dm
-    set aux = $aux_dm
-    set lo = $lo_dm
-  else
-    set modetext = common
-    set rmin = $rmin_cm
-    set fmin = $fmin_cm
-    set aux = $aux_cm
-    set lo = $lo_cm
-  end
-  set auxtext = low
-  if $aux eq 1
+  alter rsp = 1m
+  alter rsn = 1m
+  set rmin_dm = 1e9
+  set rmin_cm = 1e9
+  set fmin_dm = 0
+  set fmin_cm = 0
+  set aux_dm = 1
+  set aux_cm = 1
+  set lo_dm = 1
+  set lo_cm = 1
+  foreach aux 1 0
     set auxtext = high
+    alter vaux dc = $&vddc
+    if $aux eq 0
+      alter vaux dc = 0
+      set auxtext = low
+    end
+    foreach lo 1 0
+      alter vlop dc = $&vddc
+      alter vlon dc = 0
+      if $lo eq 0
+        alter vlop dc = 0
+        alter vlon dc = $&vddc
+      end
+      alter @vinn[acphase] = 180
+      foreach mode 1 0
+        ac dec 100 10meg 10g
+        let ip = -i(vinp)
+        let in = -i(vinn)
+        if $mode eq 1
+          let z = (v(in_p) - v(in_n)) / ((ip - in) / 2)
+          set modetext = differential
+        else
+          let z = (v(in_p) + v(in_n)) / 2 / (ip + in)
+          set modetext = common
+        end
+        let r = real(z)
+        let rlow = vecmin(r)
+        let flow = vecmax(real(frequency) * (r le rlow))
+        if $lo eq 1
+          echo "sweep: $board board, AUX_EN $auxtext, LO_P high, $modetext mode, least real part $&rlow ohm at $&flow Hz"
+        else
+          echo "sweep: $board board, AUX_EN $auxtext, LO_N high, $modetext mode, least real part $&rlow ohm at $&flow Hz"
+        end
+        if length(r) ne 301
+          echo "error: AC sweep incomplete"
+          set failed = 1
+        end
+
+        * keep the worst sweep per mode
+        if $mode eq 1
+          if rlow lt $rmin_dm
+            set rmin_dm = "$&rlow"
+            set fmin_dm = "$&flow"
+            set aux_dm = $aux
+            set lo_dm = $lo
+          end
+        else
+          if rlow lt $rmin_cm
+            set rmin_cm = "$&rlow"
+            set fmin_cm = "$&flow"
+            set aux_cm = $aux
+            set lo_cm = $lo
+          end
+        end
+
+        * switch the source to common mode for the next sweep
+        alter @vinn[acphase] = 0
+      end
+    end
   end
-  if $lo eq 1
-    echo "worst $modetext mode: $rmin ohm at $fmin Hz, LO_P high, AUX_EN $auxtext"
+
+  * report the least real part
+  foreach mode 1 0
+    if $mode eq 1
+      set modetext = differential
+      set rmin = $rmin_dm
+      set fmin = $fmin_dm
+      set aux = $aux_dm
+      set lo = $lo_dm
+    else
+      set modetext = common
+      set rmin = $rmin_cm
+      set fmin = $fmin_cm
+      set aux = $aux_cm
+      set lo = $lo_cm
+    end
+    set auxtext = low
+    if $aux eq 1
+      set auxtext = high
+    end
+    if $lo eq 1
+      echo "worst $modetext mode, $board board: $rmin ohm at $fmin Hz, LO_P high, AUX_EN $auxtext"
+    else
+      echo "worst $modetext mode, $board board: $rmin ohm at $fmin Hz, LO_N high, AUX_EN $auxtext"
+    end
+  end
+  let rmin = $rmin_dm
+  if $rmin_cm lt $rmin_dm
+    let rmin = $rmin_cm
+  end
+  if rmin gt -1e6 and rmin lt 1e6
+    if $lossless eq 0
+      echo "min_rin_dm_ohm = $rmin_dm"
+      echo "min_rin_cm_ohm = $rmin_cm"
+      echo "min_rin_ohm = $&rmin"
+    else
+      echo "min_rin_lossless_dm_ohm = $rmin_dm"
+      echo "min_rin_lossless_cm_ohm = $rmin_cm"
+      echo "min_rin_lossless_ohm = $&rmin"
+    end
   else
-    echo "worst $modetext mode: $rmin ohm at $fmin Hz, LO_N high, AUX_EN $auxtext"
+    echo "error: input real part not computed"
+    set failed = 1
   end
 end
-let rmin = $rmin_dm
-if $rmin_cm lt $rmin_dm
-  let rmin = $rmin_cm
-end
-if rmin gt -1e6 and rmin lt 1e6
-  echo "min_rin_dm_ohm = $rmin_dm"
-  echo "min_rin_cm_ohm = $rmin_cm"
-  echo "min_rin_ohm = $&rmin"
-else
-  echo "error: input real part not computed"
-  set failed = 1
-end
+
+* return to the stated board for the kick
+alterparam q_block = 100
+alterparam q_match_l = 30
+alterparam q_match_c = 100
+alterparam q_coil = 20
+reset
 
 * kick the input with the LO running
 * Each kick run is subtracted from a run without the kick, which removes the LO-driven part.

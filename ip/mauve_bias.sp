@@ -6,8 +6,8 @@
 XMC1 IREF VGM DEGR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10/0.5 is one finger of the 400/0.5 tail, 1/40 at 50 uA
 XMT1 DEGR IREF TS1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 40 times the tail's 100 ohm
-XRT1 TS1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16
+* 40 times the tail's 66 ohm
+XRT1 TS1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 
 * filter the tail gate
 * 2 kohm and 1.6 pF (28 x 28 um) roll the replica's noise off above 50 MHz. What is
@@ -17,19 +17,19 @@ XCT VTM VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * copy the reference into the PMOS mirror
 * Leave this copy uncascoded, because the PMOS diode leaves its drain only about 0.47 V at ss_cold.
-* same 10/0.5 over 4 kohm as the reference, 50 uA
+* same 10/0.5 over 2.6 kohm as the reference, 50 uA
 XMT2 PG IREF TS2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRT2 TS2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=16
+XRT2 TS2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 * ten 10/1 fingers hold V_SG near 1.1 V against a threshold of about 1 V
 XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * main gate bias
 * 50 uA, same as the diode
 XMP1 GD PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-* 5/0.5 over 7.6 kohm puts DEG near 0.43 V: the resistor rises at ss_cold while
-* the diode's V_GS falls, so DEG holds within 10 mV over the corners
+* 5/0.5 over 5.9 kohm puts DEG near 0.34 V: the resistor rises at ss_cold while
+* the diode's V_GS falls, so DEG holds over the corners
 XMG GD GD GS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRG GS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=31.5
+XRG GS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24
 * 2 kohm and 1.6 pF filter VGM. A slower filter lets the bias settle into the
 * two-tone window and lifts the floor at the IM3 bins.
 XRFG GD VGM VSS sky130_fd_pr__res_high_po w=0.35 l=1.0
