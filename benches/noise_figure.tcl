@@ -119,6 +119,161 @@ puts [format "IF load %.3f MHz: %.2f %% of the IF noise" \
     [expr {[lindex $if_row 0] / 1e6}] [expr {100.0 * $if_load / $noise}]]
 puts [format "IF noise %.4g V^2/Hz, RF source share %.4g V^2/Hz" $noise $signal]
 
+# Read the RF band's contributions
+# ngspice writes one point per vector in its ASCII raw format, in V/sqrt(Hz).
+proc read_contributions {dir} {
+    set path [file join $dir nf_contributions.raw]
+    set lines [split [read_run_file $dir nf_contributions.raw] \n]
+    set count ""
+    set points ""
+    foreach line $lines {
+        regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
+        regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
+    }
+    if {$count eq "" || $points ne "1"} {
+        fail "$path: expected a raw file with a variable count and one point"
+    }
+    set start [lsearch -exact $lines Variables:]
+    set values_at [lsearch -exact $lines Values:]
+    if {$start < 0 || $values_at != $start + $count + 1} {
+        fail "$path: the variable list does not hold $count names"
+    }
+    set names {}
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$start + $count}]] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3 || [lindex $fields 0] != [llength $names]} {
+            fail "$path: garbled variable line '[string trim $line]'"
+        }
+        lappend names [lindex $fields 1]
+    }
+    set values {}
+    foreach line [lrange $lines [expr {$values_at + 1}] end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $values] == 0 && [llength $fields] == 2 && [lindex $fields 0] eq "0"} {
+            set fields [lrange $fields 1 1]
+        }
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] != 1 || ![is_number [lindex $fields 0]] || ![finite [lindex $fields 0]]} {
+            fail "$path: garbled value line '[string trim $line]'"
+        }
+        lappend values [expr {double([lindex $fields 0])}]
+    }
+    if {[llength $values] != $count} {
+        fail "$path: $count variables but [llength $values] values"
+    }
+    set table [dict create]
+    foreach name $names value $values {
+        dict set table $name $value
+    }
+    if {![dict exists $table onoise_spectrum] || [dict get $table onoise_spectrum] <= 0} {
+        fail "$path: no positive onoise_spectrum"
+    }
+    return $table
+}
+
+# Sum each device's noise power by instance
+# Parts of a device (flicker, thermal, gate current) are left out, because the device's own
+# vector holds their sum. A kit resistor's body and heads add up to its instance.
+proc device_powers {table} {
+    set powers [dict create]
+    dict for {name value} $table {
+        if {[regexp {^onoise\.m\.(.+)\.m[^.]+$} $name -> instance]} {
+        } elseif {[regexp {_(1overf|thermal)$} $name]} {
+            continue
+        } elseif {[regexp {^onoise_r\.(.+)\.(rbody|rhead|rsky130[^.]*)$} $name -> instance]} {
+        } elseif {[regexp {^onoise_r\.(.+)$} $name -> instance]} {
+        } elseif {[regexp {^onoise_(r[^.]+)$} $name -> instance]} {
+        } else {
+            continue
+        }
+        if {![dict exists $powers $instance]} {
+            dict set powers $instance 0.0
+        }
+        dict set powers $instance [expr {[dict get $powers $instance] + $value * $value}]
+    }
+    return $powers
+}
+
+set contribution_groups {
+    "source resistors" {rsp rsn}
+    "input match" {xmp.* xmn.*}
+    "degeneration coil" {xcoil.*}
+    "main pair" {xdut.xcore.xgm.xmp xdut.xcore.xgm.xmn}
+    "gate stoppers" {xdut.xcore.xgm.xrg?}
+    "gate bias resistors" {xdut.xcore.xgm.xrb?}
+    "common-mode damping" {xdut.xcore.xgm.xrm?}
+    "main tail fets" {xdut.xcore.xgm.xtp xdut.xcore.xgm.xtn}
+    "main tail resistors" {xdut.xcore.xgm.xrt*}
+    "phase arms" {xdut.xcore.xph.*}
+    "aux pair" {xdut.xcore.xga.xm1 xdut.xcore.xga.xm2}
+    "aux tails" {xdut.xcore.xga.xtp xdut.xcore.xga.xtn}
+    "aux degeneration" {xdut.xcore.xga.xra*}
+    "switches" {xdut.xcore.xq.xs1 xdut.xcore.xq.xs2 xdut.xcore.xq.xs3 xdut.xcore.xq.xs4}
+    "quad loads" {xdut.xcore.xq.xrl?}
+    "low-range shunt" {xdut.xcore.xq.xsw xdut.xcore.xq.xrs? xdut.xcore.xq.xrb?}
+    "range inverter" {xdut.xcore.xq.xi?}
+    "core, extracted" {xdut.xcore.*}
+    "board load resistor" {xifl.*}
+    "local oscillator buffer and source" {rlop rlon xdut.xlo.*}
+    "bias" {xdut.xbias.*}
+}
+
+# Group the contributions and check the core's resistors
+proc check_contributions {table} {
+    global contribution_groups
+    set output [expr {[dict get $table onoise_spectrum] ** 2}]
+    set powers [device_powers $table]
+    set schematic [dict exists $powers xdut.xcore.xgm.xmp]
+
+    set shares [dict create]
+    dict for {instance power} $powers {
+        set group other
+        foreach {name patterns} $contribution_groups {
+            foreach pattern $patterns {
+                if {[string match $pattern $instance]} {
+                    set group $name
+                    break
+                }
+            }
+            if {$group ne "other"} break
+        }
+        if {![dict exists $shares $group]} {
+            dict set shares $group 0.0
+        }
+        dict set shares $group [expr {[dict get $shares $group] + 100.0 * $power / $output}]
+    }
+    puts "largest contributors at the RF band, percent of the output noise:"
+    foreach {group share} [lsort -real -decreasing -stride 2 -index 1 $shares] {
+        if {$share >= 1.0} {
+            puts [format "  %5.1f  %s" $share $group]
+        }
+    }
+
+    if {!$schematic} {
+        puts "the core's devices are renumbered in this netlist, so the per-resistor check runs on the schematic only"
+        return
+    }
+    set resistors 0
+    set silent {}
+    dict for {instance power} $powers {
+        if {[string match xdut.xcore.*.xr* $instance]} {
+            incr resistors
+            if {$power <= 0} {
+                lappend silent $instance
+            }
+        }
+    }
+    if {$resistors == 0} {
+        fail "no poly resistor of the core was found in the noise contributions"
+    }
+    if {[llength $silent]} {
+        fail "poly resistors of the core make no noise: [join $silent {, }]"
+    }
+    puts "every poly resistor of the core makes noise ($resistors resistors)"
+}
+
+check_contributions [read_contributions $dir]
+
 # Print the figure
 set nf [expr {10.0 * log10($noise / $signal)}]
 if {![finite $nf]} {

@@ -10,9 +10,9 @@ XS3 IF_N LOQ_P SUM_N VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as
 XS4 IF_P LOQ_N SUM_N VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3
 
 * loads
-* about 288 ohm: 2.12 mA drops 0.60 V, which centres the 0.53 to 0.66 V window over the resistor corners, and with the 1 kohm per side next stage the high range has about 225 ohm
-XRLP VDD IF_P VSS sky130_fd_pr__res_high_po w=5.73 l=3.79
-XRLN VDD IF_N VSS sky130_fd_pr__res_high_po w=5.73 l=3.79
+* about 285 ohm: 2.12 mA drops 0.60 V, which centres the 0.53 to 0.66 V window over the resistor corners, and with the 1 kohm per side next stage the high range has about 225 ohm
+XRLP VDD IF_P VSS sky130_fd_pr__res_high_po w=5.73 l=3.73
+XRLN VDD IF_N VSS sky130_fd_pr__res_high_po w=5.73 l=3.73
 
 * low-range shunt
 * The shunt is AC-coupled across IF_P and IF_N, so it carries no DC and the IF common
