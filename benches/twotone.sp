@@ -36,8 +36,13 @@ Xifl if_p if_n 0 board_ifload
 set num_threads=1
 save v(if_p) v(if_n) v(deg_p) v(deg_n) v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
 
+* output grid of 1/163 LO period
+* The grid must be a whole fraction of the LO period. On a 5 ps grid (200 GHz) the tone
+* commutated by the 163rd LO harmonic, at 199.625 GHz, folds onto the 375 MHz IM3 bin.
+set step = 4.98777993915p
+
 * high range, aux on
-tran 5p 240n 0 4p
+tran $step 240n 0 4p
 let vd = v(deg_p)
 let dmin = vecmin(v(deg_p))
 linearize v(if_p) v(if_n) v(deg_p) v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
@@ -62,21 +67,21 @@ set cmh = "$&cm_high"
 
 * high range, aux off
 alter vaux dc = 0
-tran 5p 240n 0 4p
+tran $step 240n 0 4p
 linearize v(if_p) v(if_n)
 let vif = v(if_p) - v(if_n)
 wrdata if_high_off.txt vif
 
 * low range, aux off
 alter vrange dc = 0
-tran 5p 240n 0 4p
+tran $step 240n 0 4p
 linearize v(if_p) v(if_n)
 let vif = v(if_p) - v(if_n)
 wrdata if_low_off.txt vif
 
 * low range, aux on
 alter vaux dc = $&vddc
-tran 5p 240n 0 4p
+tran $step 240n 0 4p
 linearize v(if_p) v(if_n)
 let gate = (time ge 40n) * (time lt 239.9999n)
 let vif = v(if_p) - v(if_n)
@@ -91,7 +96,7 @@ echo "if_cm_shift_v = $&cm_shift"
 * floor: low range, aux on, the 865 MHz tone alone
 alter @v2p[sin] = [ 0 0 875e6 ]
 alter @v2n[sin] = [ 0 0 875e6 ]
-tran 5p 240n 0 4p
+tran $step 240n 0 4p
 linearize v(if_p) v(if_n)
 let vif = v(if_p) - v(if_n)
 wrdata if_floor.txt vif

@@ -15,7 +15,7 @@ proc variant {name text} {
 }
 variant base $deck
 variant quiet [string map {15.85m 5.012m} $deck]
-set fine [string map {"tran 5p 240n 0 4p" "tran 5p 240n 0 2p" "reltol=1e-5" "reltol=1e-6"} $deck]
+set fine [string map {"tran $step 240n 0 4p" "tran $step 240n 0 2p" "reltol=1e-5" "reltol=1e-6"} $deck]
 if {$fine eq $deck || [string map {15.85m x} $deck] eq $deck} {
     say "error: the two-tone deck no longer has the lines that the variants change"
     exit 1
