@@ -6,6 +6,7 @@ set window_start 40e-9
 set window_length 200e-9
 set min_samples 2000
 set step_tolerance 1e-3
+set floor_clearance 15.0
 set pi [expr {acos(-1.0)}]
 
 set bins {345 355 365 375}
@@ -167,15 +168,34 @@ set figure(gain_low_db) [gain low_on]
 set figure(range_step_db) [expr {$figure(gain_high_db) - $figure(gain_low_db)}]
 set figure(gain_loss_db) [expr {max([gain high_off] - [gain high_on], [gain low_off] - [gain low_on])}]
 
-# Take the worst IM3 reduction
-set deciding_bin {}
+# Place the bound 15 dB over the floor run's larger IM3 bin
+# A path-on bin under the bound may be mostly floor, so it is raised to the
+# bound before it sets a figure. The reduction and the IIP3 can then read low,
+# never high.
+set floor [expr {max($level(floor,345), $level(floor,375))}]
+set bound [expr {$floor + $floor_clearance}]
+foreach case {high_on low_on} {
+    foreach bin $products {
+        set used($case,$bin) [expr {max($level($case,$bin), $bound)}]
+        if {$level($case,$bin) < $bound} {
+            puts [format "floor: %s %d MHz at %.2f dBV lies %.2f dB over the floor, taken as %.2f dBV" \
+                $case $bin $level($case,$bin) [expr {$level($case,$bin) - $floor}] $bound]
+        }
+    }
+}
+
+# Take the worst IM3 reduction, measured and bounded
+set measured_reduction Inf
+set figure(im3_reduction_db) Inf
 foreach range {high low} {
     foreach bin $products {
-        set reduction [expr {$level(${range}_off,$bin) - $level(${range}_on,$bin)}]
-        if {$deciding_bin eq "" || $reduction < $figure(im3_reduction_db)} {
-            set figure(im3_reduction_db) $reduction
+        set measured [expr {$level(${range}_off,$bin) - $level(${range}_on,$bin)}]
+        if {$measured < $measured_reduction} {
+            set measured_reduction $measured
             set deciding_bin ${range}_on,$bin
         }
+        set reduction [expr {$level(${range}_off,$bin) - $used(${range}_on,$bin)}]
+        set figure(im3_reduction_db) [expr {min($figure(im3_reduction_db), $reduction)}]
     }
 }
 
@@ -196,17 +216,25 @@ foreach range {high low} {
     }
 }
 
-# Extrapolate the low-range IIP3
+# Extrapolate the low-range IIP3, measured and bounded
 set im3_low [expr {max($level(low_on,345), $level(low_on,375))}]
-set figure(iip3_low_dbm) [expr {$power_dbm + ([mean_fundamental low_on] - $im3_low) / 2.0}]
+set im3_low_used [expr {max($used(low_on,345), $used(low_on,375))}]
+set measured_iip3 [expr {$power_dbm + ([mean_fundamental low_on] - $im3_low) / 2.0}]
+set figure(iip3_low_dbm) [expr {$power_dbm + ([mean_fundamental low_on] - $im3_low_used) / 2.0}]
 
-# Compare the floor with the IM3 bins that set the figures
+# Compare the floor with the measured IM3 bins that set the figures
 # These are the larger low-range bin, which sets the IIP3, and the on bin of the
-# smallest reduction. A bin cancelled far below them sets no figure, so the floor
-# is not held to it.
-set floor [expr {max($level(floor,345), $level(floor,375))}]
+# smallest measured reduction. A bin cancelled far below them sets no figure.
 set im3_deciding [expr {min($im3_low, $level($deciding_bin))}]
 set figure(floor_margin_db) [expr {$im3_deciding - $floor}]
+
+# Report each figure that the bound lowered
+foreach {name measured} [list im3_reduction_db $measured_reduction iip3_low_dbm $measured_iip3] {
+    set lowered [expr {$measured - $figure($name)}]
+    if {$lowered > 0.0} {
+        puts [format "bound: %s is a bound, %.2f dB under the measured %.4f" $name $lowered $measured]
+    }
+}
 
 # Print the figures
 set names {gain_high_db gain_low_db range_step_db gain_loss_db im3_reduction_db iip3_low_dbm floor_margin_db}
@@ -217,8 +245,4 @@ foreach name $names {
 }
 foreach name $names {
     puts [format "%s = %.4f" $name $figure($name)]
-}
-if {$figure(floor_margin_db) < 15.0} {
-    fail [format "numerical floor is too close to the IM3: margin %.2f dB, 15 dB needed" \
-        $figure(floor_margin_db)]
 }

@@ -305,6 +305,84 @@ case "tones: a bin cancelled below the floor sets no figure" {
         {floor_margin_db 25.0 im3_reduction_db 13.0 iip3_low_dbm 2.0}
 }
 
+# Bound near the floor
+# The bound is 15 dB over the floor run's larger bin. With the low_off bin at
+# -88 dBV and the low_on bin at -100 dBV the measured reduction is 12 dB, and
+# a floor 10 dB under the on bin takes it as -95 dBV, a reduction of 7 dB.
+proc bound_line {result name lowered} {
+    set output [dict get $result output]
+    set pattern [format {^bound: %s is a bound, %s dB under the measured } $name $lowered]
+    if {![regexp -line $pattern $output]} {
+        error "no bound line for $name lowered by $lowered dB\n$output"
+    }
+}
+
+proc no_bound_line {result} {
+    set output [dict get $result output]
+    if {[regexp -line {^bound: } $output]} {
+        error "unexpected bound line\n$output"
+    }
+}
+
+case "tones: reduction bound, 345 MHz bin 10 dB over the floor" {
+    set result [run_set [levels_with low_on 345 -100 low_off 345 -88 floor 345 -110 floor 375 -112]]
+    expect_figures $result {im3_reduction_db 7.0 iip3_low_dbm 2.0 floor_margin_db 10.0} 0.001
+    bound_line $result im3_reduction_db 5.00
+}
+
+case "tones: reduction bound, 375 MHz bin 10 dB over the floor" {
+    set result [run_set [levels_with low_on 375 -100 low_off 375 -88 floor 345 -115 floor 375 -110]]
+    expect_figures $result {im3_reduction_db 7.0 iip3_low_dbm 3.5 floor_margin_db 10.0} 0.001
+    bound_line $result im3_reduction_db 5.00
+}
+
+case "tones: no reduction bound, 345 MHz bin 20 dB over the floor" {
+    set result [run_set [levels_with low_on 345 -100 low_off 345 -88 floor 345 -120 floor 375 -125]]
+    expect_figures $result {im3_reduction_db 12.0 iip3_low_dbm 2.0 floor_margin_db 20.0} 0.001
+    no_bound_line $result
+}
+
+case "tones: no reduction bound, 375 MHz bin 20 dB over the floor" {
+    set result [run_set [levels_with low_on 375 -100 low_off 375 -88 floor 345 -125 floor 375 -120]]
+    expect_figures $result {im3_reduction_db 12.0 iip3_low_dbm 3.5 floor_margin_db 20.0} 0.001
+    no_bound_line $result
+}
+
+# The low_on 345 MHz bin reduces 20 dB as measured, 10 dB once bounded, which
+# undercuts the 13 dB of the low 375 MHz bin.
+case "tones: a bounded bin takes over the smallest reduction" {
+    set result [run_set [levels_with low_on 345 -105 low_off 345 -85 floor 345 -110]]
+    expect_figures $result {im3_reduction_db 10.0 floor_margin_db 23.0} 0.001
+    bound_line $result im3_reduction_db 3.00
+}
+
+# The larger low-range bin at -97 dBV gives an IIP3 of 7 dBm, and a floor 10 dB
+# under it takes the bin as -92 dBV, an IIP3 of 4.5 dBm.
+case "tones: IIP3 bound, 345 MHz the larger bin, 10 dB over the floor" {
+    set result [run_set [levels_with low_on 345 -97 low_on 375 -99 low_off 345 -70 low_off 375 -70 \
+        floor 345 -107 floor 375 -110]]
+    expect_figures $result {iip3_low_dbm 4.5 im3_reduction_db 16.0 floor_margin_db 10.0} 0.001
+    bound_line $result iip3_low_dbm 2.50
+}
+
+case "tones: IIP3 bound, 375 MHz the larger bin, 10 dB over the floor" {
+    set result [run_set [levels_with low_on 345 -99 low_on 375 -97 low_off 345 -70 low_off 375 -70 \
+        floor 345 -110 floor 375 -107]]
+    expect_figures $result {iip3_low_dbm 4.5 im3_reduction_db 16.0 floor_margin_db 10.0} 0.001
+    bound_line $result iip3_low_dbm 2.50
+}
+
+case "tones: no IIP3 bound, larger bin 20 dB over the floor" {
+    set result [run_set [levels_with low_on 345 -97 low_on 375 -99 low_off 345 -70 low_off 375 -70 \
+        floor 345 -117 floor 375 -120]]
+    expect_figures $result {iip3_low_dbm 7.0 im3_reduction_db 16.0 floor_margin_db 20.0} 0.001
+    no_bound_line $result
+}
+
+case "tones: reference set prints no bound" {
+    no_bound_line [run_script $script -dir [reference_dir]]
+}
+
 # Bad inputs
 case "tones: missing file fails" {
     set dir [reference_dir]
