@@ -158,15 +158,68 @@ The floor check was held to the wrong bins
    low range no longer cancels that deeply, and every sample passes with at
    least 27.0 dB of margin.
 
-The 375 MHz floor bin
-   The floor run's 375 MHz bin sits near -141 dBV at tt (about -108 dBc). It
-   did not move with the maximum step halved (-141.7 dBV), with reltol cut
-   tenfold (-140.3 dBV), with a 5 ps output grid (-144.1 dBV) or in later
-   windows up to 440 ns (-142.5 dBV). It fell 8.3 dB for a tone 10 dB lower, and
-   vanished with no tone. With 5 kohm gate-bias resistors in place of 20 kohm it
-   fell to -147.9 dBV, so the gate-bias network is involved, but no product of
-   the 865 MHz tone and the LO below order 40 lands there. Its source is not
-   found yet, and it limits how deep a cancellation the bench can verify.
+The 375 MHz floor bin was an alias of the output grid
+   The floor run's 375 MHz bin sat near -141 dBV at tt, steady over later
+   windows, although no low-order product of the 865 MHz tone and the LO lands
+   there. The 5 ps output grid samples at 200 GHz, and the tone commutated by
+   the 163rd LO harmonic (163 x 1230 - 865 = 199625 MHz) folds onto 375 MHz.
+   The quad's differential output carries the odd LO harmonics only, so on a
+   4.98753 ps grid, where 162 x 1230 + 865 MHz would fold there instead, the
+   bin stays clean. The twotone run folder at tt was copied, its deck cut to
+   the floor run alone (69 s), and the raw transient points were resampled
+   onto other grids. The bin followed the grid, and a Hann window left it
+   where it was, so it was an alias and not leakage:
+
+   ===============================================  ==========  ==========
+   Grid of the floor-only copy, tt                  345 MHz     375 MHz
+   ===============================================  ==========  ==========
+   ``linearize``, 5 ps (the deck as it was)         -143.6 dBV  -142.4 dBV
+   5 ps, cubic from the raw points                  -144.9 dBV  -143.1 dBV
+   5 ps, shifted by 2.5 ps                          -144.8 dBV  -138.2 dBV
+   4 ps or 2.5 ps                                   -144.9 dBV  -151.2 to
+                                                                -151.5 dBV
+   1/162, 1/163 or 1/164 of the LO period           -144.7 to   -151.5 to
+                                                    -144.9 dBV  -151.6 dBV
+   ===============================================  ==========  ==========
+
+   The deck now writes every waveform on a grid of 1/163 of the LO period
+   (4.98777993915 ps, 40098 samples in the window), so every LO product folds
+   onto another LO product. What is left is the transient's own truncation
+   error, a white floor that averages -149 dBV a bin from 5 MHz to 1 GHz in
+   the floor-only copy, with bins scattered about 6 dB either side and no line
+   at 355 or 375 MHz. A bias node modulated at 10 MHz would show such lines, so
+   none does above that level. The white floor falls 11.5 dB for a tone 10 dB
+   lower, and it averages -157 dBV with trtol=1 in place of the default 7. With
+   5 kohm gate-bias resistors the copy gave -139.3 dBV at 375 MHz on the 5 ps
+   grid and -142.3 dBV on the new one, so the fall to -147.9 dBV seen earlier
+   with that change does not recur on the current design.
+
+   The whole bench at tt (``signoff sim signoff/mauve.toml twotone --corner
+   tt --samples 0``), each run beside two others on the machine:
+
+   ====================  ===========  ===========  ========  =========  =========  =======
+   Deck                  Floor 345    Floor 375    Margin    Reduction  IIP3 low   Time
+   ====================  ===========  ===========  ========  =========  =========  =======
+   5 ps grid             -154.25 dBV  -141.21 dBV  27.74 dB  14.49 dB   14.50 dBm  5.3 min
+   1/163 LO period grid  -153.94 dBV  -150.87 dBV  37.32 dB  14.46 dB   14.54 dBm  4.6 min
+   the same, trtol=1     -162.20 dBV  -156.86 dBV  43.61 dB  14.54 dB   14.39 dBm  7.5 min
+   ====================  ===========  ===========  ========  =========  =========  =======
+
+   The grid alone lowers the larger floor bin by 9.7 dB and moves no figure by
+   more than 0.05 dB. With the 1/163 LO period grid, the mismatch sample whose
+   low range cancels to -127 dBV would keep about 24 dB of margin (estimated
+   from this floor, not rerun). trtol=1 lowers the floor by another 6 dB but
+   costs about 60% more time, so it is left out until CI time on the extracted
+   core is known.
+
+   Where a bin still lies less than 15 dB over the floor, benches/tones.tcl
+   takes it as the floor plus 15 dB before it sets the IM3 reduction or the
+   IIP3. The figure then reads low, never high, a ``floor:`` line names each
+   such bin and a ``bound:`` line gives how far each figure was lowered. The
+   bench no longer fails on a small floor margin, because the figure carries
+   the bound and its row judges it. floor_margin_db is printed as before. The
+   five test cases that expected a failure below 15 dB of margin stay in as
+   listed misses.
 
 The noise figure at ss_cold
    With 6 kohm lattice arms and a 20/0.15 auxiliary pair, the noise bench gave

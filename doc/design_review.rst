@@ -192,3 +192,17 @@ Figures are from the schematic at tt unless a row says otherwise.
      - The decks use a 4 ps maximum step. CI time is printed by phase.
      - CI time by phase in make test, schematic only so far. The extracted
        timing waits for the layout.
+   * - 19
+     - The floor check would fail a better circuit.
+     - Twotone over 24 mismatch samples at tt gave a floor margin down to
+       15.6 dB, in the sample whose low range cancels to -127 dBV, against the
+       floor run's 375 MHz bin near -142.6 dBV. A slightly deeper cancellation
+       failed the bench.
+     - serious
+     - The 375 MHz bin was the tone commutated by the 163rd LO harmonic,
+       folded by the 5 ps output grid. The grid is now 1/163 of the LO period,
+       and the larger floor bin fell from -141.2 to -150.9 dBV at tt. A path-on
+       bin less than 15 dB over the floor is taken as the floor plus 15 dB, so
+       the reduction and the IIP3 read low and the bench does not fail.
+     - twotone at tt (floor_margin_db 37.3 dB) and the bound cases of the
+       two-tone script's tests.
