@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence clean
+.PHONY: all build test convergence crossings clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -15,6 +15,9 @@ test:
 
 convergence:
 	$(TCLSH) scripts/flow.tcl convergence
+
+crossings:
+	$(TCLSH) scripts/flow.tcl crossings
 
 clean:
 	rm -rf build

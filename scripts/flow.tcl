@@ -141,8 +141,9 @@ switch -- [lindex $argv 0] {
     main { main }
     test { test }
     convergence { source [file join $root scripts convergence.tcl] }
+    crossings { source [file join $root scripts crossings.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence"
+        say "usage: flow.tcl build|main|test|convergence|crossings"
         exit 2
     }
 }
