@@ -268,3 +268,98 @@ low range, which misses the 0.5 dB aim. The cancelled residual is not a pure
 third-order term: the third-order parts cancel, and what is left carries
 fifth-order terms, which fall faster with the tone power. That part of the
 record stays open.
+
+Corner crossings
+----------------
+
+The locked corners pair slow transistors with high passives and fast
+transistors with low ones. ``make crossings`` runs each block's short bench
+(lo_buffer, bias, main_phase, power, stability, noise) and the whole mixer's
+twotone once at the corners where the specification's ranges cross the other
+way, outside CI. It writes build/crossings/crossings.toml, which includes
+signoff/mauve.toml and adds the four corners below, runs ``signoff sim`` for
+every bench at each corner with ``--samples 0``, three at a time, and prints
+every figure with the limit of each row that holds at every corner. Rows held
+at tt only (power, gain loss, the typical reduction and range step, the
+mismatch samples) are printed by ``signoff sim`` but not judged there. The
+target fails when a run fails or a row misses.
+
+========  =======  ======  ======  =================
+Corner    Process  VDD     Temp    Res and cap
+========  =======  ======  ======  =================
+cross_ss  ss       1.7 V   -40 C   low
+cross_ff  ff       1.7 V   85 C    high
+cross_sf  sf       1.8 V   27 C    nominal
+cross_fs  fs       1.8 V   27 C    nominal
+========  =======  ======  ======  =================
+
+The noise row is held at 85 C only, so at each crossing ``signoff sim`` runs
+the noise bench at 85 C with the corner's process, supply, res and cap, and
+never at the corner's own temperature.
+
+Last run
+~~~~~~~~
+
+This table is replaced each time the run is repeated. It is from ``make
+crossings`` on the schematic with estimated wire loads, after the
+common-mode damping at the main sources and before any layout. A value marked
+(missed) misses its row. Rows marked (own) are the project's own rows of
+signoff/mauve.toml, the others are locked.
+
+=================================  =======================  ==============  ==============  ========  ========
+Figure                             Row and limit            cross_ss        cross_ff        cross_sf  cross_fs
+=================================  =======================  ==============  ==============  ========  ========
+twotone.gain_high_db               gain_high, at least 8    8.87            8.90            9.88      9.66
+twotone.range_step_db              function_range, 4 to 8   6.26            5.56            6.23      6.29
+twotone.gain_loss_db                                        1.02            0.78            0.78      0.80
+twotone.im3_reduction_db           im3_reduction,           0.60 (missed)   8.49            15.47     15.38
+                                   at least 6
+twotone.iip3_low_dbm               iip3_low, at least 0     0.85            9.37            14.69     13.35
+twotone.if_drop_low_v              if_level (own),          0.494 (missed)  0.706 (missed)  0.597     0.601
+                                   0.53 to 0.66
+twotone.if_cm_shift_v              if_range_cm_step (own),  5 uV            -11 uV          -1 uV     -5 uV
+                                   within 20 mV
+twotone.sum_margin_v               sum_headroom (own),      0.268           0.137 (missed)  0.308     0.245
+                                   at least 0.15
+twotone.deg_v                                               0.317           0.488           0.423     0.409
+twotone.floor_margin_db                                     50.8            46.3            35.5      41.2
+a, high and low range                                       1.33 to 1.38    0.70 to 0.88    0.83 to   0.84 to
+                                                                                            0.94      0.91
+e, high and low range                                       -43 to -30 deg  +12 to +16 deg  0 to +2   -1 to +4
+                                                                                            deg       deg
+noise.nf_ssb_db, at 85 C           nf_ssb, at most 14       14.20 (missed)  13.27           13.25     13.75
+lo_buffer.lo_edge_max_ps                                    33.0            29.6            30.8      27.4
+lo_buffer.lo_cross_v                                        1.40            1.30            1.45      1.36
+lo_buffer.lo_idd_ma                                         0.94            1.01            1.03      1.04
+bias.main_tail_ma                                           1.98            2.02            1.99      2.01
+bias.main_ratio_err_pct                                     1.00            1.09            0.28      0.47
+bias.aux_tail_ua                                            69.9            70.4            70.4      71.1
+bias.aux_ratio_err_pct                                      0.18            0.56            0.51      1.51
+bias.deg_v                                                  0.332           0.517           0.434     0.426
+bias.vgm_v                                                  1.221           1.299           1.228     1.293
+main_phase.lattice_lag_deg                                  71.4            107.5           89.8      89.8
+main_phase.lattice_gain                                     0.783           0.696           0.731     0.731
+main_phase.main_fund_phase_deg                              -84.6           -91.4           -88.1     -88.4
+main_phase.main_im3_phase_deg                               66.0            86.5            82.7      79.3
+main_phase.main_im3_ua                                      0.97            0.35            0.55      0.57
+power.power_mw                                              8.96            9.23            9.69      9.77
+power.aux_share_pct                aux_share, at most 20    3.98            3.91            3.93      3.93
+stability.min_rin_ohm              input_passive,           0.85            1.85            1.44      1.05
+                                   at least 0
+stability.kick_decay_db                                     36.2            41.1            38.0      37.0
+=================================  =======================  ==============  ==============  ========  ========
+
+The a and e rows are the cancellation split that the two-tone script prints
+for each range and sideband. Every run printed its figures, and sf and fs meet
+every row. The block that stops working is the cancellation at cross_ss, where
+the reduction falls to 0.6 dB. There the auxiliary IM3 is 1.33 to 1.38 times the
+main path's and 30 to 43 deg off antiphase. The lattice lags 18.4 deg less than
+at tt because its RC is low, and the main IM3 phase moves 14.2 deg the same
+way (tt figures of the cancellation budget), so these two terms nearly offset. The lattice's higher gain (0.783, cubed
+about +23%) explains only part of the amplitude. Most of the error was not
+traced in this run. The IIP3 there keeps 0.85 dB of margin. At cross_ss DEG
+also falls to 0.32 V, under the port table's 0.40 to 0.45 V, because the main
+gate bias holds DEG at ss_cold by its resistor rising with res high, and here
+the resistor is low. The loads' low resistance puts the IF drop at 0.494 V, and
+the noise figure at 85 C with res and cap low is 14.20 dB. At cross_ff the
+high-resistance loads drop 0.706 V, and SUM sits only 0.137 V over a DEG of 0.49 V.

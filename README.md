@@ -97,15 +97,20 @@ prints.
 ```
 make          # two-tone testbench at tt, with the results table
 make test     # measurement tests, then signoff run on signoff/mauve.toml, timed by phase
+make crossings  # short benches and twotone at the four crossing corners, outside CI
 ```
 
 `.ci/run` installs what is missing (Debian packages) and runs `make test`.
 `make convergence` runs the two-tone testbench outside CI with both tones 10 dB
 lower and with the time step halved and reltol cut tenfold, and prints how far
 each IM3 bin moves. Its last record is in doc/design_notes.rst.
+`make crossings` runs each block's short bench and twotone outside CI at the
+four corners where process, supply, temperature and passives cross, and prints
+every figure with its row's limit. Its last table is in doc/design_notes.rst.
 
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its best figure, and
 every part of the specification that is not built yet: the Verilog-A model and
-its rows, the drawn core and its faults, and the corner crossing runs.
+its rows, the drawn core and its faults, and the rows that the corner crossing
+run misses.
