@@ -158,15 +158,68 @@ The floor check was held to the wrong bins
    low range no longer cancels that deeply, and every sample passes with at
    least 27.0 dB of margin.
 
-The 375 MHz floor bin
-   The floor run's 375 MHz bin sits near -141 dBV at tt (about -108 dBc). It
-   did not move with the maximum step halved (-141.7 dBV), with reltol cut
-   tenfold (-140.3 dBV), with a 5 ps output grid (-144.1 dBV) or in later
-   windows up to 440 ns (-142.5 dBV). It fell 8.3 dB for a tone 10 dB lower, and
-   vanished with no tone. With 5 kohm gate-bias resistors in place of 20 kohm it
-   fell to -147.9 dBV, so the gate-bias network is involved, but no product of
-   the 865 MHz tone and the LO below order 40 lands there. Its source is not
-   found yet, and it limits how deep a cancellation the bench can verify.
+The 375 MHz floor bin was an alias of the output grid
+   The floor run's 375 MHz bin sat near -141 dBV at tt, steady over later
+   windows, although no low-order product of the 865 MHz tone and the LO lands
+   there. The 5 ps output grid samples at 200 GHz, and the tone commutated by
+   the 163rd LO harmonic (163 x 1230 - 865 = 199625 MHz) folds onto 375 MHz.
+   The quad's differential output carries the odd LO harmonics only, so on a
+   4.98753 ps grid, where 162 x 1230 + 865 MHz would fold there instead, the
+   bin stays clean. The twotone run folder at tt was copied, its deck cut to
+   the floor run alone (69 s), and the raw transient points were resampled
+   onto other grids. The bin followed the grid, and a Hann window left it
+   where it was, so it was an alias and not leakage:
+
+   ===============================================  ==========  ==========
+   Grid of the floor-only copy, tt                  345 MHz     375 MHz
+   ===============================================  ==========  ==========
+   ``linearize``, 5 ps (the deck as it was)         -143.6 dBV  -142.4 dBV
+   5 ps, cubic from the raw points                  -144.9 dBV  -143.1 dBV
+   5 ps, shifted by 2.5 ps                          -144.8 dBV  -138.2 dBV
+   4 ps or 2.5 ps                                   -144.9 dBV  -151.2 to
+                                                                -151.5 dBV
+   1/162, 1/163 or 1/164 of the LO period           -144.7 to   -151.5 to
+                                                    -144.9 dBV  -151.6 dBV
+   ===============================================  ==========  ==========
+
+   The deck now writes every waveform on a grid of 1/163 of the LO period
+   (4.98777993915 ps, 40098 samples in the window), so every LO product folds
+   onto another LO product. What is left is the transient's own truncation
+   error, a white floor that averages -149 dBV a bin from 5 MHz to 1 GHz in
+   the floor-only copy, with bins scattered about 6 dB either side and no line
+   at 355 or 375 MHz. A bias node modulated at 10 MHz would show such lines, so
+   none does above that level. The white floor falls 11.5 dB for a tone 10 dB
+   lower, and it averages -157 dBV with trtol=1 in place of the default 7. With
+   5 kohm gate-bias resistors the copy gave -139.3 dBV at 375 MHz on the 5 ps
+   grid and -142.3 dBV on the new one, so the fall to -147.9 dBV seen earlier
+   with that change does not recur on the current design.
+
+   The whole bench at tt (``signoff sim signoff/mauve.toml twotone --corner
+   tt --samples 0``), each run beside two others on the machine:
+
+   ====================  ===========  ===========  ========  =========  =========  =======
+   Deck                  Floor 345    Floor 375    Margin    Reduction  IIP3 low   Time
+   ====================  ===========  ===========  ========  =========  =========  =======
+   5 ps grid             -154.25 dBV  -141.21 dBV  27.74 dB  14.49 dB   14.50 dBm  5.3 min
+   1/163 LO period grid  -153.94 dBV  -150.87 dBV  37.32 dB  14.46 dB   14.54 dBm  4.6 min
+   the same, trtol=1     -162.20 dBV  -156.86 dBV  43.61 dB  14.54 dB   14.39 dBm  7.5 min
+   ====================  ===========  ===========  ========  =========  =========  =======
+
+   The grid alone lowers the larger floor bin by 9.7 dB and moves no figure by
+   more than 0.05 dB. With the 1/163 LO period grid, the mismatch sample whose
+   low range cancels to -127 dBV would keep about 24 dB of margin (estimated
+   from this floor, not rerun). trtol=1 lowers the floor by another 6 dB but
+   costs about 60% more time, so it is left out until CI time on the extracted
+   core is known.
+
+   Where a bin still lies less than 15 dB over the floor, benches/tones.tcl
+   takes it as the floor plus 15 dB before it sets the IM3 reduction or the
+   IIP3. The figure then reads low, never high, a ``floor:`` line names each
+   such bin and a ``bound:`` line gives how far each figure was lowered. The
+   bench no longer fails on a small floor margin, because the figure carries
+   the bound and its row judges it. floor_margin_db is printed as before. The
+   five test cases that expected a failure below 15 dB of margin stay in as
+   listed misses.
 
 The noise figure at ss_cold
    With 6 kohm lattice arms and a 20/0.15 auxiliary pair, the noise bench gave
@@ -215,3 +268,98 @@ low range, which misses the 0.5 dB aim. The cancelled residual is not a pure
 third-order term: the third-order parts cancel, and what is left carries
 fifth-order terms, which fall faster with the tone power. That part of the
 record stays open.
+
+Corner crossings
+----------------
+
+The locked corners pair slow transistors with high passives and fast
+transistors with low ones. ``make crossings`` runs each block's short bench
+(lo_buffer, bias, main_phase, power, stability, noise) and the whole mixer's
+twotone once at the corners where the specification's ranges cross the other
+way, outside CI. It writes build/crossings/crossings.toml, which includes
+signoff/mauve.toml and adds the four corners below, runs ``signoff sim`` for
+every bench at each corner with ``--samples 0``, three at a time, and prints
+every figure with the limit of each row that holds at every corner. Rows held
+at tt only (power, gain loss, the typical reduction and range step, the
+mismatch samples) are printed by ``signoff sim`` but not judged there. The
+target fails when a run fails or a row misses.
+
+========  =======  ======  ======  =================
+Corner    Process  VDD     Temp    Res and cap
+========  =======  ======  ======  =================
+cross_ss  ss       1.7 V   -40 C   low
+cross_ff  ff       1.7 V   85 C    high
+cross_sf  sf       1.8 V   27 C    nominal
+cross_fs  fs       1.8 V   27 C    nominal
+========  =======  ======  ======  =================
+
+The noise row is held at 85 C only, so at each crossing ``signoff sim`` runs
+the noise bench at 85 C with the corner's process, supply, res and cap, and
+never at the corner's own temperature.
+
+Last run
+~~~~~~~~
+
+This table is replaced each time the run is repeated. It is from ``make
+crossings`` on the schematic with estimated wire loads, after the
+common-mode damping at the main sources and before any layout. A value marked
+(missed) misses its row. Rows marked (own) are the project's own rows of
+signoff/mauve.toml, the others are locked.
+
+=================================  =======================  ==============  ==============  ========  ========
+Figure                             Row and limit            cross_ss        cross_ff        cross_sf  cross_fs
+=================================  =======================  ==============  ==============  ========  ========
+twotone.gain_high_db               gain_high, at least 8    8.87            8.90            9.88      9.66
+twotone.range_step_db              function_range, 4 to 8   6.26            5.56            6.23      6.29
+twotone.gain_loss_db                                        1.02            0.78            0.78      0.80
+twotone.im3_reduction_db           im3_reduction,           0.60 (missed)   8.49            15.47     15.38
+                                   at least 6
+twotone.iip3_low_dbm               iip3_low, at least 0     0.85            9.37            14.69     13.35
+twotone.if_drop_low_v              if_level (own),          0.494 (missed)  0.706 (missed)  0.597     0.601
+                                   0.53 to 0.66
+twotone.if_cm_shift_v              if_range_cm_step (own),  5 uV            -11 uV          -1 uV     -5 uV
+                                   within 20 mV
+twotone.sum_margin_v               sum_headroom (own),      0.268           0.137 (missed)  0.308     0.245
+                                   at least 0.15
+twotone.deg_v                                               0.317           0.488           0.423     0.409
+twotone.floor_margin_db                                     50.8            46.3            35.5      41.2
+a, high and low range                                       1.33 to 1.38    0.70 to 0.88    0.83 to   0.84 to
+                                                                                            0.94      0.91
+e, high and low range                                       -43 to -30 deg  +12 to +16 deg  0 to +2   -1 to +4
+                                                                                            deg       deg
+noise.nf_ssb_db, at 85 C           nf_ssb, at most 14       14.20 (missed)  13.27           13.25     13.75
+lo_buffer.lo_edge_max_ps                                    33.0            29.6            30.8      27.4
+lo_buffer.lo_cross_v                                        1.40            1.30            1.45      1.36
+lo_buffer.lo_idd_ma                                         0.94            1.01            1.03      1.04
+bias.main_tail_ma                                           1.98            2.02            1.99      2.01
+bias.main_ratio_err_pct                                     1.00            1.09            0.28      0.47
+bias.aux_tail_ua                                            69.9            70.4            70.4      71.1
+bias.aux_ratio_err_pct                                      0.18            0.56            0.51      1.51
+bias.deg_v                                                  0.332           0.517           0.434     0.426
+bias.vgm_v                                                  1.221           1.299           1.228     1.293
+main_phase.lattice_lag_deg                                  71.4            107.5           89.8      89.8
+main_phase.lattice_gain                                     0.783           0.696           0.731     0.731
+main_phase.main_fund_phase_deg                              -84.6           -91.4           -88.1     -88.4
+main_phase.main_im3_phase_deg                               66.0            86.5            82.7      79.3
+main_phase.main_im3_ua                                      0.97            0.35            0.55      0.57
+power.power_mw                                              8.96            9.23            9.69      9.77
+power.aux_share_pct                aux_share, at most 20    3.98            3.91            3.93      3.93
+stability.min_rin_ohm              input_passive,           0.85            1.85            1.44      1.05
+                                   at least 0
+stability.kick_decay_db                                     36.2            41.1            38.0      37.0
+=================================  =======================  ==============  ==============  ========  ========
+
+The a and e rows are the cancellation split that the two-tone script prints
+for each range and sideband. Every run printed its figures, and sf and fs meet
+every row. The block that stops working is the cancellation at cross_ss, where
+the reduction falls to 0.6 dB. There the auxiliary IM3 is 1.33 to 1.38 times the
+main path's and 30 to 43 deg off antiphase. The lattice lags 18.4 deg less than
+at tt because its RC is low, and the main IM3 phase moves 14.2 deg the same
+way (tt figures of the cancellation budget), so these two terms nearly offset. The lattice's higher gain (0.783, cubed
+about +23%) explains only part of the amplitude. Most of the error was not
+traced in this run. The IIP3 there keeps 0.85 dB of margin. At cross_ss DEG
+also falls to 0.32 V, under the port table's 0.40 to 0.45 V, because the main
+gate bias holds DEG at ss_cold by its resistor rising with res high, and here
+the resistor is low. The loads' low resistance puts the IF drop at 0.494 V, and
+the noise figure at 85 C with res and cap low is 14.20 dB. At cross_ff the
+high-resistance loads drop 0.706 V, and SUM sits only 0.137 V over a DEG of 0.49 V.

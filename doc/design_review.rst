@@ -39,7 +39,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        every corner, term by term. An RC lattice, whose gain does not move
        with RC.
      - Tolerance table in the design notes, filled at tt, ss_cold and
-       ff_hot from the sign-off run. The crossing runs are not run yet.
+       ff_hot from the sign-off run. make crossings shows the residual far
+       outside the budget at ss with res and cap low (a 1.33 to 1.38, e -43
+       to -30 deg, 0.6 dB of reduction).
    * - 3
      - The input shows negative resistance at the pins.
      - In common mode the split tails leave the sources capacitive, and the
@@ -192,3 +194,17 @@ Figures are from the schematic at tt unless a row says otherwise.
      - The decks use a 4 ps maximum step. CI time is printed by phase.
      - CI time by phase in make test, schematic only so far. The extracted
        timing waits for the layout.
+   * - 19
+     - The floor check would fail a better circuit.
+     - Twotone over 24 mismatch samples at tt gave a floor margin down to
+       15.6 dB, in the sample whose low range cancels to -127 dBV, against the
+       floor run's 375 MHz bin near -142.6 dBV. A slightly deeper cancellation
+       failed the bench.
+     - serious
+     - The 375 MHz bin was the tone commutated by the 163rd LO harmonic,
+       folded by the 5 ps output grid. The grid is now 1/163 of the LO period,
+       and the larger floor bin fell from -141.2 to -150.9 dBV at tt. A path-on
+       bin less than 15 dB over the floor is taken as the floor plus 15 dB, so
+       the reduction and the IIP3 read low and the bench does not fail.
+     - twotone at tt (floor_margin_db 37.3 dB) and the bound cases of the
+       two-tone script's tests.
