@@ -21,9 +21,13 @@ proc db {amplitude} {
 }
 
 # Parse the command line
-set options [parse_options $argv {power_dbm -26.0 P}]
+set options [parse_options $argv {power_dbm -26.0 P gain_only 0 0|1}]
 set dir [dict get $options dir]
 set power_dbm [dict get $options power_dbm]
+set gain_only [expr {[dict get $options gain_only] != 0}]
+if {$gain_only} {
+    set cases {high_on}
+}
 if {![file isdirectory $dir]} {
     fail "run folder $dir does not exist"
 }
@@ -159,6 +163,12 @@ proc mean_fundamental {case} {
 proc gain {case} {
     global reference_db
     expr {[mean_fundamental $case] - $reference_db}
+}
+
+# Print only the high-range gain when the run holds the one waveform
+if {$gain_only} {
+    puts [format "gain_high_db = %.4f" [gain high_on]]
+    exit 0
 }
 
 # Compute the conversion gains
