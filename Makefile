@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence clean
+.PHONY: all build test convergence layout layout-png clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -15,6 +15,12 @@ test:
 
 convergence:
 	$(TCLSH) scripts/flow.tcl convergence
+
+layout:
+	$(TCLSH) scripts/flow.tcl layout
+
+layout-png: layout
+	$(TCLSH) scripts/flow.tcl layout-png
 
 clean:
 	rm -rf build

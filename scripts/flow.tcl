@@ -136,13 +136,52 @@ proc test {} {
     if {$status} { exit $status }
 }
 
+# Draw the core in batch Magic and check what it wrote
+proc layout {} {
+    if {[auto_execok magic] eq ""} {
+        say "error: magic is not installed"
+        exit 1
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        say "error: PDK_ROOT is not set"
+        exit 1
+    }
+    set rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+    set built {build/layout/mauve_core.gds build/layout/mauve_core.mag}
+    file delete {*}$built
+    if {[run magic -dnull -noconsole -rcfile $rcfile layout/mauve_core.tcl]} {
+        say "error: magic failed on layout/mauve_core.tcl"
+        exit 1
+    }
+    foreach path $built {
+        if {![file exists $path] || [file size $path] == 0} {
+            say "error: $path was not written"
+            exit 1
+        }
+        say "wrote $path"
+    }
+}
+
+# Render the built layout for the documentation
+proc layout_png {} {
+    if {![info exists ::env(PYTHON_EXE)]} {
+        say "error: PYTHON_EXE is not set"
+        exit 1
+    }
+    if {[run $::env(PYTHON_EXE) scripts/layout_png.py build/layout/mauve_core.gds doc/mauve_core_layout.png]} {
+        exit 1
+    }
+}
+
 switch -- [lindex $argv 0] {
+    layout { layout }
+    layout-png { layout_png }
     build { build }
     main { main }
     test { test }
     convergence { source [file join $root scripts convergence.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence"
+        say "usage: flow.tcl build|main|test|convergence|layout|layout-png"
         exit 2
     }
 }

@@ -1,0 +1,605 @@
+# Mauve core layout
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+
+# Device sizes
+# MOS: total width, length and fingers. Resistors: width and length. MIMs: side.
+set size {
+    main_pair   {w 160 l 0.15 nf 16}
+    main_mim    {w 30}
+    main_bias   {w 0.35 l 20.2}
+    main_tail   {w 400 l 0.5 nf 40}
+    main_tail_r {w 5.73 l 2.22}
+    damp_r      {w 0.35 l 5.0}
+    damp_mim    {w 15}
+    lattice_r   {w 0.35 l 6.227}
+    lattice_mim {w 2.9}
+    aux_pair    {w 14 l 0.15 nf 2}
+    aux_r       {w 5.73 l 2.22}
+    aux_tail    {w 10 l 2 nf 1}
+    switch      {w 36 l 0.15 nf 6}
+    load_r      {w 5.73 l 3.83}
+    shunt_r     {w 5.73 l 1.6}
+    shunt_mim   {w 27.5}
+    shunt_sw    {w 40 l 0.15 nf 4}
+    shunt_bias  {w 0.35 l 20.2}
+    inv_n       {w 1 l 0.15}
+    inv_p       {w 2 l 0.15}
+}
+
+proc size {part key} {
+    dict get $::size $part $key
+}
+
+# Geometry helpers, in um on the 5 nm grid
+
+proc grid {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Via of at least the minimum size, with both metals grown along one axis
+array set via_rule {
+    mcon {locali metal1 0.17 0.06}
+    via1 {metal1 metal2 0.26 0.04}
+    via2 {metal2 metal3 0.28 0.05}
+    via3 {metal3 metal4 0.32 0.04}
+    via4 {metal4 metal5 1.18 0.04}
+}
+
+proc via {kind x1 y1 x2 y2 {axis y}} {
+    lassign $::via_rule($kind) lower upper minimum grow
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set hx [expr {max(abs($x2 - $x1), $minimum) / 2.0}]
+    set hy [expr {max(abs($y2 - $y1), $minimum) / 2.0}]
+    set gx [expr {$axis eq "x" ? $grow : 0.03}]
+    set gy [expr {$axis eq "y" ? $grow : 0.03}]
+    foreach layer [list $lower $upper] {
+        set mx [expr {$hx + $gx}]
+        set my [expr {$hy + $gy}]
+        # Metal5 has a 1.6 um minimum width, wider than via4 itself
+        if {$layer eq "metal5"} {
+            set mx [expr {max($mx, 0.8)}]
+            set my [expr {max($my, 0.8)}]
+        }
+        rect $layer [expr {$xc - $mx}] [expr {$yc - $my}] [expr {$xc + $mx}] [expr {$yc + $my}]
+    }
+    rect $kind [expr {$xc - $hx}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]
+}
+
+# Via stack from one metal to another, centred on a point
+proc stack {x y from to {side 0.5}} {
+    set order {metal1 metal2 metal3 metal4 metal5}
+    set kinds {via1 via2 via3 via4}
+    set low [lsearch $order $from]
+    set high [lsearch $order $to]
+    if {$low > $high} { lassign [list $low $high] high low }
+    set half [expr {$side / 2.0}]
+    for {set index $low} {$index < $high} {incr index} {
+        via [lindex $kinds $index] [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Wire of a given width between two points, horizontal leg first
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    rect $layer [expr {$x2 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x2 + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc label_port {name layer x y index} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make $index
+}
+
+# Place one kit device by its lower-left corner and return its box in um
+set device_count 0
+proc device {type parameters x y {orient 0}} {
+    set cell [magic::gencell_makecell sky130::$type {*}$parameters]
+    load mauve_core
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$orient eq "0"} {
+        getcell $cell
+    } else {
+        getcell $cell $orient
+    }
+    identify device[incr ::device_count]
+    set values [box values]
+    lmap value $values {expr {$value / 200.0}}
+}
+
+# Size of a device cell without placing it
+proc extent {type parameters} {
+    set cell [magic::gencell_makecell sky130::$type {*}$parameters]
+    load $cell
+    select top cell
+    set values [box values]
+    load mauve_core
+    lassign [lmap value $values {expr {$value / 200.0}}] x1 y1 x2 y2
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+# Guard ring of substrate taps on a centre line, in local interconnect and metal1
+proc guard_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect psc [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        rect mcon [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect psc [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        rect mcon [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
+    }
+}
+
+# Common-centroid orders
+proc abba {a b count} {
+    set order {}
+    for {set index 0} {$index < 2 * $count} {incr index} {
+        lappend order [expr {($index % 4 == 0 || $index % 4 == 3) ? $a : $b}]
+    }
+    return $order
+}
+
+proc quad_order {names count} {
+    set half {}
+    for {set index 0} {$index < $count / 2} {incr index} {
+        if {$index % 2} {
+            lappend half {*}[lreverse $names]
+        } else {
+            lappend half {*}$names
+        }
+    }
+    concat $half [lreverse $half]
+}
+
+# Row of single-finger transistors inside one guard ring
+# Each finger is {gate drain source} or "dummy". Drains are strapped in the half of the
+# finger away from the gate contact and sources in the half next to it, each net on its
+# own metal3 band. Gates go to metal3 bands beyond the ring ("bands") or to metal1 bars
+# over runs of one net ("bars"). A drain or source on VSS goes straight to the ring.
+proc mos_row {type w l fingers x0 y0 args} {
+    set options [dict merge {gate bottom mode bands gate_band 0.8 extra 0 space 0.28} $args]
+    dict with options {}
+    set top [expr {$gate eq "top"}]
+    set params [list w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
+    lassign [extent $type $params] cell_w cell_h
+    set pitch [expr {$cell_w + $space}]
+    set offset [expr {$l / 2.0 + 0.145}]
+
+    # Rows are drawn with the gate below; a top gate mirrors every y about the diffusion
+    set sign [expr {$top ? -1 : 1}]
+    set ring_gate [expr {1.2 + $extra}]
+    set x [expr {$x0 + 0.6}]
+    set diff_bottom [expr {$top ? $y0 + 0.6 : $y0 + $ring_gate}]
+    set fingers_info {}
+    set index 0
+    foreach finger $fingers {
+        set bbox [device $type $params $x [expr {$top ? $diff_bottom - 0.13 : $diff_bottom - ($cell_h - 0.13 - $w)}]]
+        lassign $bbox bx1 by1 bx2 by2
+        set xc [expr {($bx1 + $bx2) / 2.0}]
+        if {$top} {
+            set yb [expr {$by1 + 0.13}]
+        } else {
+            set yb [expr {$by2 - 0.13 - $w}]
+        }
+        lappend fingers_info [list $xc $finger]
+        set x [expr {$x + $pitch}]
+    }
+    set yb $diff_bottom
+    set yt [expr {$yb + $w}]
+    set yc [expr {($yb + $yt) / 2.0}]
+    set first [lindex $fingers_info 0 0]
+    set last [lindex $fingers_info end 0]
+    set ring_x1 [expr {$first - $cell_w / 2.0 - 0.6}]
+    set ring_x2 [expr {$last + $cell_w / 2.0 + 0.6}]
+    if {$top} {
+        set ring_y1 [expr {$yb - 0.6}]
+        set ring_y2 [expr {$yt + $ring_gate}]
+        set gate_edge $yt
+    } else {
+        set ring_y1 [expr {$yb - $ring_gate}]
+        set ring_y2 [expr {$yt + 0.6}]
+        set gate_edge $yb
+    }
+    guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+
+    # Regions for the drain and source straps
+    if {$top} {
+        set drain_region [list [expr {$yb + 0.1}] [expr {$yc - 0.2}]]
+        set source_region [list [expr {$yc + 0.2}] [expr {$yt - 0.1}]]
+        set pad_far [expr {$yt + 0.8}]
+        set pad_near [expr {$yt + 0.16}]
+        set ring_far $ring_y1
+        set stripe_far $yb
+    } else {
+        set drain_region [list [expr {$yc + 0.2}] [expr {$yt - 0.1}]]
+        set source_region [list [expr {$yb + 0.1}] [expr {$yc - 0.2}]]
+        set pad_far [expr {$yb - 0.8}]
+        set pad_near [expr {$yb - 0.16}]
+        set ring_far $ring_y2
+        set stripe_far $yt
+    }
+
+    # Nets of each strap
+    set drain_nets {}
+    set source_nets {}
+    set gate_nets {}
+    foreach item $fingers_info {
+        set finger [lindex $item 1]
+        if {$finger eq "dummy"} continue
+        lassign $finger g d s
+        if {$d ne "VSS" && $d ni $drain_nets} { lappend drain_nets $d }
+        if {$s ne "VSS" && $s ni $source_nets} { lappend source_nets $s }
+        if {$g ni $gate_nets} { lappend gate_nets $g }
+    }
+
+    # Split a region into one band per net
+    set bands {}
+    foreach {nets region} [list $drain_nets $drain_region $source_nets $source_region] {
+        lassign $region r1 r2
+        set count [llength $nets]
+        if {$count == 0} continue
+        set height [expr {($r2 - $r1 - 0.4 * ($count - 1)) / $count}]
+        set y $r1
+        foreach net $nets {
+            dict set bands $net [list [expr {$y + 0.05}] [expr {$y + $height - 0.05}]]
+            set y [expr {$y + $height + 0.4}]
+        }
+    }
+    set band_x1 [expr {$first - $offset - 0.4}]
+    set band_x2 [expr {$last + $offset + 0.4}]
+    dict for {net band} $bands {
+        lassign $band b1 b2
+        rect metal3 $band_x1 $b1 $band_x2 $b2
+    }
+
+    # Gate bands beyond the ring
+    set gate_bands {}
+    if {$mode eq "bands"} {
+        set y [expr {$top ? $ring_y2 + 0.6 : $ring_y1 - 0.6}]
+        foreach net $gate_nets {
+            set far [expr {$y + $sign * -1 * $gate_band}]
+            dict set gate_bands $net [list [expr {min($y, $far)}] [expr {max($y, $far)}]]
+            rect metal3 $band_x1 $y $band_x2 $far
+            set y [expr {$far - $sign * 0.5}]
+        }
+    }
+
+    # Straps of each finger
+    set runs {}
+    set run {}
+    foreach item $fingers_info {
+        lassign $item xc finger
+        set dx [expr {$xc - $offset}]
+        set sx [expr {$xc + $offset}]
+        set pad_half [expr {max(0.16, $l / 2.0 - 0.02)}]
+        if {$finger eq "dummy"} {
+            rect metal1 [expr {$dx - 0.115}] [expr {$gate_edge + $sign * 0.3}] [expr {$sx + 0.115}] $pad_far
+            rect metal1 [expr {$xc - 0.16}] $pad_far [expr {$xc + 0.16}] [expr {$top ? $ring_y2 : $ring_y1}]
+            if {[llength $run]} { lappend runs $run; set run {} }
+            continue
+        }
+        lassign $finger g d s
+        foreach {net stripe region} [list $d $dx $drain_region $s $sx $source_region] {
+            lassign $region r1 r2
+            if {$net eq "VSS"} {
+                rect metal1 [expr {$stripe - 0.115}] $stripe_far [expr {$stripe + 0.115}] $ring_far
+                continue
+            }
+            via via1 [expr {$stripe - 0.13}] $r1 [expr {$stripe + 0.13}] $r2
+            rect metal2 [expr {$stripe - 0.2}] $r1 [expr {$stripe + 0.2}] $r2
+            lassign [dict get $bands $net] b1 b2
+            via via2 [expr {$stripe - 0.2}] [expr {$b1 + 0.03}] [expr {$stripe + 0.2}] [expr {$b2 - 0.03}]
+        }
+        if {$mode eq "bands"} {
+            rect metal1 [expr {$xc - 0.16}] $pad_near [expr {$xc + 0.16}] $pad_far
+            set via_y [expr {$pad_far + $sign * 0.16}]
+            via via1 [expr {$xc - 0.13}] [expr {$via_y - 0.13}] [expr {$xc + 0.13}] [expr {$via_y + 0.13}]
+            lassign [dict get $gate_bands $g] b1 b2
+            set band_far [expr {$top ? $b2 - 0.03 : $b1 + 0.03}]
+            rect metal2 [expr {$xc - 0.2}] $via_y [expr {$xc + 0.2}] $band_far
+            via via2 [expr {$xc - 0.2}] [expr {$b1 + 0.03}] [expr {$xc + 0.2}] [expr {$b2 - 0.03}]
+        } else {
+            if {[llength $run] && [lindex $run 0] ne $g} { lappend runs $run; set run {} }
+            if {[llength $run]} {
+                lset run 2 [expr {$xc + $pad_half}]
+            } else {
+                set run [list $g [expr {$xc - $pad_half}] [expr {$xc + $pad_half}]]
+            }
+        }
+    }
+    if {[llength $run]} { lappend runs $run }
+    set bars {}
+    set bar_y1 [expr {$top ? $yt + 0.16 : $yb - 0.39}]
+    set bar_y2 [expr {$top ? $yt + 0.39 : $yb - 0.16}]
+    foreach run $runs {
+        lassign $run net a b
+        rect metal1 $a $bar_y1 $b $bar_y2
+        lappend bars [list $net $a $bar_y1 $b $bar_y2]
+    }
+
+    dict create ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] bands $bands \
+        gate_bands $gate_bands bars $bars band_x [list $band_x1 $band_x2] \
+        diff [list $yb $yt] fingers $fingers_info
+}
+
+# Terminal pads of a vertical resistor cell, bottom and top, in its box
+proc res_pads {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    list [list $xc [expr {$y1 + 0.1}] [expr {$y1 + 2.0}]] [list $xc [expr {$y2 - 2.0}] [expr {$y2 - 0.1}]]
+}
+
+proc res_pad_center {bbox end} {
+    lassign [lindex [res_pads $bbox] [expr {$end eq "top"}]] xc p1 p2
+    list $xc [expr {($p1 + $p2) / 2.0}]
+}
+
+proc res_params {part} {
+    set w [size $part w]
+    set name [expr {$w < 1 ? "0p35" : "5p73"}]
+    list sky130_fd_pr__res_high_po_$name [list w $w l [size $part l] guard 0]
+}
+
+proc mim_params {part} {
+    set side [size $part w]
+    list w $side l $side
+}
+
+# Top plate and bottom-plate strip of a MIM cell (metal4), unflipped
+proc mim_top {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    list [expr {$x1 + 0.45}] [expr {$y1 + 0.45}] [expr {$x2 - 1.9}] [expr {$y2 - 0.45}]
+}
+
+proc mim_bottom {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    list [expr {$x2 - 0.48}] [expr {$y1 + 0.2}] [expr {$x2 - 0.02}] [expr {$y2 - 0.2}]
+}
+
+cellname create mauve_core
+load mauve_core
+
+proc row_width {type w l count} {
+    lassign [extent $type [list w $w l $l nf 1 guard 0 topc 0 botc 1]] cell_w
+    expr {$count * ($cell_w + 0.28) - 0.28 + 1.2}
+}
+
+proc finger_w {part} {
+    expr {[size $part w] / [size $part nf]}
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set lvt sky130_fd_pr__nfet_01v8_lvt
+
+# Tail resistors, interdigitated with end dummies
+lassign [res_params main_tail_r] res_type res_p
+lassign [extent $res_type $res_p] res_w res_h
+set order {dummy TSP TSN TSN TSP dummy}
+set x [expr {-(6 * $res_w + 5 * 1.0) / 2.0}]
+set y_res 4.0
+set tail_res {}
+foreach net $order {
+    lappend tail_res [list $net [device $res_type $res_p $x $y_res]]
+    set x [expr {$x + $res_w + 1.0}]
+}
+set vss_x1 [expr {[lindex $tail_res 0 1 0]}]
+set vss_x2 [expr {[lindex $tail_res end 1 2]}]
+rect metal1 $vss_x1 [expr {$y_res + 0.1}] $vss_x2 [expr {$y_res + 1.9}]
+foreach item $tail_res {
+    lassign $item net bbox
+    if {$net eq "dummy"} {
+        lassign [res_pad_center $bbox top] px py
+        via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+        rect metal2 [expr {$px - 1.0}] [expr {$y_res + 0.5}] [expr {$px + 1.0}] $py
+        via via1 [expr {$px - 1.0}] [expr {$y_res + 0.5}] [expr {$px + 1.0}] [expr {$y_res + 1.5}]
+    }
+}
+
+# Main tails, interdigitated with end dummies
+set fingers [list dummy]
+foreach name [abba P N [size main_tail nf]] {
+    lappend fingers [expr {$name eq "P" ? {VTM DEG_P TSP} : {VTM DEG_N TSN}}]
+}
+lappend fingers dummy
+set width [row_width $nfet [finger_w main_tail] [size main_tail l] [llength $fingers]]
+set tail [mos_row $nfet [finger_w main_tail] [size main_tail l] $fingers \
+    [expr {-$width / 2.0}] [expr {$y_res + $res_h + 1.5}] mode bars]
+lassign [dict get $tail ring] tail_x1 tail_y1 tail_x2 tail_y2
+
+# Tail resistors up to the tail sources
+foreach item $tail_res {
+    lassign $item net bbox
+    if {$net eq "dummy"} continue
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal4 0.6
+    lassign [dict get $tail bands $net] b1 b2
+    rect metal4 [expr {$px - 0.4}] $py [expr {$px + 0.4}] $b2
+    via via3 [expr {$px - 0.4}] [expr {$b1 + 0.05}] [expr {$px + 0.4}] [expr {$b2 - 0.05}]
+}
+
+# Tail gate out to VTM on metal2
+lassign [lindex [dict get $tail bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
+set edge_x [expr {$tail_x1 - 14.0}]
+set via_y [expr {$bar_y1 - 0.37}]
+rect metal1 $bar_x1 [expr {$via_y - 0.16}] [expr {$bar_x1 + 0.32}] $bar_y2
+via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
+rect metal2 [expr {$bar_x1 - 3.0}] [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
+label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 12
+
+# Main pair, ABBA with end dummies, gates up to the RF bands
+set fingers [list dummy]
+foreach name [abba P N [size main_pair nf]] {
+    lappend fingers [expr {$name eq "P" ? {RF_P DEG_P SUM_P} : {RF_N DEG_N SUM_N}}]
+}
+lappend fingers dummy
+set width [row_width $nfet [finger_w main_pair] [size main_pair l] [llength $fingers]]
+set main [mos_row $nfet [finger_w main_pair] [size main_pair l] $fingers \
+    [expr {-$width / 2.0}] [expr {$tail_y2 + 2.5}] gate top gate_band 1.0]
+lassign [dict get $main ring] main_x1 main_y1 main_x2 main_y2
+
+# Sources down to the tail drains, the left half on DEG_P and the right on DEG_N
+lassign [dict get $main band_x] main_bx1 main_bx2
+set columns 4
+set column_pitch [expr {($main_bx2 - $main_bx1) / (2 * $columns)}]
+for {set index 0} {$index < 2 * $columns} {incr index} {
+    set net [expr {$index < $columns ? "DEG_P" : "DEG_N"}]
+    set cx [expr {$main_bx1 + ($index + 0.5) * $column_pitch}]
+    lassign [dict get $main bands $net] m1 m2
+    lassign [dict get $tail bands $net] t1 t2
+    rect metal4 [expr {$cx - 0.8}] $t1 [expr {$cx + 0.8}] $m2
+    via via3 [expr {$cx - 0.8}] [expr {$m1 + 0.05}] [expr {$cx + 0.8}] [expr {$m2 - 0.05}]
+    via via3 [expr {$cx - 0.8}] [expr {$t1 + 0.05}] [expr {$cx + 0.8}] [expr {$t2 - 0.05}]
+}
+
+# DEG ports on wide metal3 at the core's edges
+set core_x1 [expr {$tail_x1 - 14.0}]
+set core_x2 [expr {$tail_x2 + 14.0}]
+lassign [dict get $tail band_x] tail_bx1 tail_bx2
+lassign [dict get $tail bands DEG_P] b1 b2
+rect metal3 $core_x1 $b1 $tail_bx1 $b2
+label_port DEG_P metal3 [expr {$core_x1 + 0.5}] [expr {($b1 + $b2) / 2.0}] 3
+lassign [dict get $tail bands DEG_N] b1 b2
+rect metal3 $tail_bx2 $b1 $core_x2 $b2
+label_port DEG_N metal3 [expr {$core_x2 - 0.5}] [expr {($b1 + $b2) / 2.0}] 4
+
+# Gate-source MIMs, bottom plate down to the tail drains, top plate to the RF bands
+set mim_y [expr {$tail_y2 + 2.5}]
+set mim_p [mim_params main_mim]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $mim_p] mim_w mim_h
+set spine_gap 8.0
+foreach net {P N} side {-1 1} {
+    if {$side < 0} {
+        set x [expr {$main_x1 - $spine_gap - $mim_h}]
+    } else {
+        set x [expr {$main_x2 + $spine_gap}]
+    }
+    set bbox [device sky130_fd_pr__cap_mim_m3_1 $mim_p $x $mim_y 90]
+    lassign $bbox c1 c2 c3 c4
+    set mim($net) $bbox
+    lassign [dict get $tail bands DEG_$net] t1 t2
+    foreach cx [list [expr {$c1 + 4.0}] [expr {($c1 + $c3) / 2.0}] [expr {$c3 - 4.0}]] {
+        rect metal4 [expr {$cx - 1.0}] $t1 [expr {$cx + 1.0}] [expr {$c2 + 0.3}]
+        via via3 [expr {$cx - 1.0}] [expr {$t1 + 0.05}] [expr {$cx + 1.0}] [expr {$t2 - 0.05}]
+    }
+}
+
+# RF spines beside the main pair, joined to the gate MIM top plates
+set spine(P) [expr {$main_x1 - 4.5}]
+set spine(N) [expr {$main_x2 + 4.5}]
+set riser(P) [expr {$main_x1 - 1.9}]
+set riser(N) [expr {$main_x2 + 1.9}]
+foreach net {P N} {
+    lassign [dict get $main gate_bands RF_$net] g1 g2
+    lassign $mim($net) c1 c2 c3 c4
+    set top_y [expr {$c4 - 2.0}]
+    rect metal3 [expr {$spine($net) - 0.4}] $g1 [expr {$spine($net) + 0.4}] [expr {$c4 + 2.0}]
+    if {$net eq "P"} {
+        rect metal3 $spine($net) $g1 $main_bx1 $g2
+        rect metal4 [expr {$c3 - 1.0}] [expr {$top_y - 0.6}] [expr {$spine($net) + 0.4}] [expr {$top_y + 0.6}]
+    } else {
+        rect metal3 $main_bx2 $g1 $spine($net) $g2
+        rect metal4 [expr {$spine($net) - 0.4}] [expr {$top_y - 0.6}] [expr {$c1 + 1.0}] [expr {$top_y + 0.6}]
+    }
+    via via3 [expr {$spine($net) - 0.4}] [expr {$top_y - 0.5}] [expr {$spine($net) + 0.4}] [expr {$top_y + 0.5}]
+}
+
+# SUM risers on metal5 from the main pair's drains
+foreach net {P N} {
+    lassign [dict get $main bands SUM_$net] s1 s2
+    if {$net eq "P"} {
+        rect metal3 [expr {$riser($net) - 0.7}] $s1 $main_bx1 $s2
+    } else {
+        rect metal3 $main_bx2 $s1 [expr {$riser($net) + 0.7}] $s2
+    }
+    set sy [expr {($s1 + $s2) / 2.0}]
+    stack $riser($net) $sy metal3 metal5 1.3
+    set riser_y($net) $sy
+    rect metal5 [expr {$riser($net) - 0.8}] [expr {$sy - 0.8}] [expr {$riser($net) + 0.8}] [lindex $mim($net) 3]
+}
+
+# Gate bias resistors beside the gate MIMs, RF at the top and VGM at the bottom
+lassign [res_params main_bias] bias_type bias_p
+lassign [extent $bias_type $bias_p] bias_w bias_h
+foreach net {P N} {
+    lassign $mim($net) c1 c2 c3 c4
+    set bx [expr {$net eq "P" ? $c1 - 4.0 - $bias_w : $c3 + 4.0}]
+    set bbox [device $bias_type $bias_p $bx [expr {$c4 - $bias_h}]]
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal3 0.5
+    set over_y [expr {$c4 + 1.6}]
+    wire metal3 0.6 $px $py $px $over_y
+    wire metal3 0.6 $px $over_y $spine($net) $over_y
+    lassign [res_pad_center $bbox bottom] px py
+    via via1 [expr {$px - 0.13}] [expr {$py - 0.5}] [expr {$px + 0.13}] [expr {$py + 0.5}]
+    wire metal2 0.5 $px $py $px 0.0
+    set vgm_x($net) $px
+}
+rect metal2 [expr {$vgm_x(P) - 0.25}] -0.4 [expr {$vgm_x(N) + 0.25}] 0.4
+label_port VGM metal2 [expr {$vgm_x(P)}] 0.0 10
+label_port RF_P metal3 $spine(P) [expr {[lindex $mim(P) 3] + 1.6}] 1
+label_port RF_N metal3 $spine(N) [expr {[lindex $mim(N) 3] + 1.6}] 2
+
+# Common-mode damping below the tails, bypassed at the left
+lassign [res_params damp_r] damp_type damp_p
+lassign [extent $damp_type $damp_p] damp_w damp_h
+set damp_mim [mim_params damp_mim]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $damp_mim] dmim_w dmim_h
+set res_left [lindex $tail_res 0 1 0]
+set res_right [lindex $tail_res end 1 2]
+foreach net {P N} {
+    set dx [expr {$net eq "P" ? $res_left - 3.0 - $damp_w : $res_right + 3.0}]
+    set bbox [device $damp_type $damp_p $dx [expr {$tail_y1 - 1.5 - $damp_h}]]
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal4 0.6
+    lassign [dict get $tail bands DEG_$net] b1 b2
+    rect metal4 [expr {$px - 0.4}] $py [expr {$px + 0.4}] $b2
+    via via3 [expr {$px - 0.4}] [expr {$b1 + 0.05}] [expr {$px + 0.4}] [expr {$b2 - 0.05}]
+    lassign [res_pad_center $bbox bottom] px py
+    stack $px $py metal1 metal3 0.6
+    set damp_pad($net) [list $px $py]
+}
+lassign $damp_pad(P) px_p py
+lassign $damp_pad(N) px_n
+set dmim [device sky130_fd_pr__cap_mim_m3_1 $damp_mim [expr {$px_p - 3.0 - $dmim_w}] [expr {$tail_y1 - 1.5 - $dmim_h}] h]
+lassign $dmim d1 d2 d3 d4
+rect metal3 [expr {$d3 + 1.5}] [expr {$py - 0.3}] [expr {$px_n + 0.3}] [expr {$py + 0.3}]
+via via3 [expr {$d3 + 1.5}] [expr {$py - 0.3}] [expr {$d3 + 2.1}] [expr {$py + 0.3}]
+rect metal4 [expr {$d3 - 2.0}] [expr {$py - 0.3}] [expr {$d3 + 2.1}] [expr {$py + 0.3}]
+
+# Bypass plate to the tail ring
+set vx [expr {$d1 + 0.25}]
+set vy [expr {$d4 - 0.8}]
+via via2 [expr {$vx - 0.2}] [expr {$vy - 0.3}] [expr {$vx + 0.2}] [expr {$vy + 0.3}]
+via via1 [expr {$vx - 0.2}] [expr {$vy - 0.3}] [expr {$vx + 0.2}] [expr {$vy + 0.3}]
+rect metal1 [expr {$vx - 0.2}] [expr {$vy - 0.3}] [expr {$vx + 0.2}] $tail_y1
+
+
+# Tail resistor rail to the tail ring
+foreach x [list $vss_x1 [expr {$vss_x2 - 0.5}]] {
+    rect metal1 $x [expr {$y_res + 0.1}] [expr {$x + 0.5}] $tail_y1
+}
+label_port VSS metal1 [expr {$vss_x1 + 0.25}] [expr {$y_res + 3.0}] 14
+
+# Write the layout with its device cells
+load mauve_core
+cd $out
+writeall force
+gds write mauve_core.gds
+quit -noprompt
