@@ -8,14 +8,15 @@ file mkdir $out
 # MOS: total width, length and fingers. Resistors: width and length. MIMs: side.
 set size {
     main_pair   {w 160 l 0.15 nf 16}
-    main_mim    {w 30}
+    main_stop   {w 4 l 1.66}
+    main_mim    {w 22}
     main_bias   {w 0.35 l 20.2}
     main_tail   {w 400 l 0.5 nf 40}
     main_tail_r {w 5.73 l 2.22}
-    damp_r      {w 0.35 l 5.0}
-    damp_mim    {w 15}
+    cm_r        {w 5.73 l 2.22}
+    cm_mim      {w 22}
     lattice_r   {w 0.35 l 6.227}
-    lattice_mim {w 2.9}
+    lattice_mim {w 3.05}
     aux_pair    {w 14 l 0.15 nf 2}
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}
@@ -103,6 +104,7 @@ proc label_port {name layer x y index} {
 }
 
 # Place one kit device by its lower-left corner and return its box in um
+# getcell shifts a rotated or flipped MIM off the box, so the instance is moved back onto it.
 set device_count 0
 proc device {type parameters x y {orient 0}} {
     set cell [magic::gencell_makecell sky130::$type {*}$parameters]
@@ -112,6 +114,7 @@ proc device {type parameters x y {orient 0}} {
         getcell $cell
     } else {
         getcell $cell $orient
+        move to [grid $x]um [grid $y]um
     }
     identify device[incr ::device_count]
     set values [box values]
@@ -391,8 +394,8 @@ set lvt sky130_fd_pr__nfet_01v8_lvt
 # Tail resistors, interdigitated with end dummies
 lassign [res_params main_tail_r] res_type res_p
 lassign [extent $res_type $res_p] res_w res_h
-set order {dummy TSP TSN TSN TSP dummy}
-set x [expr {-(6 * $res_w + 5 * 1.0) / 2.0}]
+set order {dummy TSP TSN TSN TSP TSP TSN dummy}
+set x [expr {-([llength $order] * $res_w + ([llength $order] - 1) * 1.0) / 2.0}]
 set y_res 4.0
 set tail_res {}
 foreach net $order {
@@ -443,10 +446,10 @@ via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] 
 rect metal2 [expr {$bar_x1 - 3.0}] [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
 label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 12
 
-# Main pair, ABBA with end dummies, gates up to the RF bands
+# Main pair, ABBA with end dummies, gates up to the G bands
 set fingers [list dummy]
 foreach name [abba P N [size main_pair nf]] {
-    lappend fingers [expr {$name eq "P" ? {RF_P DEG_P SUM_P} : {RF_N DEG_N SUM_N}}]
+    lappend fingers [expr {$name eq "P" ? {G_P DEG_P SUM_P} : {G_N DEG_N SUM_N}}]
 }
 lappend fingers dummy
 set width [row_width $nfet [finger_w main_pair] [size main_pair l] [llength $fingers]]
@@ -500,24 +503,38 @@ foreach net {P N} side {-1 1} {
     }
 }
 
-# RF spines beside the main pair, joined to the gate MIM top plates
-set spine(P) [expr {$main_x1 - 4.5}]
-set spine(N) [expr {$main_x2 + 4.5}]
+# Gate stoppers across the gap beside the main pair, G on the inner pad and RF on the outer
+set stop_p [list w [size main_stop w] l [size main_stop l] guard 0]
+lassign [extent sky130_fd_pr__res_generic_po $stop_p] stop_h stop_w
+set spine(P) [expr {$main_x1 - 6.0}]
+set spine(N) [expr {$main_x2 + 6.0}]
 set riser(P) [expr {$main_x1 - 1.9}]
 set riser(N) [expr {$main_x2 + 1.9}]
-foreach net {P N} {
-    lassign [dict get $main gate_bands RF_$net] g1 g2
-    lassign $mim($net) c1 c2 c3 c4
-    set top_y [expr {$c4 - 2.0}]
-    rect metal3 [expr {$spine($net) - 0.4}] $g1 [expr {$spine($net) + 0.4}] [expr {$c4 + 2.0}]
+set pad_inset 1.07
+set stop_y [expr {[lindex [dict get $main gate_bands G_P] 0] - 0.48}]
+foreach net {P N} side {-1 1} {
+    lassign [dict get $main gate_bands G_$net] g1 g2
+    set gy [expr {($g1 + $g2) / 2.0}]
+    set outer $spine($net)
+    set inner [expr {$outer - $side * ($stop_w - 2 * $pad_inset)}]
+    set sx [expr {min($outer, $inner) - $pad_inset}]
+    set stop($net) [device sky130_fd_pr__res_generic_po $stop_p $sx $stop_y 90]
+
+    # Inner pad to the G band and to the MIM top plate
+    stack $inner $gy metal1 metal4 0.5
     if {$net eq "P"} {
-        rect metal3 $spine($net) $g1 $main_bx1 $g2
-        rect metal4 [expr {$c3 - 1.0}] [expr {$top_y - 0.6}] [expr {$spine($net) + 0.4}] [expr {$top_y + 0.6}]
+        rect metal3 [expr {$inner - 0.3}] $g1 $main_bx1 $g2
     } else {
-        rect metal3 $main_bx2 $g1 $spine($net) $g2
-        rect metal4 [expr {$spine($net) - 0.4}] [expr {$top_y - 0.6}] [expr {$c1 + 1.0}] [expr {$top_y + 0.6}]
+        rect metal3 $main_bx2 $g1 [expr {$inner + 0.3}] $g2
     }
-    via via3 [expr {$spine($net) - 0.4}] [expr {$top_y - 0.5}] [expr {$spine($net) + 0.4}] [expr {$top_y + 0.5}]
+    lassign $mim($net) c1 c2 c3 c4
+    set plate_x [expr {$net eq "P" ? $c3 - 1.0 : $c1 + 1.0}]
+    rect metal4 $plate_x [expr {$gy - 0.6}] [expr {$inner - $side * 0.3}] [expr {$gy + 0.6}]
+
+    # Outer pad up the RF spine
+    set rf_y($net) [expr {$stop_y + [lindex $stop($net) 3] - [lindex $stop($net) 1] - 1.1}]
+    stack $outer $rf_y($net) metal1 metal3 0.5
+    rect metal3 [expr {$outer - 0.4}] [expr {$rf_y($net) - 0.3}] [expr {$outer + 0.4}] [expr {$c4 + 2.0}]
 }
 
 # SUM risers on metal5 from the main pair's drains
@@ -539,7 +556,7 @@ lassign [res_params main_bias] bias_type bias_p
 lassign [extent $bias_type $bias_p] bias_w bias_h
 foreach net {P N} {
     lassign $mim($net) c1 c2 c3 c4
-    set bx [expr {$net eq "P" ? $c1 - 4.0 - $bias_w : $c3 + 4.0}]
+    set bx [expr {$net eq "P" ? $tail_x1 - 4.0 - $bias_w : $tail_x2 + 4.0}]
     set bbox [device $bias_type $bias_p $bx [expr {$c4 - $bias_h}]]
     lassign [res_pad_center $bbox top] px py
     stack $px $py metal1 metal3 0.5
@@ -556,40 +573,51 @@ label_port VGM metal2 [expr {$vgm_x(P)}] 0.0 10
 label_port RF_P metal3 $spine(P) [expr {[lindex $mim(P) 3] + 1.6}] 1
 label_port RF_N metal3 $spine(N) [expr {[lindex $mim(N) 3] + 1.6}] 2
 
-# Common-mode damping below the tails, bypassed at the left
-lassign [res_params damp_r] damp_type damp_p
-lassign [extent $damp_type $damp_p] damp_w damp_h
-set damp_mim [mim_params damp_mim]
-lassign [extent sky130_fd_pr__cap_mim_m3_1 $damp_mim] dmim_w dmim_h
+# Common-mode damping below the tail resistors
+# Two MIMs from the RF pins to CM_G, joined by a metal3 bridge, and two segments from CM_G to VSS
+lassign [res_params cm_r] cm_type cm_p
 set res_left [lindex $tail_res 0 1 0]
 set res_right [lindex $tail_res end 1 2]
-foreach net {P N} {
-    set dx [expr {$net eq "P" ? $res_left - 3.0 - $damp_w : $res_right + 3.0}]
-    set bbox [device $damp_type $damp_p $dx [expr {$tail_y1 - 1.5 - $damp_h}]]
-    lassign [res_pad_center $bbox top] px py
-    stack $px $py metal1 metal4 0.6
-    lassign [dict get $tail bands DEG_$net] b1 b2
-    rect metal4 [expr {$px - 0.4}] $py [expr {$px + 0.4}] $b2
-    via via3 [expr {$px - 0.4}] [expr {$b1 + 0.05}] [expr {$px + 0.4}] [expr {$b2 - 0.05}]
+set order {dummy CM_G CM_G dummy}
+set x [expr {-([llength $order] * $res_w + ([llength $order] - 1) * 1.0) / 2.0}]
+set cm_y [expr {$y_res - 11.4}]
+set bridge_y [expr {$cm_y + 1.05}]
+set rail_y [expr {$y_res + 0.1}]
+foreach net $order {
+    set bbox [device $cm_type $cm_p $x $cm_y]
+    set x [expr {$x + $res_w + 1.0}]
+    lassign [res_pad_center $bbox top] px top_y
+    rect metal1 [expr {$px - 0.5}] $top_y [expr {$px + 0.5}] [expr {$rail_y + 0.5}]
     lassign [res_pad_center $bbox bottom] px py
-    stack $px $py metal1 metal3 0.6
-    set damp_pad($net) [list $px $py]
+    if {$net eq "dummy"} {
+        foreach vy [list $py $top_y] {
+            via via1 [expr {$px - 1.0}] [expr {$vy - 0.5}] [expr {$px + 1.0}] [expr {$vy + 0.5}]
+        }
+        rect metal2 [expr {$px - 1.0}] $py [expr {$px + 1.0}] $top_y
+    } else {
+        stack $px $py metal1 metal3 0.6
+    }
 }
-lassign $damp_pad(P) px_p py
-lassign $damp_pad(N) px_n
-set dmim [device sky130_fd_pr__cap_mim_m3_1 $damp_mim [expr {$px_p - 3.0 - $dmim_w}] [expr {$tail_y1 - 1.5 - $dmim_h}] h]
-lassign $dmim d1 d2 d3 d4
-rect metal3 [expr {$d3 + 1.5}] [expr {$py - 0.3}] [expr {$px_n + 0.3}] [expr {$py + 0.3}]
-via via3 [expr {$d3 + 1.5}] [expr {$py - 0.3}] [expr {$d3 + 2.1}] [expr {$py + 0.3}]
-rect metal4 [expr {$d3 - 2.0}] [expr {$py - 0.3}] [expr {$d3 + 2.1}] [expr {$py + 0.3}]
 
-# Bypass plate to the tail ring
-set vx [expr {$d1 + 0.25}]
-set vy [expr {$d4 - 0.8}]
-via via2 [expr {$vx - 0.2}] [expr {$vy - 0.3}] [expr {$vx + 0.2}] [expr {$vy + 0.3}]
-via via1 [expr {$vx - 0.2}] [expr {$vy - 0.3}] [expr {$vx + 0.2}] [expr {$vy + 0.3}]
-rect metal1 [expr {$vx - 0.2}] [expr {$vy - 0.3}] [expr {$vx + 0.2}] $tail_y1
+# CM MIMs either side, strips toward the axis
+set cm_mim [mim_params cm_mim]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $cm_mim] cmim_w cmim_h
+set cmim_y [expr {$tail_y1 - 1.5 - $cmim_h}]
+set cmim(P) [device sky130_fd_pr__cap_mim_m3_1 $cm_mim [expr {$res_left - 2.0 - $cmim_w}] $cmim_y]
+set cmim(N) [device sky130_fd_pr__cap_mim_m3_1 $cm_mim [expr {$res_right + 2.0}] $cmim_y h]
+rect metal3 [lindex $cmim(P) 2] [expr {$bridge_y - 0.6}] [lindex $cmim(N) 0] [expr {$bridge_y + 0.6}]
 
+# RF pins down to the CM MIM top plates on metal5, from the bias resistor wires
+foreach net {P N} side {-1 1} {
+    lassign $mim($net) c1 c2 c3 c4
+    set dx [expr {$net eq "P" ? $c1 - 2.0 : $c3 + 2.0}]
+    set over_y [expr {$c4 + 1.6}]
+    stack $dx $over_y metal3 metal5 1.3
+    lassign $cmim($net) m1 m2 m3 m4
+    set dy [expr {($m2 + $m4) / 2.0}]
+    rect metal5 [expr {$dx - 0.8}] $dy [expr {$dx + 0.8}] $over_y
+    via via4 [expr {$dx - 0.65}] [expr {$dy - 0.65}] [expr {$dx + 0.65}] [expr {$dy + 0.65}]
+}
 
 # Tail resistor rail to the tail ring
 foreach x [list $vss_x1 [expr {$vss_x2 - 0.5}]] {
