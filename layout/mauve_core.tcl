@@ -551,6 +551,157 @@ foreach net {P N} {
     rect metal5 [expr {$riser($net) - 0.8}] [expr {$sy - 0.8}] [expr {$riser($net) + 0.8}] [lindex $mim($net) 3]
 }
 
+# Lattice and auxiliary pair above the main pair, between the spines
+# From the G bands up: two RF feeds, the cross-arm MIMs, the GA node line and the pair. The node
+# line clears the MIMs by 1.34 um because the GA via stacks put unrelated metal3 there (capm.11).
+set g_top [lindex [dict get $main gate_bands G_N] 1]
+set feed_y(P) [expr {$g_top + 0.62}]
+set feed_y(N) [expr {$feed_y(P) + 0.7}]
+set lattice_y [expr {$feed_y(N) + 0.4}]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 [mim_params lattice_mim]] lmim_w lmim_h
+set node_y [expr {$lattice_y + $lmim_h + 1.45}]
+set aux_y [expr {$node_y + 1.3}]
+
+# Auxiliary pair, a VSS dummy between the two gate nets
+set fingers [list dummy {GA_P SUM_N S_P} {GA_P SUM_N S_P} dummy {GA_N SUM_P S_N} {GA_N SUM_P S_N} dummy]
+set aux_fw [finger_w aux_pair]
+set width [row_width $nfet $aux_fw [size aux_pair l] [llength $fingers]]
+set aux [mos_row $nfet $aux_fw [size aux_pair l] $fingers [expr {-$width / 2.0}] $aux_y mode bars]
+lassign [dict get $aux ring] aux_x1 aux_y1 aux_x2 aux_y2
+lassign [dict get $aux band_x] aux_bx1 aux_bx2
+
+# Gate bars down across the ring to the lattice nodes
+# Each node sits 1.8 um off the axis, under its gate bar and over its MIM's top plate.
+array set ga_x {P -1.8 N 1.8}
+foreach bar [dict get $aux bars] {
+    lassign $bar net a y1 b y2
+    set side [expr {$net eq "GA_P" ? "P" : "N"}]
+    set via_y [expr {$aux_y1 + 0.45}]
+    rect metal1 [expr {$ga_x($side) - 0.16}] [expr {$via_y - 0.16}] [expr {$ga_x($side) + 0.16}] $y1
+    via via1 [expr {$ga_x($side) - 0.13}] [expr {$via_y - 0.13}] [expr {$ga_x($side) + 0.13}] [expr {$via_y + 0.13}]
+    rect metal2 [expr {$ga_x($side) - 0.2}] $node_y [expr {$ga_x($side) + 0.2}] $via_y
+}
+
+# VSS shield between the GA nodes, from the ring down between the lattice MIMs
+rect metal1 -0.15 [expr {$node_y - 0.6}] 0.15 $aux_y1
+rect metal2 -0.2 [expr {$node_y - 0.6}] 0.2 $aux_y1
+via via1 -0.13 [expr {$aux_y1 - 0.13}] 0.13 [expr {$aux_y1 + 0.13}]
+stack 0 $node_y metal2 metal4 0.44
+rect metal4 -0.2 [expr {$lattice_y + 0.3}] 0.2 $node_y
+
+# Series arms from each GA node out toward its own spine
+lassign [res_params lattice_r] lat_type lat_p
+lassign [extent $lat_type $lat_p] lat_h lat_len
+foreach net {P N} side {-1 1} {
+    set far [expr {$ga_x($net) + $side * ($lat_len - 2.16)}]
+    set x1 [expr {min($ga_x($net), $far) - 1.08}]
+    device $lat_type $lat_p $x1 [expr {$node_y - $lat_h / 2.0}] 90
+    via via1 [expr {$ga_x($net) - 0.13}] [expr {$node_y - 0.13}] [expr {$ga_x($net) + 0.13}] [expr {$node_y + 0.13}]
+    stack $ga_x($net) $node_y metal2 metal4 0.44
+
+    # RF end from the spine on metal2
+    via via1 [expr {$far - 0.13}] [expr {$node_y - 0.13}] [expr {$far + 0.13}] [expr {$node_y + 0.13}]
+    via via2 [expr {$spine($net) - 0.2}] [expr {$node_y - 0.2}] [expr {$spine($net) + 0.2}] [expr {$node_y + 0.2}]
+    wire metal2 0.4 $spine($net) $node_y $far $node_y
+}
+
+# Cross-arm MIMs under the GA nodes, top plate on GA and the bottom-plate strip outboard
+# Each bottom plate is fed from the far spine on metal2 and entered on metal3 from below, so
+# RF_P rises across the RF_N feed at the one crossing of the lattice.
+set lmim_p [mim_params lattice_mim]
+set lmim(P) [device sky130_fd_pr__cap_mim_m3_1 $lmim_p [expr {-1.1 - $lmim_w}] $lattice_y h]
+set lmim(N) [device sky130_fd_pr__cap_mim_m3_1 $lmim_p 1.1 $lattice_y]
+foreach net {P N} far {N P} {
+    lassign $lmim($net) m1 m2 m3 m4
+    rect metal4 [expr {$ga_x($net) - 0.25}] [expr {$m4 - 1.0}] [expr {$ga_x($net) + 0.25}] $node_y
+    set fx [expr {$net eq "P" ? $m1 + 0.8 : $m3 - 0.8}]
+    wire metal2 0.4 $spine($far) $feed_y($far) $fx $feed_y($far)
+    via via2 [expr {$spine($far) - 0.2}] [expr {$feed_y($far) - 0.2}] [expr {$spine($far) + 0.2}] [expr {$feed_y($far) + 0.2}]
+    via via2 [expr {$fx - 0.2}] [expr {$feed_y($far) - 0.2}] [expr {$fx + 0.2}] [expr {$feed_y($far) + 0.2}]
+    rect metal3 [expr {$fx - 0.25}] [expr {$feed_y($far) - 0.2}] [expr {$fx + 0.25}] [expr {$m2 + 0.5}]
+}
+
+# Auxiliary drains out to the SUM risers on metal4, the same length each side
+foreach net {P N} {
+    lassign [dict get $aux bands SUM_$net] s1 s2
+    set sy [expr {($s1 + $s2) / 2.0}]
+    if {$net eq "P"} {
+        set vx [expr {$aux_bx1 + 0.35}]
+        rect metal4 [expr {$riser($net) - 0.65}] $s1 [expr {$vx + 0.25}] $s2
+    } else {
+        set vx [expr {$aux_bx2 - 0.35}]
+        rect metal4 [expr {$vx - 0.25}] $s1 [expr {$riser($net) + 0.65}] $s2
+    }
+    via via3 [expr {$vx - 0.2}] [expr {$s1 + 0.05}] [expr {$vx + 0.2}] [expr {$s2 - 0.05}]
+    via via4 [expr {$riser($net) - 0.65}] [expr {$sy - 0.65}] [expr {$riser($net) + 0.65}] [expr {$sy + 0.65}]
+}
+
+# Auxiliary tails above the pair, gates at the top
+set fingers [list dummy {VTA S_P VSS} {VTA S_N VSS} dummy]
+set width [row_width $nfet [size aux_tail w] [size aux_tail l] [llength $fingers]]
+set atail [mos_row $nfet [size aux_tail w] [size aux_tail l] $fingers \
+    [expr {-$width / 2.0}] [expr {$aux_y2 + 0.8}] gate top mode bars]
+lassign [dict get $atail ring] at_x1 at_y1 at_x2 at_y2
+lassign [dict get $atail band_x] at_bx1 at_bx2
+
+# Sources up to the tail drains
+foreach net {P N} vx {-2.0 2.0} {
+    lassign [dict get $aux bands S_$net] a1 a2
+    lassign [dict get $atail bands S_$net] t1 t2
+    rect metal4 [expr {$vx - 0.3}] $a1 [expr {$vx + 0.3}] $t2
+    via via3 [expr {$vx - 0.3}] [expr {$a1 + 0.05}] [expr {$vx + 0.3}] [expr {$a2 - 0.05}]
+    via via3 [expr {$vx - 0.3}] [expr {$t1 + 0.05}] [expr {$vx + 0.3}] [expr {$t2 - 0.05}]
+}
+
+# R_A segments beside the tails, each with an outboard dummy, S_P below and S_N above
+lassign [res_params aux_r] ra_type ra_p
+lassign [extent $ra_type $ra_p] ra_w ra_h
+set ra_y [expr {$at_y1 + 0.4}]
+foreach side {-1 1} {
+    set edge [expr {$side < 0 ? $at_x1 : $at_x2}]
+    set near [expr {$edge + $side * 1.5}]
+    set x [expr {$side < 0 ? $near - $ra_w : $near}]
+    set bbox [device $ra_type $ra_p $x $ra_y]
+    set band_end [expr {$side < 0 ? $at_bx1 : $at_bx2}]
+    lassign [res_pad_center $bbox bottom] px py
+    stack $px $py metal1 metal3 0.6
+    rect metal3 $band_end [expr {$py - 0.45}] [expr {$px + 0.3}] [expr {$py + 0.45}]
+    lassign [dict get $atail bands S_N] n1 n2
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal3 0.6
+    rect metal3 $band_end [expr {$n1 + 0.5}] [expr {$px + 0.3}] [expr {$n1 + 1.4}]
+    rect metal3 [expr {$px - 0.3}] [expr {$n1 + 0.5}] [expr {$px + 0.3}] $py
+
+    # Dummy segment shorted on metal2 and tied to the tail ring
+    set x [expr {$side < 0 ? $x - 1.0 - $ra_w : $x + $ra_w + 1.0}]
+    set bbox [device $ra_type $ra_p $x $ra_y]
+    lassign [res_pad_center $bbox bottom] px p1
+    lassign [res_pad_center $bbox top] px p2
+    set tie_y [expr {[lindex $bbox 3] + 0.8}]
+    foreach py [list $p1 $p2] {
+        via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+    }
+    rect metal2 [expr {$px - 1.0}] $p1 [expr {$px + 1.0}] $p2
+    wire metal2 0.5 $px $tie_y $edge $tie_y
+    wire metal2 0.5 $px $p2 $px $tie_y
+    via via1 [expr {$edge - 0.13}] [expr {$tie_y - 0.13}] [expr {$edge + 0.13}] [expr {$tie_y + 0.13}]
+}
+
+# Tail gate out to VTA on metal2 at the left edge
+lassign [lindex [dict get $atail bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
+set via_y [expr {$bar_y2 + 0.37}]
+rect metal1 $bar_x1 $bar_y1 [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.16}]
+via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
+rect metal2 $core_x1 [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
+label_port VTA metal2 [expr {$core_x1 + 0.5}] $via_y 13
+
+# Top of the main transconductor and the auxiliary group, where the quad starts
+select top cell
+set aux_top [expr {max([lindex [box values] 3] / 200.0, $at_y2 + 0.115)}]
+foreach net {P N} {
+    rect metal5 [expr {$riser($net) - 0.8}] [lindex $mim($net) 3] [expr {$riser($net) + 0.8}] $aux_top
+}
+
 # Gate bias resistors beside the gate MIMs, RF at the top and VGM at the bottom
 lassign [res_params main_bias] bias_type bias_p
 lassign [extent $bias_type $bias_p] bias_w bias_h
