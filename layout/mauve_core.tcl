@@ -20,7 +20,7 @@ set size {
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}
     switch      {w 36 l 0.15 nf 6}
-    load_r      {w 5.73 l 3.83}
+    load_r      {w 5.73 l 3.79}
     shunt_r     {w 5.73 l 1.6}
     shunt_mim   {w 27.5}
     shunt_sw    {w 40 l 0.15 nf 4}
