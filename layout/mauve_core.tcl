@@ -597,6 +597,329 @@ foreach x [list $vss_x1 [expr {$vss_x2 - 0.5}]] {
 }
 label_port VSS metal1 [expr {$vss_x1 + 0.25}] [expr {$y_res + 3.0}] 14
 
+# Switching quad and loads
+# The merge replaces this line with the lower group's top
+set aux_top [expr {[lindex $mim(P) 3] + 30.0}]
+set quad_y0 [expr {$aux_top + 3.0}]
+
+# Switches as a cross-quad, one row in palindromic order with end dummies
+set switch_nets {
+    S1 {LOQ_P IF_P SUM_P}
+    S2 {LOQ_N IF_N SUM_P}
+    S3 {LOQ_P IF_N SUM_N}
+    S4 {LOQ_N IF_P SUM_N}
+}
+set fingers [list dummy]
+foreach name [quad_order {S1 S2 S3 S4} [size switch nf]] {
+    lappend fingers [dict get $switch_nets $name]
+}
+lappend fingers dummy
+set width [row_width $lvt [finger_w switch] [size switch l] [llength $fingers]]
+set quad [mos_row $lvt [finger_w switch] [size switch l] $fingers \
+    [expr {-$width / 2.0}] [expr {$quad_y0 + 2.7}] mode bars]
+lassign [dict get $quad ring] quad_x1 quad_y1 quad_x2 quad_y2
+lassign [dict get $quad band_x] quad_bx1 quad_bx2
+lassign [dict get $quad diff] quad_yb quad_yt
+
+# LO bands below the ring, swapped at the axis so that both nets see the same wiring
+set lo_near [list [expr {$quad_y1 - 1.4}] [expr {$quad_y1 - 0.6}]]
+set lo_far [list [expr {$quad_y1 - 2.7}] [expr {$quad_y1 - 1.9}]]
+lassign $lo_near n1 n2
+lassign $lo_far f1 f2
+set near_y [expr {($n1 + $n2) / 2.0}]
+set far_y [expr {($f1 + $f2) / 2.0}]
+rect metal3 $core_x1 $n1 -1.2 $n2
+rect metal3 -0.8 $n1 $core_x2 $n2
+rect metal3 $quad_bx1 $f1 0.8 $f2
+rect metal3 1.2 $f1 $quad_bx2 $f2
+rect metal3 -0.8 $f2 0.8 $n1
+via via3 -2.2 [expr {$near_y - 0.2}] -1.8 [expr {$near_y + 0.2}]
+via via3 1.8 [expr {$far_y - 0.2}] 2.2 [expr {$far_y + 0.2}]
+set mid_y [expr {($f2 + $n1) / 2.0}]
+rect metal4 -2.25 $mid_y -1.75 $near_y
+rect metal4 -2.25 [expr {$mid_y - 0.25}] 2.25 [expr {$mid_y + 0.25}]
+rect metal4 1.75 $far_y 2.25 $mid_y
+
+# Gate pads down to the LO bands
+foreach item [dict get $quad fingers] {
+    lassign $item xc finger
+    if {$finger eq "dummy"} continue
+    set gate [lindex $finger 0]
+    set left [expr {$xc < 0}]
+    if {($gate eq "LOQ_P") == $left} {
+        lassign $lo_near b1 b2
+    } else {
+        lassign $lo_far b1 b2
+    }
+    rect metal1 [expr {$xc - 0.16}] [expr {$quad_yb - 0.8}] [expr {$xc + 0.16}] [expr {$quad_yb - 0.16}]
+    set via_y [expr {$quad_yb - 0.64}]
+    via via1 [expr {$xc - 0.13}] [expr {$via_y - 0.13}] [expr {$xc + 0.13}] [expr {$via_y + 0.13}]
+    rect metal2 [expr {$xc - 0.2}] [expr {$b1 + 0.03}] [expr {$xc + 0.2}] $via_y
+    via via2 [expr {$xc - 0.2}] [expr {$b1 + 0.03}] [expr {$xc + 0.2}] [expr {$b2 - 0.03}]
+}
+label_port LOQ_P metal3 [expr {$core_x1 + 0.5}] $near_y 5
+label_port LOQ_N metal3 [expr {$core_x2 - 0.5}] $near_y 6
+
+# SUM straps out to the risers
+set sum_x(P) [expr {$riser(P) - 4.5}]
+set sum_x(N) [expr {$riser(N) + 4.5}]
+lassign [dict get $quad bands SUM_P] p1 p2
+lassign [dict get $quad bands SUM_N] q1 q2
+set land_y [expr {($p1 + $p2 + $q1 + $q2) / 4.0}]
+foreach net {P N} {
+    lassign [dict get $quad bands SUM_$net] s1 s2
+    set sy [expr {($s1 + $s2) / 2.0}]
+    if {$net eq "P"} {
+        rect metal3 [expr {$sum_x($net) - 0.8}] $s1 $quad_bx1 $s2
+    } else {
+        rect metal3 $quad_bx2 $s1 [expr {$sum_x($net) + 0.8}] $s2
+    }
+    via via3 [expr {$sum_x($net) - 0.5}] [expr {$s1 + 0.05}] [expr {$sum_x($net) + 0.5}] [expr {$s2 - 0.05}]
+    rect metal4 [expr {$sum_x($net) - 0.5}] [expr {min($sy, $land_y)}] \
+        [expr {$sum_x($net) + 0.5}] [expr {max($sy, $land_y)}]
+}
+
+# SUM risers extended outside the RF spines to the quad
+foreach net {P N} {
+    set top [lindex $mim($net) 3]
+    set x1 [expr {min($riser($net), $sum_x($net)) - 0.8}]
+    set x2 [expr {max($riser($net), $sum_x($net)) + 0.8}]
+    rect metal5 $x1 [expr {$top - 1.6}] $x2 $top
+    rect metal5 [expr {$sum_x($net) - 0.8}] [expr {$top - 1.6}] [expr {$sum_x($net) + 0.8}] [expr {$land_y + 0.8}]
+    stack $sum_x($net) $land_y metal4 metal5 1.3
+}
+
+# Resistor row above the quad, loads in the middle and shunt arms beside them
+lassign [res_params load_r] load_type load_p
+lassign [res_params shunt_r] shunt_type shunt_p
+lassign [extent $load_type $load_p] load_w load_h
+set res_y [expr {$quad_y2 + 3.0}]
+set order {dummy RSP RLP RLN RSN dummy}
+set x [expr {-(6 * $load_w + 5 * 1.0) / 2.0}]
+set row_res {}
+foreach name $order {
+    if {$name in {RSP RSN}} {
+        lappend row_res [list $name [device $shunt_type $shunt_p $x $res_y]]
+    } else {
+        lappend row_res [list $name [device $load_type $load_p $x $res_y]]
+    }
+    set x [expr {$x + $load_w + 1.0}]
+}
+set row_x1 [lindex $row_res 0 1 0]
+set row_x2 [lindex $row_res end 1 2]
+foreach item $row_res {
+    dict set row_box [lindex $item 0] [lindex $item 1]
+}
+
+# IF bars on the bottom pads
+foreach net {P N} {
+    set a [dict get $row_box RS$net]
+    set b [dict get $row_box RL$net]
+    set x1 [expr {min([lindex $a 0], [lindex $b 0])}]
+    set x2 [expr {max([lindex $a 2], [lindex $b 2])}]
+    rect metal1 $x1 [expr {$res_y + 0.1}] $x2 [expr {$res_y + 1.9}]
+}
+
+# VDD rail over the row
+set rail_y1 [expr {$res_y + $load_h + 0.55}]
+set rail_y2 [expr {$rail_y1 + 1.0}]
+set rail_x2 [expr {$row_x2 + 14.0}]
+rect metal2 $core_x1 $rail_y1 $rail_x2 $rail_y2
+foreach name {RLP RLN} {
+    lassign [res_pad_center [dict get $row_box $name] top] px py
+    via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+    rect metal2 [expr {$px - 1.0}] $py [expr {$px + 1.0}] $rail_y2
+}
+foreach index {0 5} {
+    set bbox [lindex $row_res $index 1]
+    lassign [res_pad_center $bbox top] px py
+    lassign [res_pad_center $bbox bottom] px by
+    via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+    via via1 [expr {$px - 1.0}] [expr {$by - 0.5}] [expr {$px + 1.0}] [expr {$by + 0.5}]
+    rect metal2 [expr {$px - 1.0}] $by [expr {$px + 1.0}] $rail_y2
+}
+label_port VDD metal2 [expr {$core_x1 + 0.5}] [expr {($rail_y1 + $rail_y2) / 2.0}] 13
+
+# Drains up to the IF bars, and the IF pins
+set if_y [expr {$quad_y2 + 1.0}]
+foreach net {P N} side {-1 1} {
+    lassign [dict get $quad bands IF_$net] d1 d2
+    set dy [expr {($d1 + $d2) / 2.0}]
+    set sx [expr {$side * ($quad_x2 + 2.0)}]
+    if {$side < 0} {
+        rect metal3 [expr {$sx - 0.8}] $d1 $quad_bx1 $d2
+    } else {
+        rect metal3 $quad_bx2 $d1 [expr {$sx + 0.8}] $d2
+    }
+    via via3 [expr {$sx - 0.8}] [expr {$d1 + 0.05}] [expr {$sx + 0.8}] [expr {$d2 - 0.05}]
+    lassign [res_pad_center [dict get $row_box RS$net] bottom] px py
+    rect metal4 [expr {$sx - 0.8}] $dy [expr {$sx + 0.8}] [expr {$py + 0.8}]
+    rect metal4 [expr {min($sx, $px) - 0.8}] [expr {$py - 0.8}] [expr {max($sx, $px) + 0.8}] [expr {$py + 0.8}]
+    stack $px $py metal1 metal4 1.0
+    set edge [expr {$side < 0 ? $core_x1 : $core_x2}]
+    rect metal4 [expr {min($sx, $edge)}] [expr {$if_y - 0.8}] [expr {max($sx, $edge)}] [expr {$if_y + 0.8}]
+}
+label_port IF_P metal4 [expr {$core_x1 + 0.5}] $if_y 7
+label_port IF_N metal4 [expr {$core_x2 - 0.5}] $if_y 8
+
+# Range inverter to the right of the row, above the VDD rail
+# Offsets of the gate pad, the diffusion strap bottom and the ring's bottom metal in each cell
+set inv_cells [list \
+    $nfet [list w [size inv_n w] l [size inv_n l]] {0.505 -0.655} \
+    sky130_fd_pr__pfet_01v8 [list w [size inv_p w] l [size inv_p l]] {1.025 -1.18}]
+set x [expr {$row_x2 + 6.0}]
+set inv_y [expr {$rail_y2 + 1.5}]
+set inv_box {}
+foreach {type params offsets} $inv_cells {
+    lappend params nf 1 guard 1 topc 1 botc 0 viagt 0 viagb 0 viagl 100 viagr 100
+    set bbox [device $type $params $x $inv_y]
+    lappend inv_box [list $bbox $offsets]
+    set x [expr {[lindex $bbox 2] + 1.6}]
+}
+set inv_top [expr {max([lindex $inv_box 0 0 3], [lindex $inv_box 1 0 3])}]
+set gate_y [expr {$inv_top + 0.5}]
+set drains {}
+foreach item $inv_box {
+    lassign $item bbox offsets
+    lassign $bbox x1 y1 x2 y2
+    lassign $offsets gate_off strap_off
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+
+    # Gate pad up through the open top of the ring
+    rect metal1 [expr {$cx - 0.16}] [expr {$cy + $gate_off}] [expr {$cx + 0.16}] [expr {$gate_y + 0.16}]
+    via via1 [expr {$cx - 0.13}] [expr {$gate_y - 0.13}] [expr {$cx + 0.13}] [expr {$gate_y + 0.13}]
+
+    # Source strap to the ring, drain strap to metal2
+    set sy [expr {$cy + $strap_off}]
+    rect metal1 [expr {$cx + 0.105}] $sy [expr {$cx + 0.7}] [expr {$sy + 0.35}]
+    set dy [expr {$sy + 0.25}]
+    via via1 [expr {$cx - 0.35}] [expr {$dy - 0.13}] [expr {$cx - 0.09}] [expr {$dy + 0.13}]
+    lappend drains [list [expr {$cx - 0.22}] $dy]
+}
+lassign [lindex $inv_box 0 0] n1 n2 n3 n4
+lassign [lindex $inv_box 1 0] p1 p2 p3 p4
+wire metal2 0.4 [expr {($n1 + $n3) / 2.0}] $gate_y $core_x2 $gate_y
+label_port RANGE metal2 [expr {$core_x2 - 0.5}] $gate_y 9
+
+# Drains joined and taken out on metal4 as RANGE_B
+lassign [lindex $drains 0] dx1 dy1
+lassign [lindex $drains 1] dx2 dy2
+set range_b_x [expr {$n1 - 1.2}]
+rect metal2 $range_b_x [expr {$dy1 - 0.2}] [expr {$dx2 + 0.2}] [expr {$dy1 + 0.2}]
+rect metal2 [expr {$dx2 - 0.2}] [expr {min($dy1, $dy2) - 0.2}] [expr {$dx2 + 0.2}] [expr {max($dy1, $dy2) + 0.2}]
+stack $range_b_x $dy1 metal2 metal4 0.5
+
+# PMOS ring and source down to VDD
+set px [expr {($p1 + $p3) / 2.0 + 0.79}]
+set py [expr {($p2 + $p4) / 2.0 - 0.8}]
+via via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+rect metal2 [expr {$px - 0.2}] $rail_y1 [expr {$px + 0.2}] $py
+
+# Shunt MIMs, one 2 x 2 array a side, mirrored about the axis
+# Stub offsets from the unflipped array's left edge: top plates and bottom-plate strips
+set array_p [list w [size shunt_mim w] l [size shunt_mim w] nx 2 ny 2]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $array_p] array_w array_h
+set top_stubs {{13.69 14.21} {44.25 44.77}}
+set bottom_stubs {{28.84 29.36} {59.40 59.92}}
+set array_y [expr {$gate_y + 3.0}]
+
+proc stub_x {bbox net stub} {
+    lassign $bbox x1 y1 x2 y2
+    lassign $stub a b
+    if {$net eq "P"} {
+        list [expr {$x1 + $a}] [expr {$x1 + $b}]
+    } else {
+        list [expr {$x2 - $b}] [expr {$x2 - $a}]
+    }
+}
+
+# Move a placed array whose box came back shifted, and return the new box
+proc move_placed {bbox x y} {
+    lassign $bbox x1 y1
+    select cell device$::device_count
+    move [expr {round(($x - $x1) * 200)}]i [expr {round(($y - $y1) * 200)}]i
+    select cell device$::device_count
+    lmap value [box values] {expr {$value / 200.0}}
+}
+
+foreach net {P N} {
+    if {$net eq "P"} {
+        set x [expr {-2.0 - $array_w}]
+        set bbox [device sky130_fd_pr__cap_mim_m3_1 $array_p $x $array_y]
+    } else {
+        set x 2.0
+        set bbox [device sky130_fd_pr__cap_mim_m3_1 $array_p $x $array_y h]
+    }
+    set bbox [move_placed $bbox $x $array_y]
+    set shunt($net) $bbox
+    lassign $bbox a1 a2 a3 a4
+
+    # Top plates joined below the array and down to the shunt resistor
+    lassign [res_pad_center [dict get $row_box RS$net] top] rx ry
+    set xs [list [expr {$rx - 0.5}] [expr {$rx + 0.5}]]
+    foreach stub $top_stubs {
+        lassign [stub_x $bbox $net $stub] s1 s2
+        rect metal4 $s1 [expr {$a2 - 1.0}] $s2 [expr {$a2 + 0.2}]
+        lappend xs $s1 $s2
+    }
+    rect metal4 [tcl::mathfunc::min {*}$xs] [expr {$a2 - 1.5}] [tcl::mathfunc::max {*}$xs] [expr {$a2 - 0.5}]
+    stack $rx $ry metal1 metal4 1.0
+    rect metal4 [expr {$rx - 0.5}] $ry [expr {$rx + 0.5}] [expr {$a2 - 1.0}]
+
+    # Bottom plates joined above the array
+    set xs {}
+    foreach stub $bottom_stubs {
+        lassign [stub_x $bbox $net $stub] s1 s2
+        rect metal4 $s1 [expr {$a4 - 0.2}] $s2 [expr {$a4 + 1.0}]
+        lappend xs $s1 $s2
+    }
+    rect metal4 [tcl::mathfunc::min {*}$xs] [expr {$a4 + 0.5}] [tcl::mathfunc::max {*}$xs] [expr {$a4 + 1.5}]
+}
+set array_top [expr {max([lindex $shunt(P) 3], [lindex $shunt(N) 3])}]
+
+# Shunt switch on the axis above the arrays
+set fingers [lrepeat [size shunt_sw nf] {RANGE_B SW_P SW_N}]
+set width [row_width $nfet [finger_w shunt_sw] [size shunt_sw l] [llength $fingers]]
+set sw [mos_row $nfet [finger_w shunt_sw] [size shunt_sw l] $fingers \
+    [expr {-$width / 2.0}] [expr {$array_top + 3.0}] mode bars]
+lassign [dict get $sw ring] sw_x1 sw_y1 sw_x2 sw_y2
+lassign [dict get $sw band_x] sw_bx1 sw_bx2
+
+# Bias resistors beside the switch, VSS at the bottom to the ring
+lassign [res_params shunt_bias] bias_type bias_p
+lassign [extent $bias_type $bias_p] bias_w bias_h
+foreach net {P N} side {-1 1} band {SW_P SW_N} {
+    set tx [expr {$side * ($sw_x2 + 1.5)}]
+    lassign [dict get $sw bands $band] b1 b2
+    if {$side < 0} {
+        rect metal3 [expr {$tx - 0.8}] $b1 $sw_bx1 $b2
+    } else {
+        rect metal3 $sw_bx2 $b1 [expr {$tx + 0.8}] $b2
+    }
+    via via3 [expr {$tx - 0.4}] [expr {$b1 + 0.05}] [expr {$tx + 0.4}] [expr {$b2 - 0.05}]
+
+    set rx [expr {$side < 0 ? $tx - 3.5 - $bias_w : $tx + 3.5}]
+    set bbox [device $bias_type $bias_p $rx $sw_y1]
+    lassign [res_pad_center $bbox bottom] px py
+    rect metal1 [expr {min($px, $side * $sw_x2)}] [expr {$py - 0.3}] [expr {max($px, $side * $sw_x2)}] [expr {$py + 0.3}]
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal4 0.5
+    rect metal4 [expr {min($px, $tx) - 0.4}] [expr {$py - 0.4}] [expr {max($px, $tx) + 0.4}] [expr {$py + 0.4}]
+    rect metal4 [expr {$tx - 0.4}] [expr {$array_top + 0.5}] [expr {$tx + 0.4}] $py
+}
+
+# Switch gate out to RANGE_B, which comes up the right side on metal4
+lassign [lindex [dict get $sw bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
+set via_y [expr {$bar_y1 - 0.37}]
+set range_x [expr {$core_x2 - 4.0}]
+rect metal1 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.16}] $bar_x2 $bar_y2
+via via1 [expr {$bar_x2 - 0.29}] [expr {$via_y - 0.13}] [expr {$bar_x2 - 0.03}] [expr {$via_y + 0.13}]
+rect metal2 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.2}] $range_x [expr {$via_y + 0.2}]
+stack $range_x $via_y metal2 metal4 0.5
+rect metal4 [expr {$range_b_x - 0.4}] [expr {$dy1 - 0.4}] [expr {$range_x + 0.4}] [expr {$dy1 + 0.4}]
+rect metal4 [expr {$range_x - 0.4}] $dy1 [expr {$range_x + 0.4}] $via_y
+
 # Write the layout with its device cells
 load mauve_core
 cd $out
