@@ -444,7 +444,7 @@ set via_y [expr {$bar_y1 - 0.37}]
 rect metal1 $bar_x1 [expr {$via_y - 0.16}] [expr {$bar_x1 + 0.32}] $bar_y2
 via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
 rect metal2 [expr {$bar_x1 - 3.0}] [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
-label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 12
+label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 11
 
 # Main pair, ABBA with end dummies, gates up to the G bands
 set fingers [list dummy]
@@ -693,7 +693,7 @@ set via_y [expr {$bar_y2 + 0.37}]
 rect metal1 $bar_x1 $bar_y1 [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.16}]
 via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
 rect metal2 $core_x1 [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
-label_port VTA metal2 [expr {$core_x1 + 0.5}] $via_y 13
+label_port VTA metal2 [expr {$core_x1 + 0.5}] $via_y 12
 
 # Top of the main transconductor and the auxiliary group, where the quad starts
 select top cell
@@ -777,8 +777,6 @@ foreach x [list $vss_x1 [expr {$vss_x2 - 0.5}]] {
 label_port VSS metal1 [expr {$vss_x1 + 0.25}] [expr {$y_res + 3.0}] 14
 
 # Switching quad and loads
-# The merge replaces this line with the lower group's top
-set aux_top [expr {[lindex $mim(P) 3] + 30.0}]
 set quad_y0 [expr {$aux_top + 3.0}]
 
 # Switches as a cross-quad, one row in palindromic order with end dummies
