@@ -8,7 +8,7 @@ file mkdir $out
 # MOS: total width, length and fingers. Resistors: width and length. MIMs: side.
 set size {
     main_pair   {w 160 l 0.15 nf 16}
-    main_stop   {w 4 l 1.66}
+    main_stop   {w 4 l 2.5}
     main_mim    {w 22}
     main_bias   {w 0.35 l 20.2}
     main_tail   {w 400 l 0.5 nf 40}
@@ -21,7 +21,7 @@ set size {
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}
     switch      {w 36 l 0.15 nf 6}
-    load_r      {w 5.73 l 3.79}
+    load_r      {w 5.73 l 3.73}
     shunt_r     {w 5.73 l 1.6}
     shunt_mim   {w 27.5}
     shunt_sw    {w 40 l 0.15 nf 4}
@@ -1096,6 +1096,27 @@ rect metal2 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.2}] $range_x [expr {$via_y
 stack $range_x $via_y metal2 metal4 0.5
 rect metal4 [expr {$range_b_x - 0.4}] [expr {$dy1 - 0.4}] [expr {$range_x + 0.4}] [expr {$dy1 + 0.4}]
 rect metal4 [expr {$range_x - 0.4}] $dy1 [expr {$range_x + 0.4}] $via_y
+
+# VSS trunk on metal5 up the axis
+# The tail, main-pair, auxiliary-tail and switch rings are tapped on their edges at the axis, so
+# that every tail and dummy reaches the VSS port through metal and not only through the
+# substrate. The quad's LO straps and the auxiliary pair's shield leave no room at the axis.
+set trunk_taps [list $tail_y2 $main_y1 $at_y2 $sw_y2]
+rect metal5 -0.8 [expr {$tail_y2 - 0.8}] 0.8 [expr {$sw_y2 + 0.8}]
+foreach y $trunk_taps {
+    stack 0.0 $y metal1 metal5 0.5
+}
+
+# Range inverter's ring to the trunk
+# Tap the ring's left bar above the RANGE_B strap on metal2, and rise to metal5 left of the
+# RANGE_B riser, whose metal4 leaves no room at the ring.
+set tap_x [expr {$n1 + 0.21}]
+set tap_y [expr {$n4 - 0.55}]
+set rise_x [expr {$n1 - 3.2}]
+stack $tap_x $tap_y metal1 metal2 0.5
+wire metal2 0.4 $tap_x $tap_y $rise_x $tap_y
+stack $rise_x $tap_y metal2 metal5 0.5
+rect metal5 -0.8 [expr {$tap_y - 0.8}] [expr {$rise_x + 0.8}] [expr {$tap_y + 0.8}]
 
 # Write the layout with its device cells
 load mauve_core
