@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence layout layout-png clean
+.PHONY: all build test convergence layout extract layout-png clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -18,6 +18,9 @@ convergence:
 
 layout:
 	$(TCLSH) scripts/flow.tcl layout
+
+extract: layout
+	$(TCLSH) scripts/flow.tcl extract
 
 layout-png: layout
 	$(TCLSH) scripts/flow.tcl layout-png

@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config signoff/mauve.toml
+set core_config signoff/mauve_core.toml
 
 proc say {text} {
     puts $text
@@ -47,7 +48,7 @@ proc capture {args} {
 }
 
 proc require_tools {} {
-    foreach tool {ngspice tclsh signoff patch} {
+    foreach tool {ngspice tclsh signoff patch magic netgen} {
         if {[auto_execok $tool] eq ""} {
             say "error: $tool is not installed"
             exit 1
@@ -60,10 +61,18 @@ proc require_tools {} {
 }
 
 # Check the tools and the configuration
-proc build {} {
+proc validate {} {
     require_tools
-    if {[run signoff validate signoff/mauve.limits.toml]} { exit 1 }
-    if {[run signoff validate $::config]} { exit 1 }
+    foreach file [list signoff/mauve.limits.toml signoff/mauve_core.limits.toml $::config $::core_config] {
+        if {[run signoff validate $file]} { exit 1 }
+    }
+}
+
+# Check the tools and configurations, then draw and extract the core
+proc build {} {
+    validate
+    layout
+    extract
 }
 
 # Print a table of the figures that one bench printed
@@ -97,9 +106,31 @@ proc minutes {seconds} {
 }
 
 # Measurement tests and the whole sign-off, timed by phase
+# Take a check's time from its summary line in a sign-off run's output
+proc check_seconds {text check} {
+    foreach line [split $text \n] {
+        if {[regexp "^\\S+\\s+$check\\s.*, (\[0-9.\]+) s\$" $line -> seconds]} {
+            return $seconds
+        }
+    }
+    return ""
+}
+
+proc phase {name seconds} {
+    if {$seconds eq ""} {
+        say [format "  %-30s %s" $name "not reported by signoff"]
+    } else {
+        say [format "  %-30s %s" $name [minutes $seconds]]
+    }
+}
+
+# Measurement tests and both sign-off runs, timed by phase
 proc test {} {
     set start [clock seconds]
-    build
+    validate
+    set validated [clock seconds]
+    layout
+    extract
     set built [clock seconds]
 
     if {[run tclsh tests/run.tcl]} {
@@ -110,29 +141,27 @@ proc test {} {
 
     say "+ cat signoff/pending"
     say [string trimright [read [set channel [open signoff/pending]]]][close $channel]
+    lassign [capture signoff run $::core_config] core_status core_text
+    set core_signed [clock seconds]
     lassign [capture signoff run $::config] status text
     set signed [clock seconds]
 
-    # Take the rows' and faults' times from the checks' own summary lines
-    set rows ""
-    set faults ""
-    foreach line [split $text \n] {
-        if {[regexp {^\S+\s+spec\s.*, ([0-9.]+) s$} $line -> seconds]} { set rows $seconds }
-        if {[regexp {^\S+\s+faults\s.*, ([0-9.]+) s$} $line -> seconds]} { set faults $seconds }
-    }
     say ""
     say "CI time by phase"
-    say [format "  %-22s %s" build [minutes [expr {$built - $start}]]]
-    say [format "  %-22s %s" tests [minutes [expr {$tested - $built}]]]
-    foreach {name seconds} [list "sign-off rows" $rows faults $faults] {
-        if {$seconds eq ""} {
-            say [format "  %-22s %s" $name "not reported by signoff"]
-        } else {
-            say [format "  %-22s %s" $name [minutes $seconds]]
-        }
-    }
-    say [format "  %-22s %s" "sign-off in all" [minutes [expr {$signed - $tested}]]]
-    say [format "  %-22s %s" total [minutes [expr {$signed - $start}]]]
+    phase "build (validate)" [expr {$validated - $start}]
+    phase "layout and extraction" [expr {$built - $validated}]
+    phase tests [expr {$tested - $built}]
+    phase "core: drc" [check_seconds $core_text drc]
+    phase "core: lvs" [check_seconds $core_text lvs]
+    phase "core: pex" [check_seconds $core_text pex]
+    phase "core: rows" [check_seconds $core_text spec]
+    phase "core: faults" [check_seconds $core_text faults]
+    phase "core sign-off in all" [expr {$core_signed - $tested}]
+    phase "mixer: rows" [check_seconds $text spec]
+    phase "mixer: faults" [check_seconds $text faults]
+    phase "mixer sign-off in all" [expr {$signed - $core_signed}]
+    phase total [expr {$signed - $start}]
+    if {$core_status} { exit $core_status }
     if {$status} { exit $status }
 }
 
@@ -173,15 +202,37 @@ proc layout_png {} {
     }
 }
 
+# Extract the drawn core and merge its transistor fingers
+proc extract {} {
+    set extracted build/extracted/mauve_core.spice
+    set merged build/extracted/mauve_core_merged.spice
+    file delete $extracted $merged
+    if {[run signoff extract $::core_config mauve_core]} {
+        say "error: signoff extract failed on the core"
+        exit 1
+    }
+    if {[run tclsh scripts/merge_fingers.tcl $extracted $merged]} {
+        say "error: the fingers of $extracted could not be merged"
+        exit 1
+    }
+    foreach path [list $extracted $merged] {
+        if {![file exists $path] || [file size $path] == 0} {
+            say "error: $path was not written"
+            exit 1
+        }
+    }
+}
+
 switch -- [lindex $argv 0] {
     layout { layout }
+    extract { extract }
     layout-png { layout_png }
     build { build }
     main { main }
     test { test }
     convergence { source [file join $root scripts convergence.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence|layout|layout-png"
+        say "usage: flow.tcl build|main|test|convergence|layout|extract|layout-png"
         exit 2
     }
 }
