@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence crossings clean
+.PHONY: all build test convergence crossings layout extract layout-png clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -18,6 +18,15 @@ convergence:
 
 crossings:
 	$(TCLSH) scripts/flow.tcl crossings
+
+layout:
+	$(TCLSH) scripts/flow.tcl layout
+
+extract: layout
+	$(TCLSH) scripts/flow.tcl extract
+
+layout-png: layout
+	$(TCLSH) scripts/flow.tcl layout-png
 
 clean:
 	rm -rf build

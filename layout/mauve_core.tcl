@@ -1,0 +1,1126 @@
+# Mauve core layout
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out [file join $root build layout]
+file mkdir $out
+
+# Device sizes
+# MOS: total width, length and fingers. Resistors: width and length. MIMs: side.
+set size {
+    main_pair   {w 160 l 0.15 nf 16}
+    main_stop   {w 4 l 2.5}
+    main_mim    {w 22}
+    main_bias   {w 0.35 l 20.2}
+    main_tail   {w 400 l 0.5 nf 40}
+    main_tail_r {w 5.73 l 2.22}
+    cm_r        {w 5.73 l 2.22}
+    cm_mim      {w 22}
+    lattice_r   {w 0.35 l 6.227}
+    lattice_mim {w 3.05}
+    aux_pair    {w 14 l 0.15 nf 2}
+    aux_r       {w 5.73 l 2.22}
+    aux_tail    {w 10 l 2 nf 1}
+    switch      {w 36 l 0.15 nf 6}
+    load_r      {w 5.73 l 3.73}
+    shunt_r     {w 5.73 l 1.6}
+    shunt_mim   {w 27.5}
+    shunt_sw    {w 40 l 0.15 nf 4}
+    shunt_bias  {w 0.35 l 20.2}
+    inv_n       {w 1 l 0.15}
+    inv_p       {w 2 l 0.15}
+}
+
+proc size {part key} {
+    dict get $::size $part $key
+}
+
+# Geometry helpers, in um on the 5 nm grid
+
+proc grid {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Via of at least the minimum size, with both metals grown along one axis
+array set via_rule {
+    mcon {locali metal1 0.17 0.06}
+    via1 {metal1 metal2 0.26 0.04}
+    via2 {metal2 metal3 0.28 0.05}
+    via3 {metal3 metal4 0.32 0.04}
+    via4 {metal4 metal5 1.18 0.04}
+}
+
+proc via {kind x1 y1 x2 y2 {axis y}} {
+    lassign $::via_rule($kind) lower upper minimum grow
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set hx [expr {max(abs($x2 - $x1), $minimum) / 2.0}]
+    set hy [expr {max(abs($y2 - $y1), $minimum) / 2.0}]
+    set gx [expr {$axis eq "x" ? $grow : 0.03}]
+    set gy [expr {$axis eq "y" ? $grow : 0.03}]
+    foreach layer [list $lower $upper] {
+        set mx [expr {$hx + $gx}]
+        set my [expr {$hy + $gy}]
+        # Metal5 has a 1.6 um minimum width, wider than via4 itself
+        if {$layer eq "metal5"} {
+            set mx [expr {max($mx, 0.8)}]
+            set my [expr {max($my, 0.8)}]
+        }
+        rect $layer [expr {$xc - $mx}] [expr {$yc - $my}] [expr {$xc + $mx}] [expr {$yc + $my}]
+    }
+    rect $kind [expr {$xc - $hx}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]
+}
+
+# Via stack from one metal to another, centred on a point
+proc stack {x y from to {side 0.5}} {
+    set order {metal1 metal2 metal3 metal4 metal5}
+    set kinds {via1 via2 via3 via4}
+    set low [lsearch $order $from]
+    set high [lsearch $order $to]
+    if {$low > $high} { lassign [list $low $high] high low }
+    set half [expr {$side / 2.0}]
+    for {set index $low} {$index < $high} {incr index} {
+        via [lindex $kinds $index] [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Wire of a given width between two points, horizontal leg first
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
+    rect $layer [expr {$x2 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x2 + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc label_port {name layer x y index} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make $index
+}
+
+# Place one kit device by its lower-left corner and return its box in um
+# getcell shifts a rotated or flipped MIM off the box, so the instance is moved back onto it.
+set device_count 0
+proc device {type parameters x y {orient 0}} {
+    set cell [magic::gencell_makecell sky130::$type {*}$parameters]
+    load mauve_core
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$orient eq "0"} {
+        getcell $cell
+    } else {
+        getcell $cell $orient
+        move to [grid $x]um [grid $y]um
+    }
+    identify device[incr ::device_count]
+    set values [box values]
+    lmap value $values {expr {$value / 200.0}}
+}
+
+# Size of a device cell without placing it
+proc extent {type parameters} {
+    set cell [magic::gencell_makecell sky130::$type {*}$parameters]
+    load $cell
+    select top cell
+    set values [box values]
+    load mauve_core
+    lassign [lmap value $values {expr {$value / 200.0}}] x1 y1 x2 y2
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+# Guard ring of substrate taps on a centre line, in local interconnect and metal1
+proc guard_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect psc [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        rect mcon [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect psc [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        rect mcon [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
+    }
+}
+
+# Common-centroid orders
+proc abba {a b count} {
+    set order {}
+    for {set index 0} {$index < 2 * $count} {incr index} {
+        lappend order [expr {($index % 4 == 0 || $index % 4 == 3) ? $a : $b}]
+    }
+    return $order
+}
+
+proc quad_order {names count} {
+    set half {}
+    for {set index 0} {$index < $count / 2} {incr index} {
+        if {$index % 2} {
+            lappend half {*}[lreverse $names]
+        } else {
+            lappend half {*}$names
+        }
+    }
+    concat $half [lreverse $half]
+}
+
+# Row of single-finger transistors inside one guard ring
+# Each finger is {gate drain source} or "dummy". Drains are strapped in the half of the
+# finger away from the gate contact and sources in the half next to it, each net on its
+# own metal3 band. Gates go to metal3 bands beyond the ring ("bands") or to metal1 bars
+# over runs of one net ("bars"). A drain or source on VSS goes straight to the ring.
+proc mos_row {type w l fingers x0 y0 args} {
+    set options [dict merge {gate bottom mode bands gate_band 0.8 extra 0 space 0.28} $args]
+    dict with options {}
+    set top [expr {$gate eq "top"}]
+    set params [list w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
+    lassign [extent $type $params] cell_w cell_h
+    set pitch [expr {$cell_w + $space}]
+    set offset [expr {$l / 2.0 + 0.145}]
+
+    # Rows are drawn with the gate below; a top gate mirrors every y about the diffusion
+    set sign [expr {$top ? -1 : 1}]
+    set ring_gate [expr {1.2 + $extra}]
+    set x [expr {$x0 + 0.6}]
+    set diff_bottom [expr {$top ? $y0 + 0.6 : $y0 + $ring_gate}]
+    set fingers_info {}
+    set index 0
+    foreach finger $fingers {
+        set bbox [device $type $params $x [expr {$top ? $diff_bottom - 0.13 : $diff_bottom - ($cell_h - 0.13 - $w)}]]
+        lassign $bbox bx1 by1 bx2 by2
+        set xc [expr {($bx1 + $bx2) / 2.0}]
+        if {$top} {
+            set yb [expr {$by1 + 0.13}]
+        } else {
+            set yb [expr {$by2 - 0.13 - $w}]
+        }
+        lappend fingers_info [list $xc $finger]
+        set x [expr {$x + $pitch}]
+    }
+    set yb $diff_bottom
+    set yt [expr {$yb + $w}]
+    set yc [expr {($yb + $yt) / 2.0}]
+    set first [lindex $fingers_info 0 0]
+    set last [lindex $fingers_info end 0]
+    set ring_x1 [expr {$first - $cell_w / 2.0 - 0.6}]
+    set ring_x2 [expr {$last + $cell_w / 2.0 + 0.6}]
+    if {$top} {
+        set ring_y1 [expr {$yb - 0.6}]
+        set ring_y2 [expr {$yt + $ring_gate}]
+        set gate_edge $yt
+    } else {
+        set ring_y1 [expr {$yb - $ring_gate}]
+        set ring_y2 [expr {$yt + 0.6}]
+        set gate_edge $yb
+    }
+    guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+
+    # Regions for the drain and source straps
+    if {$top} {
+        set drain_region [list [expr {$yb + 0.1}] [expr {$yc - 0.2}]]
+        set source_region [list [expr {$yc + 0.2}] [expr {$yt - 0.1}]]
+        set pad_far [expr {$yt + 0.8}]
+        set pad_near [expr {$yt + 0.16}]
+        set ring_far $ring_y1
+        set stripe_far $yb
+    } else {
+        set drain_region [list [expr {$yc + 0.2}] [expr {$yt - 0.1}]]
+        set source_region [list [expr {$yb + 0.1}] [expr {$yc - 0.2}]]
+        set pad_far [expr {$yb - 0.8}]
+        set pad_near [expr {$yb - 0.16}]
+        set ring_far $ring_y2
+        set stripe_far $yt
+    }
+
+    # Nets of each strap
+    set drain_nets {}
+    set source_nets {}
+    set gate_nets {}
+    foreach item $fingers_info {
+        set finger [lindex $item 1]
+        if {$finger eq "dummy"} continue
+        lassign $finger g d s
+        if {$d ne "VSS" && $d ni $drain_nets} { lappend drain_nets $d }
+        if {$s ne "VSS" && $s ni $source_nets} { lappend source_nets $s }
+        if {$g ni $gate_nets} { lappend gate_nets $g }
+    }
+
+    # Split a region into one band per net
+    set bands {}
+    foreach {nets region} [list $drain_nets $drain_region $source_nets $source_region] {
+        lassign $region r1 r2
+        set count [llength $nets]
+        if {$count == 0} continue
+        set height [expr {($r2 - $r1 - 0.4 * ($count - 1)) / $count}]
+        set y $r1
+        foreach net $nets {
+            dict set bands $net [list [expr {$y + 0.05}] [expr {$y + $height - 0.05}]]
+            set y [expr {$y + $height + 0.4}]
+        }
+    }
+    set band_x1 [expr {$first - $offset - 0.4}]
+    set band_x2 [expr {$last + $offset + 0.4}]
+    dict for {net band} $bands {
+        lassign $band b1 b2
+        rect metal3 $band_x1 $b1 $band_x2 $b2
+    }
+
+    # Gate bands beyond the ring
+    set gate_bands {}
+    if {$mode eq "bands"} {
+        set y [expr {$top ? $ring_y2 + 0.6 : $ring_y1 - 0.6}]
+        foreach net $gate_nets {
+            set far [expr {$y + $sign * -1 * $gate_band}]
+            dict set gate_bands $net [list [expr {min($y, $far)}] [expr {max($y, $far)}]]
+            rect metal3 $band_x1 $y $band_x2 $far
+            set y [expr {$far - $sign * 0.5}]
+        }
+    }
+
+    # Straps of each finger
+    set runs {}
+    set run {}
+    foreach item $fingers_info {
+        lassign $item xc finger
+        set dx [expr {$xc - $offset}]
+        set sx [expr {$xc + $offset}]
+        set pad_half [expr {max(0.16, $l / 2.0 - 0.02)}]
+        if {$finger eq "dummy"} {
+            rect metal1 [expr {$dx - 0.115}] [expr {$gate_edge + $sign * 0.3}] [expr {$sx + 0.115}] $pad_far
+            rect metal1 [expr {$xc - 0.16}] $pad_far [expr {$xc + 0.16}] [expr {$top ? $ring_y2 : $ring_y1}]
+            if {[llength $run]} { lappend runs $run; set run {} }
+            continue
+        }
+        lassign $finger g d s
+        foreach {net stripe region} [list $d $dx $drain_region $s $sx $source_region] {
+            lassign $region r1 r2
+            if {$net eq "VSS"} {
+                rect metal1 [expr {$stripe - 0.115}] $stripe_far [expr {$stripe + 0.115}] $ring_far
+                continue
+            }
+            via via1 [expr {$stripe - 0.13}] $r1 [expr {$stripe + 0.13}] $r2
+            rect metal2 [expr {$stripe - 0.2}] $r1 [expr {$stripe + 0.2}] $r2
+            lassign [dict get $bands $net] b1 b2
+            via via2 [expr {$stripe - 0.2}] [expr {$b1 + 0.03}] [expr {$stripe + 0.2}] [expr {$b2 - 0.03}]
+        }
+        if {$mode eq "bands"} {
+            rect metal1 [expr {$xc - 0.16}] $pad_near [expr {$xc + 0.16}] $pad_far
+            set via_y [expr {$pad_far + $sign * 0.16}]
+            via via1 [expr {$xc - 0.13}] [expr {$via_y - 0.13}] [expr {$xc + 0.13}] [expr {$via_y + 0.13}]
+            lassign [dict get $gate_bands $g] b1 b2
+            set band_far [expr {$top ? $b2 - 0.03 : $b1 + 0.03}]
+            rect metal2 [expr {$xc - 0.2}] $via_y [expr {$xc + 0.2}] $band_far
+            via via2 [expr {$xc - 0.2}] [expr {$b1 + 0.03}] [expr {$xc + 0.2}] [expr {$b2 - 0.03}]
+        } else {
+            if {[llength $run] && [lindex $run 0] ne $g} { lappend runs $run; set run {} }
+            if {[llength $run]} {
+                lset run 2 [expr {$xc + $pad_half}]
+            } else {
+                set run [list $g [expr {$xc - $pad_half}] [expr {$xc + $pad_half}]]
+            }
+        }
+    }
+    if {[llength $run]} { lappend runs $run }
+    set bars {}
+    set bar_y1 [expr {$top ? $yt + 0.16 : $yb - 0.39}]
+    set bar_y2 [expr {$top ? $yt + 0.39 : $yb - 0.16}]
+    foreach run $runs {
+        lassign $run net a b
+        rect metal1 $a $bar_y1 $b $bar_y2
+        lappend bars [list $net $a $bar_y1 $b $bar_y2]
+    }
+
+    dict create ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] bands $bands \
+        gate_bands $gate_bands bars $bars band_x [list $band_x1 $band_x2] \
+        diff [list $yb $yt] fingers $fingers_info
+}
+
+# Terminal pads of a vertical resistor cell, bottom and top, in its box
+proc res_pads {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    list [list $xc [expr {$y1 + 0.1}] [expr {$y1 + 2.0}]] [list $xc [expr {$y2 - 2.0}] [expr {$y2 - 0.1}]]
+}
+
+proc res_pad_center {bbox end} {
+    lassign [lindex [res_pads $bbox] [expr {$end eq "top"}]] xc p1 p2
+    list $xc [expr {($p1 + $p2) / 2.0}]
+}
+
+proc res_params {part} {
+    set w [size $part w]
+    set name [expr {$w < 1 ? "0p35" : "5p73"}]
+    list sky130_fd_pr__res_high_po_$name [list w $w l [size $part l] guard 0]
+}
+
+proc mim_params {part} {
+    set side [size $part w]
+    list w $side l $side
+}
+
+# Top plate and bottom-plate strip of a MIM cell (metal4), unflipped
+proc mim_top {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    list [expr {$x1 + 0.45}] [expr {$y1 + 0.45}] [expr {$x2 - 1.9}] [expr {$y2 - 0.45}]
+}
+
+proc mim_bottom {bbox} {
+    lassign $bbox x1 y1 x2 y2
+    list [expr {$x2 - 0.48}] [expr {$y1 + 0.2}] [expr {$x2 - 0.02}] [expr {$y2 - 0.2}]
+}
+
+cellname create mauve_core
+load mauve_core
+
+proc row_width {type w l count} {
+    lassign [extent $type [list w $w l $l nf 1 guard 0 topc 0 botc 1]] cell_w
+    expr {$count * ($cell_w + 0.28) - 0.28 + 1.2}
+}
+
+proc finger_w {part} {
+    expr {[size $part w] / [size $part nf]}
+}
+
+set nfet sky130_fd_pr__nfet_01v8
+set lvt sky130_fd_pr__nfet_01v8_lvt
+
+# Tail resistors, interdigitated with end dummies
+lassign [res_params main_tail_r] res_type res_p
+lassign [extent $res_type $res_p] res_w res_h
+set order {dummy TSP TSN TSN TSP TSP TSN dummy}
+set x [expr {-([llength $order] * $res_w + ([llength $order] - 1) * 1.0) / 2.0}]
+set y_res 4.0
+set tail_res {}
+foreach net $order {
+    lappend tail_res [list $net [device $res_type $res_p $x $y_res]]
+    set x [expr {$x + $res_w + 1.0}]
+}
+set vss_x1 [expr {[lindex $tail_res 0 1 0]}]
+set vss_x2 [expr {[lindex $tail_res end 1 2]}]
+rect metal1 $vss_x1 [expr {$y_res + 0.1}] $vss_x2 [expr {$y_res + 1.9}]
+foreach item $tail_res {
+    lassign $item net bbox
+    if {$net eq "dummy"} {
+        lassign [res_pad_center $bbox top] px py
+        via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+        rect metal2 [expr {$px - 1.0}] [expr {$y_res + 0.5}] [expr {$px + 1.0}] $py
+        via via1 [expr {$px - 1.0}] [expr {$y_res + 0.5}] [expr {$px + 1.0}] [expr {$y_res + 1.5}]
+    }
+}
+
+# Main tails, interdigitated with end dummies
+set fingers [list dummy]
+foreach name [abba P N [size main_tail nf]] {
+    lappend fingers [expr {$name eq "P" ? {VTM DEG_P TSP} : {VTM DEG_N TSN}}]
+}
+lappend fingers dummy
+set width [row_width $nfet [finger_w main_tail] [size main_tail l] [llength $fingers]]
+set tail [mos_row $nfet [finger_w main_tail] [size main_tail l] $fingers \
+    [expr {-$width / 2.0}] [expr {$y_res + $res_h + 1.5}] mode bars]
+lassign [dict get $tail ring] tail_x1 tail_y1 tail_x2 tail_y2
+
+# Tail resistors up to the tail sources
+foreach item $tail_res {
+    lassign $item net bbox
+    if {$net eq "dummy"} continue
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal4 0.6
+    lassign [dict get $tail bands $net] b1 b2
+    rect metal4 [expr {$px - 0.4}] $py [expr {$px + 0.4}] $b2
+    via via3 [expr {$px - 0.4}] [expr {$b1 + 0.05}] [expr {$px + 0.4}] [expr {$b2 - 0.05}]
+}
+
+# Tail gate out to VTM on metal2
+lassign [lindex [dict get $tail bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
+set edge_x [expr {$tail_x1 - 14.0}]
+set via_y [expr {$bar_y1 - 0.37}]
+rect metal1 $bar_x1 [expr {$via_y - 0.16}] [expr {$bar_x1 + 0.32}] $bar_y2
+via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
+rect metal2 [expr {$bar_x1 - 3.0}] [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
+label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 11
+
+# Main pair, ABBA with end dummies, gates up to the G bands
+set fingers [list dummy]
+foreach name [abba P N [size main_pair nf]] {
+    lappend fingers [expr {$name eq "P" ? {G_P DEG_P SUM_P} : {G_N DEG_N SUM_N}}]
+}
+lappend fingers dummy
+set width [row_width $nfet [finger_w main_pair] [size main_pair l] [llength $fingers]]
+set main [mos_row $nfet [finger_w main_pair] [size main_pair l] $fingers \
+    [expr {-$width / 2.0}] [expr {$tail_y2 + 2.5}] gate top gate_band 1.0]
+lassign [dict get $main ring] main_x1 main_y1 main_x2 main_y2
+
+# Sources down to the tail drains, the left half on DEG_P and the right on DEG_N
+lassign [dict get $main band_x] main_bx1 main_bx2
+set columns 4
+set column_pitch [expr {($main_bx2 - $main_bx1) / (2 * $columns)}]
+for {set index 0} {$index < 2 * $columns} {incr index} {
+    set net [expr {$index < $columns ? "DEG_P" : "DEG_N"}]
+    set cx [expr {$main_bx1 + ($index + 0.5) * $column_pitch}]
+    lassign [dict get $main bands $net] m1 m2
+    lassign [dict get $tail bands $net] t1 t2
+    rect metal4 [expr {$cx - 0.8}] $t1 [expr {$cx + 0.8}] $m2
+    via via3 [expr {$cx - 0.8}] [expr {$m1 + 0.05}] [expr {$cx + 0.8}] [expr {$m2 - 0.05}]
+    via via3 [expr {$cx - 0.8}] [expr {$t1 + 0.05}] [expr {$cx + 0.8}] [expr {$t2 - 0.05}]
+}
+
+# DEG ports on wide metal3 at the core's edges
+set core_x1 [expr {$tail_x1 - 14.0}]
+set core_x2 [expr {$tail_x2 + 14.0}]
+lassign [dict get $tail band_x] tail_bx1 tail_bx2
+lassign [dict get $tail bands DEG_P] b1 b2
+rect metal3 $core_x1 $b1 $tail_bx1 $b2
+label_port DEG_P metal3 [expr {$core_x1 + 0.5}] [expr {($b1 + $b2) / 2.0}] 3
+lassign [dict get $tail bands DEG_N] b1 b2
+rect metal3 $tail_bx2 $b1 $core_x2 $b2
+label_port DEG_N metal3 [expr {$core_x2 - 0.5}] [expr {($b1 + $b2) / 2.0}] 4
+
+# Gate-source MIMs, bottom plate down to the tail drains, top plate to the RF bands
+set mim_y [expr {$tail_y2 + 2.5}]
+set mim_p [mim_params main_mim]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $mim_p] mim_w mim_h
+set spine_gap 8.0
+foreach net {P N} side {-1 1} {
+    if {$side < 0} {
+        set x [expr {$main_x1 - $spine_gap - $mim_h}]
+    } else {
+        set x [expr {$main_x2 + $spine_gap}]
+    }
+    set bbox [device sky130_fd_pr__cap_mim_m3_1 $mim_p $x $mim_y 90]
+    lassign $bbox c1 c2 c3 c4
+    set mim($net) $bbox
+    lassign [dict get $tail bands DEG_$net] t1 t2
+    foreach cx [list [expr {$c1 + 4.0}] [expr {($c1 + $c3) / 2.0}] [expr {$c3 - 4.0}]] {
+        rect metal4 [expr {$cx - 1.0}] $t1 [expr {$cx + 1.0}] [expr {$c2 + 0.3}]
+        via via3 [expr {$cx - 1.0}] [expr {$t1 + 0.05}] [expr {$cx + 1.0}] [expr {$t2 - 0.05}]
+    }
+}
+
+# Gate stoppers across the gap beside the main pair, G on the inner pad and RF on the outer
+set stop_p [list w [size main_stop w] l [size main_stop l] guard 0]
+lassign [extent sky130_fd_pr__res_generic_po $stop_p] stop_h stop_w
+set spine(P) [expr {$main_x1 - 6.0}]
+set spine(N) [expr {$main_x2 + 6.0}]
+set riser(P) [expr {$main_x1 - 1.9}]
+set riser(N) [expr {$main_x2 + 1.9}]
+set pad_inset 1.07
+set stop_y [expr {[lindex [dict get $main gate_bands G_P] 0] - 0.48}]
+foreach net {P N} side {-1 1} {
+    lassign [dict get $main gate_bands G_$net] g1 g2
+    set gy [expr {($g1 + $g2) / 2.0}]
+    set outer $spine($net)
+    set inner [expr {$outer - $side * ($stop_w - 2 * $pad_inset)}]
+    set sx [expr {min($outer, $inner) - $pad_inset}]
+    set stop($net) [device sky130_fd_pr__res_generic_po $stop_p $sx $stop_y 90]
+
+    # Inner pad to the G band and to the MIM top plate
+    stack $inner $gy metal1 metal4 0.5
+    if {$net eq "P"} {
+        rect metal3 [expr {$inner - 0.3}] $g1 $main_bx1 $g2
+    } else {
+        rect metal3 $main_bx2 $g1 [expr {$inner + 0.3}] $g2
+    }
+    lassign $mim($net) c1 c2 c3 c4
+    set plate_x [expr {$net eq "P" ? $c3 - 1.0 : $c1 + 1.0}]
+    rect metal4 $plate_x [expr {$gy - 0.6}] [expr {$inner - $side * 0.3}] [expr {$gy + 0.6}]
+
+    # Outer pad up the RF spine
+    set rf_y($net) [expr {$stop_y + [lindex $stop($net) 3] - [lindex $stop($net) 1] - 1.1}]
+    stack $outer $rf_y($net) metal1 metal3 0.5
+    rect metal3 [expr {$outer - 0.4}] [expr {$rf_y($net) - 0.3}] [expr {$outer + 0.4}] [expr {$c4 + 2.0}]
+}
+
+# SUM risers on metal5 from the main pair's drains
+foreach net {P N} {
+    lassign [dict get $main bands SUM_$net] s1 s2
+    if {$net eq "P"} {
+        rect metal3 [expr {$riser($net) - 0.7}] $s1 $main_bx1 $s2
+    } else {
+        rect metal3 $main_bx2 $s1 [expr {$riser($net) + 0.7}] $s2
+    }
+    set sy [expr {($s1 + $s2) / 2.0}]
+    stack $riser($net) $sy metal3 metal5 1.3
+    set riser_y($net) $sy
+    rect metal5 [expr {$riser($net) - 0.8}] [expr {$sy - 0.8}] [expr {$riser($net) + 0.8}] [lindex $mim($net) 3]
+}
+
+# Lattice and auxiliary pair above the main pair, between the spines
+# From the G bands up: two RF feeds, the cross-arm MIMs, the GA node line and the pair. The node
+# line clears the MIMs by 1.34 um because the GA via stacks put unrelated metal3 there (capm.11).
+set g_top [lindex [dict get $main gate_bands G_N] 1]
+set feed_y(P) [expr {$g_top + 0.62}]
+set feed_y(N) [expr {$feed_y(P) + 0.7}]
+set lattice_y [expr {$feed_y(N) + 0.4}]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 [mim_params lattice_mim]] lmim_w lmim_h
+set node_y [expr {$lattice_y + $lmim_h + 1.45}]
+set aux_y [expr {$node_y + 1.3}]
+
+# Auxiliary pair, a VSS dummy between the two gate nets
+set fingers [list dummy {GA_P SUM_N S_P} {GA_P SUM_N S_P} dummy {GA_N SUM_P S_N} {GA_N SUM_P S_N} dummy]
+set aux_fw [finger_w aux_pair]
+set width [row_width $nfet $aux_fw [size aux_pair l] [llength $fingers]]
+set aux [mos_row $nfet $aux_fw [size aux_pair l] $fingers [expr {-$width / 2.0}] $aux_y mode bars]
+lassign [dict get $aux ring] aux_x1 aux_y1 aux_x2 aux_y2
+lassign [dict get $aux band_x] aux_bx1 aux_bx2
+
+# Gate bars down across the ring to the lattice nodes
+# Each node sits 1.8 um off the axis, under its gate bar and over its MIM's top plate.
+array set ga_x {P -1.8 N 1.8}
+foreach bar [dict get $aux bars] {
+    lassign $bar net a y1 b y2
+    set side [expr {$net eq "GA_P" ? "P" : "N"}]
+    set via_y [expr {$aux_y1 + 0.45}]
+    rect metal1 [expr {$ga_x($side) - 0.16}] [expr {$via_y - 0.16}] [expr {$ga_x($side) + 0.16}] $y1
+    via via1 [expr {$ga_x($side) - 0.13}] [expr {$via_y - 0.13}] [expr {$ga_x($side) + 0.13}] [expr {$via_y + 0.13}]
+    rect metal2 [expr {$ga_x($side) - 0.2}] $node_y [expr {$ga_x($side) + 0.2}] $via_y
+}
+
+# VSS shield between the GA nodes, from the ring down between the lattice MIMs
+rect metal1 -0.15 [expr {$node_y - 0.6}] 0.15 $aux_y1
+rect metal2 -0.2 [expr {$node_y - 0.6}] 0.2 $aux_y1
+via via1 -0.13 [expr {$aux_y1 - 0.13}] 0.13 [expr {$aux_y1 + 0.13}]
+stack 0 $node_y metal2 metal4 0.44
+rect metal4 -0.2 [expr {$lattice_y + 0.3}] 0.2 $node_y
+
+# Series arms from each GA node out toward its own spine
+lassign [res_params lattice_r] lat_type lat_p
+lassign [extent $lat_type $lat_p] lat_h lat_len
+foreach net {P N} side {-1 1} {
+    set far [expr {$ga_x($net) + $side * ($lat_len - 2.16)}]
+    set x1 [expr {min($ga_x($net), $far) - 1.08}]
+    device $lat_type $lat_p $x1 [expr {$node_y - $lat_h / 2.0}] 90
+    via via1 [expr {$ga_x($net) - 0.13}] [expr {$node_y - 0.13}] [expr {$ga_x($net) + 0.13}] [expr {$node_y + 0.13}]
+    stack $ga_x($net) $node_y metal2 metal4 0.44
+
+    # RF end from the spine on metal2
+    via via1 [expr {$far - 0.13}] [expr {$node_y - 0.13}] [expr {$far + 0.13}] [expr {$node_y + 0.13}]
+    via via2 [expr {$spine($net) - 0.2}] [expr {$node_y - 0.2}] [expr {$spine($net) + 0.2}] [expr {$node_y + 0.2}]
+    wire metal2 0.4 $spine($net) $node_y $far $node_y
+}
+
+# Cross-arm MIMs under the GA nodes, top plate on GA and the bottom-plate strip outboard
+# Each bottom plate is fed from the far spine on metal2 and entered on metal3 from below, so
+# RF_P rises across the RF_N feed at the one crossing of the lattice.
+set lmim_p [mim_params lattice_mim]
+set lmim(P) [device sky130_fd_pr__cap_mim_m3_1 $lmim_p [expr {-1.1 - $lmim_w}] $lattice_y h]
+set lmim(N) [device sky130_fd_pr__cap_mim_m3_1 $lmim_p 1.1 $lattice_y]
+foreach net {P N} far {N P} {
+    lassign $lmim($net) m1 m2 m3 m4
+    rect metal4 [expr {$ga_x($net) - 0.25}] [expr {$m4 - 1.0}] [expr {$ga_x($net) + 0.25}] $node_y
+    set fx [expr {$net eq "P" ? $m1 + 0.8 : $m3 - 0.8}]
+    wire metal2 0.4 $spine($far) $feed_y($far) $fx $feed_y($far)
+    via via2 [expr {$spine($far) - 0.2}] [expr {$feed_y($far) - 0.2}] [expr {$spine($far) + 0.2}] [expr {$feed_y($far) + 0.2}]
+    via via2 [expr {$fx - 0.2}] [expr {$feed_y($far) - 0.2}] [expr {$fx + 0.2}] [expr {$feed_y($far) + 0.2}]
+    rect metal3 [expr {$fx - 0.25}] [expr {$feed_y($far) - 0.2}] [expr {$fx + 0.25}] [expr {$m2 + 0.5}]
+}
+
+# Auxiliary drains out to the SUM risers on metal4, the same length each side
+foreach net {P N} {
+    lassign [dict get $aux bands SUM_$net] s1 s2
+    set sy [expr {($s1 + $s2) / 2.0}]
+    if {$net eq "P"} {
+        set vx [expr {$aux_bx1 + 0.35}]
+        rect metal4 [expr {$riser($net) - 0.65}] $s1 [expr {$vx + 0.25}] $s2
+    } else {
+        set vx [expr {$aux_bx2 - 0.35}]
+        rect metal4 [expr {$vx - 0.25}] $s1 [expr {$riser($net) + 0.65}] $s2
+    }
+    via via3 [expr {$vx - 0.2}] [expr {$s1 + 0.05}] [expr {$vx + 0.2}] [expr {$s2 - 0.05}]
+    via via4 [expr {$riser($net) - 0.65}] [expr {$sy - 0.65}] [expr {$riser($net) + 0.65}] [expr {$sy + 0.65}]
+}
+
+# Auxiliary tails above the pair, gates at the top
+set fingers [list dummy {VTA S_P VSS} {VTA S_N VSS} dummy]
+set width [row_width $nfet [size aux_tail w] [size aux_tail l] [llength $fingers]]
+set atail [mos_row $nfet [size aux_tail w] [size aux_tail l] $fingers \
+    [expr {-$width / 2.0}] [expr {$aux_y2 + 0.8}] gate top mode bars]
+lassign [dict get $atail ring] at_x1 at_y1 at_x2 at_y2
+lassign [dict get $atail band_x] at_bx1 at_bx2
+
+# Sources up to the tail drains
+foreach net {P N} vx {-2.0 2.0} {
+    lassign [dict get $aux bands S_$net] a1 a2
+    lassign [dict get $atail bands S_$net] t1 t2
+    rect metal4 [expr {$vx - 0.3}] $a1 [expr {$vx + 0.3}] $t2
+    via via3 [expr {$vx - 0.3}] [expr {$a1 + 0.05}] [expr {$vx + 0.3}] [expr {$a2 - 0.05}]
+    via via3 [expr {$vx - 0.3}] [expr {$t1 + 0.05}] [expr {$vx + 0.3}] [expr {$t2 - 0.05}]
+}
+
+# R_A segments beside the tails, each with an outboard dummy, S_P below and S_N above
+lassign [res_params aux_r] ra_type ra_p
+lassign [extent $ra_type $ra_p] ra_w ra_h
+set ra_y [expr {$at_y1 + 0.4}]
+foreach side {-1 1} {
+    set edge [expr {$side < 0 ? $at_x1 : $at_x2}]
+    set near [expr {$edge + $side * 1.5}]
+    set x [expr {$side < 0 ? $near - $ra_w : $near}]
+    set bbox [device $ra_type $ra_p $x $ra_y]
+    set band_end [expr {$side < 0 ? $at_bx1 : $at_bx2}]
+    lassign [res_pad_center $bbox bottom] px py
+    stack $px $py metal1 metal3 0.6
+    rect metal3 $band_end [expr {$py - 0.45}] [expr {$px + 0.3}] [expr {$py + 0.45}]
+    lassign [dict get $atail bands S_N] n1 n2
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal3 0.6
+    rect metal3 $band_end [expr {$n1 + 0.5}] [expr {$px + 0.3}] [expr {$n1 + 1.4}]
+    rect metal3 [expr {$px - 0.3}] [expr {$n1 + 0.5}] [expr {$px + 0.3}] $py
+
+    # Dummy segment shorted on metal2 and tied to the tail ring
+    set x [expr {$side < 0 ? $x - 1.0 - $ra_w : $x + $ra_w + 1.0}]
+    set bbox [device $ra_type $ra_p $x $ra_y]
+    lassign [res_pad_center $bbox bottom] px p1
+    lassign [res_pad_center $bbox top] px p2
+    set tie_y [expr {[lindex $bbox 3] + 0.8}]
+    foreach py [list $p1 $p2] {
+        via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+    }
+    rect metal2 [expr {$px - 1.0}] $p1 [expr {$px + 1.0}] $p2
+    wire metal2 0.5 $px $tie_y $edge $tie_y
+    wire metal2 0.5 $px $p2 $px $tie_y
+    via via1 [expr {$edge - 0.13}] [expr {$tie_y - 0.13}] [expr {$edge + 0.13}] [expr {$tie_y + 0.13}]
+}
+
+# Tail gate out to VTA on metal2 at the left edge
+lassign [lindex [dict get $atail bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
+set via_y [expr {$bar_y2 + 0.37}]
+rect metal1 $bar_x1 $bar_y1 [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.16}]
+via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
+rect metal2 $core_x1 [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
+label_port VTA metal2 [expr {$core_x1 + 0.5}] $via_y 12
+
+# Top of the main transconductor and the auxiliary group, where the quad starts
+select top cell
+set aux_top [expr {max([lindex [box values] 3] / 200.0, $at_y2 + 0.115)}]
+foreach net {P N} {
+    rect metal5 [expr {$riser($net) - 0.8}] [lindex $mim($net) 3] [expr {$riser($net) + 0.8}] $aux_top
+}
+
+# Gate bias resistors beside the gate MIMs, RF at the top and VGM at the bottom
+lassign [res_params main_bias] bias_type bias_p
+lassign [extent $bias_type $bias_p] bias_w bias_h
+foreach net {P N} {
+    lassign $mim($net) c1 c2 c3 c4
+    set bx [expr {$net eq "P" ? $tail_x1 - 4.0 - $bias_w : $tail_x2 + 4.0}]
+    set bbox [device $bias_type $bias_p $bx [expr {$c4 - $bias_h}]]
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal3 0.5
+    set over_y [expr {$c4 + 1.6}]
+    wire metal3 0.6 $px $py $px $over_y
+    wire metal3 0.6 $px $over_y $spine($net) $over_y
+    lassign [res_pad_center $bbox bottom] px py
+    via via1 [expr {$px - 0.13}] [expr {$py - 0.5}] [expr {$px + 0.13}] [expr {$py + 0.5}]
+    wire metal2 0.5 $px $py $px 0.0
+    set vgm_x($net) $px
+}
+rect metal2 [expr {$vgm_x(P) - 0.25}] -0.4 [expr {$vgm_x(N) + 0.25}] 0.4
+label_port VGM metal2 [expr {$vgm_x(P)}] 0.0 10
+label_port RF_P metal3 $spine(P) [expr {[lindex $mim(P) 3] + 1.6}] 1
+label_port RF_N metal3 $spine(N) [expr {[lindex $mim(N) 3] + 1.6}] 2
+
+# Common-mode damping below the tail resistors
+# Two MIMs from the RF pins to CM_G, joined by a metal3 bridge, and two segments from CM_G to VSS
+lassign [res_params cm_r] cm_type cm_p
+set res_left [lindex $tail_res 0 1 0]
+set res_right [lindex $tail_res end 1 2]
+set order {dummy CM_G CM_G dummy}
+set x [expr {-([llength $order] * $res_w + ([llength $order] - 1) * 1.0) / 2.0}]
+set cm_y [expr {$y_res - 11.4}]
+set bridge_y [expr {$cm_y + 1.05}]
+set rail_y [expr {$y_res + 0.1}]
+foreach net $order {
+    set bbox [device $cm_type $cm_p $x $cm_y]
+    set x [expr {$x + $res_w + 1.0}]
+    lassign [res_pad_center $bbox top] px top_y
+    rect metal1 [expr {$px - 0.5}] $top_y [expr {$px + 0.5}] [expr {$rail_y + 0.5}]
+    lassign [res_pad_center $bbox bottom] px py
+    if {$net eq "dummy"} {
+        foreach vy [list $py $top_y] {
+            via via1 [expr {$px - 1.0}] [expr {$vy - 0.5}] [expr {$px + 1.0}] [expr {$vy + 0.5}]
+        }
+        rect metal2 [expr {$px - 1.0}] $py [expr {$px + 1.0}] $top_y
+    } else {
+        stack $px $py metal1 metal3 0.6
+    }
+}
+
+# CM MIMs either side, strips toward the axis
+set cm_mim [mim_params cm_mim]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $cm_mim] cmim_w cmim_h
+set cmim_y [expr {$tail_y1 - 1.5 - $cmim_h}]
+set cmim(P) [device sky130_fd_pr__cap_mim_m3_1 $cm_mim [expr {$res_left - 2.0 - $cmim_w}] $cmim_y]
+set cmim(N) [device sky130_fd_pr__cap_mim_m3_1 $cm_mim [expr {$res_right + 2.0}] $cmim_y h]
+rect metal3 [lindex $cmim(P) 2] [expr {$bridge_y - 0.6}] [lindex $cmim(N) 0] [expr {$bridge_y + 0.6}]
+
+# RF pins down to the CM MIM top plates on metal5, from the bias resistor wires
+foreach net {P N} side {-1 1} {
+    lassign $mim($net) c1 c2 c3 c4
+    set dx [expr {$net eq "P" ? $c1 - 2.0 : $c3 + 2.0}]
+    set over_y [expr {$c4 + 1.6}]
+    stack $dx $over_y metal3 metal5 1.3
+    lassign $cmim($net) m1 m2 m3 m4
+    set dy [expr {($m2 + $m4) / 2.0}]
+    rect metal5 [expr {$dx - 0.8}] $dy [expr {$dx + 0.8}] $over_y
+    via via4 [expr {$dx - 0.65}] [expr {$dy - 0.65}] [expr {$dx + 0.65}] [expr {$dy + 0.65}]
+}
+
+# Tail resistor rail to the tail ring
+foreach x [list $vss_x1 [expr {$vss_x2 - 0.5}]] {
+    rect metal1 $x [expr {$y_res + 0.1}] [expr {$x + 0.5}] $tail_y1
+}
+label_port VSS metal1 [expr {$vss_x1 + 0.25}] [expr {$y_res + 3.0}] 14
+
+# Switching quad and loads
+set quad_y0 [expr {$aux_top + 3.0}]
+
+# Switches as a cross-quad, one row in palindromic order with end dummies
+set switch_nets {
+    S1 {LOQ_P IF_P SUM_P}
+    S2 {LOQ_N IF_N SUM_P}
+    S3 {LOQ_P IF_N SUM_N}
+    S4 {LOQ_N IF_P SUM_N}
+}
+set fingers [list dummy]
+foreach name [quad_order {S1 S2 S3 S4} [size switch nf]] {
+    lappend fingers [dict get $switch_nets $name]
+}
+lappend fingers dummy
+set width [row_width $lvt [finger_w switch] [size switch l] [llength $fingers]]
+set quad [mos_row $lvt [finger_w switch] [size switch l] $fingers \
+    [expr {-$width / 2.0}] [expr {$quad_y0 + 2.7}] mode bars]
+lassign [dict get $quad ring] quad_x1 quad_y1 quad_x2 quad_y2
+lassign [dict get $quad band_x] quad_bx1 quad_bx2
+lassign [dict get $quad diff] quad_yb quad_yt
+
+# LO bands below the ring, swapped at the axis so that both nets see the same wiring
+set lo_near [list [expr {$quad_y1 - 1.4}] [expr {$quad_y1 - 0.6}]]
+set lo_far [list [expr {$quad_y1 - 2.7}] [expr {$quad_y1 - 1.9}]]
+lassign $lo_near n1 n2
+lassign $lo_far f1 f2
+set near_y [expr {($n1 + $n2) / 2.0}]
+set far_y [expr {($f1 + $f2) / 2.0}]
+rect metal3 $core_x1 $n1 -1.2 $n2
+rect metal3 -0.8 $n1 $core_x2 $n2
+rect metal3 $quad_bx1 $f1 0.8 $f2
+rect metal3 1.2 $f1 $quad_bx2 $f2
+rect metal3 -0.8 $f2 0.8 $n1
+via via3 -2.2 [expr {$near_y - 0.2}] -1.8 [expr {$near_y + 0.2}]
+via via3 1.8 [expr {$far_y - 0.2}] 2.2 [expr {$far_y + 0.2}]
+set mid_y [expr {($f2 + $n1) / 2.0}]
+rect metal4 -2.25 $mid_y -1.75 $near_y
+rect metal4 -2.25 [expr {$mid_y - 0.25}] 2.25 [expr {$mid_y + 0.25}]
+rect metal4 1.75 $far_y 2.25 $mid_y
+
+# Gate pads down to the LO bands
+foreach item [dict get $quad fingers] {
+    lassign $item xc finger
+    if {$finger eq "dummy"} continue
+    set gate [lindex $finger 0]
+    set left [expr {$xc < 0}]
+    if {($gate eq "LOQ_P") == $left} {
+        lassign $lo_near b1 b2
+    } else {
+        lassign $lo_far b1 b2
+    }
+    rect metal1 [expr {$xc - 0.16}] [expr {$quad_yb - 0.8}] [expr {$xc + 0.16}] [expr {$quad_yb - 0.16}]
+    set via_y [expr {$quad_yb - 0.64}]
+    via via1 [expr {$xc - 0.13}] [expr {$via_y - 0.13}] [expr {$xc + 0.13}] [expr {$via_y + 0.13}]
+    rect metal2 [expr {$xc - 0.2}] [expr {$b1 + 0.03}] [expr {$xc + 0.2}] $via_y
+    via via2 [expr {$xc - 0.2}] [expr {$b1 + 0.03}] [expr {$xc + 0.2}] [expr {$b2 - 0.03}]
+}
+label_port LOQ_P metal3 [expr {$core_x1 + 0.5}] $near_y 5
+label_port LOQ_N metal3 [expr {$core_x2 - 0.5}] $near_y 6
+
+# SUM straps out to the risers
+set sum_x(P) [expr {$riser(P) - 4.5}]
+set sum_x(N) [expr {$riser(N) + 4.5}]
+lassign [dict get $quad bands SUM_P] p1 p2
+lassign [dict get $quad bands SUM_N] q1 q2
+set land_y [expr {($p1 + $p2 + $q1 + $q2) / 4.0}]
+foreach net {P N} {
+    lassign [dict get $quad bands SUM_$net] s1 s2
+    set sy [expr {($s1 + $s2) / 2.0}]
+    if {$net eq "P"} {
+        rect metal3 [expr {$sum_x($net) - 0.8}] $s1 $quad_bx1 $s2
+    } else {
+        rect metal3 $quad_bx2 $s1 [expr {$sum_x($net) + 0.8}] $s2
+    }
+    via via3 [expr {$sum_x($net) - 0.5}] [expr {$s1 + 0.05}] [expr {$sum_x($net) + 0.5}] [expr {$s2 - 0.05}]
+    rect metal4 [expr {$sum_x($net) - 0.5}] [expr {min($sy, $land_y)}] \
+        [expr {$sum_x($net) + 0.5}] [expr {max($sy, $land_y)}]
+}
+
+# SUM risers extended outside the RF spines to the quad
+foreach net {P N} {
+    set top [lindex $mim($net) 3]
+    set x1 [expr {min($riser($net), $sum_x($net)) - 0.8}]
+    set x2 [expr {max($riser($net), $sum_x($net)) + 0.8}]
+    rect metal5 $x1 [expr {$top - 1.6}] $x2 $top
+    rect metal5 [expr {$sum_x($net) - 0.8}] [expr {$top - 1.6}] [expr {$sum_x($net) + 0.8}] [expr {$land_y + 0.8}]
+    stack $sum_x($net) $land_y metal4 metal5 1.3
+}
+
+# Resistor row above the quad, loads in the middle and shunt arms beside them
+lassign [res_params load_r] load_type load_p
+lassign [res_params shunt_r] shunt_type shunt_p
+lassign [extent $load_type $load_p] load_w load_h
+set res_y [expr {$quad_y2 + 3.0}]
+set order {dummy RSP RLP RLN RSN dummy}
+set x [expr {-(6 * $load_w + 5 * 1.0) / 2.0}]
+set row_res {}
+foreach name $order {
+    if {$name in {RSP RSN}} {
+        lappend row_res [list $name [device $shunt_type $shunt_p $x $res_y]]
+    } else {
+        lappend row_res [list $name [device $load_type $load_p $x $res_y]]
+    }
+    set x [expr {$x + $load_w + 1.0}]
+}
+set row_x1 [lindex $row_res 0 1 0]
+set row_x2 [lindex $row_res end 1 2]
+foreach item $row_res {
+    dict set row_box [lindex $item 0] [lindex $item 1]
+}
+
+# IF bars on the bottom pads
+foreach net {P N} {
+    set a [dict get $row_box RS$net]
+    set b [dict get $row_box RL$net]
+    set x1 [expr {min([lindex $a 0], [lindex $b 0])}]
+    set x2 [expr {max([lindex $a 2], [lindex $b 2])}]
+    rect metal1 $x1 [expr {$res_y + 0.1}] $x2 [expr {$res_y + 1.9}]
+}
+
+# VDD rail over the row
+set rail_y1 [expr {$res_y + $load_h + 0.55}]
+set rail_y2 [expr {$rail_y1 + 1.0}]
+set rail_x2 [expr {$row_x2 + 14.0}]
+rect metal2 $core_x1 $rail_y1 $rail_x2 $rail_y2
+foreach name {RLP RLN} {
+    lassign [res_pad_center [dict get $row_box $name] top] px py
+    via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+    rect metal2 [expr {$px - 1.0}] $py [expr {$px + 1.0}] $rail_y2
+}
+foreach index {0 5} {
+    set bbox [lindex $row_res $index 1]
+    lassign [res_pad_center $bbox top] px py
+    lassign [res_pad_center $bbox bottom] px by
+    via via1 [expr {$px - 1.0}] [expr {$py - 0.5}] [expr {$px + 1.0}] [expr {$py + 0.5}]
+    via via1 [expr {$px - 1.0}] [expr {$by - 0.5}] [expr {$px + 1.0}] [expr {$by + 0.5}]
+    rect metal2 [expr {$px - 1.0}] $by [expr {$px + 1.0}] $rail_y2
+}
+label_port VDD metal2 [expr {$core_x1 + 0.5}] [expr {($rail_y1 + $rail_y2) / 2.0}] 13
+
+# Drains up to the IF bars, and the IF pins
+set if_y [expr {$quad_y2 + 1.0}]
+foreach net {P N} side {-1 1} {
+    lassign [dict get $quad bands IF_$net] d1 d2
+    set dy [expr {($d1 + $d2) / 2.0}]
+    set sx [expr {$side * ($quad_x2 + 2.0)}]
+    if {$side < 0} {
+        rect metal3 [expr {$sx - 0.8}] $d1 $quad_bx1 $d2
+    } else {
+        rect metal3 $quad_bx2 $d1 [expr {$sx + 0.8}] $d2
+    }
+    via via3 [expr {$sx - 0.8}] [expr {$d1 + 0.05}] [expr {$sx + 0.8}] [expr {$d2 - 0.05}]
+    lassign [res_pad_center [dict get $row_box RS$net] bottom] px py
+    rect metal4 [expr {$sx - 0.8}] $dy [expr {$sx + 0.8}] [expr {$py + 0.8}]
+    rect metal4 [expr {min($sx, $px) - 0.8}] [expr {$py - 0.8}] [expr {max($sx, $px) + 0.8}] [expr {$py + 0.8}]
+    stack $px $py metal1 metal4 1.0
+    set edge [expr {$side < 0 ? $core_x1 : $core_x2}]
+    rect metal4 [expr {min($sx, $edge)}] [expr {$if_y - 0.8}] [expr {max($sx, $edge)}] [expr {$if_y + 0.8}]
+}
+label_port IF_P metal4 [expr {$core_x1 + 0.5}] $if_y 7
+label_port IF_N metal4 [expr {$core_x2 - 0.5}] $if_y 8
+
+# Range inverter to the right of the row, above the VDD rail
+# Offsets of the gate pad, the diffusion strap bottom and the ring's bottom metal in each cell
+set inv_cells [list \
+    $nfet [list w [size inv_n w] l [size inv_n l]] {0.505 -0.655} \
+    sky130_fd_pr__pfet_01v8 [list w [size inv_p w] l [size inv_p l]] {1.025 -1.18}]
+set x [expr {$row_x2 + 6.0}]
+set inv_y [expr {$rail_y2 + 1.5}]
+set inv_box {}
+foreach {type params offsets} $inv_cells {
+    lappend params nf 1 guard 1 topc 1 botc 0 viagt 0 viagb 0 viagl 100 viagr 100
+    set bbox [device $type $params $x $inv_y]
+    lappend inv_box [list $bbox $offsets]
+    set x [expr {[lindex $bbox 2] + 1.6}]
+}
+set inv_top [expr {max([lindex $inv_box 0 0 3], [lindex $inv_box 1 0 3])}]
+set gate_y [expr {$inv_top + 0.5}]
+set drains {}
+foreach item $inv_box {
+    lassign $item bbox offsets
+    lassign $bbox x1 y1 x2 y2
+    lassign $offsets gate_off strap_off
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+
+    # Gate pad up through the open top of the ring
+    rect metal1 [expr {$cx - 0.16}] [expr {$cy + $gate_off}] [expr {$cx + 0.16}] [expr {$gate_y + 0.16}]
+    via via1 [expr {$cx - 0.13}] [expr {$gate_y - 0.13}] [expr {$cx + 0.13}] [expr {$gate_y + 0.13}]
+
+    # Source strap to the ring, drain strap to metal2
+    set sy [expr {$cy + $strap_off}]
+    rect metal1 [expr {$cx + 0.105}] $sy [expr {$cx + 0.7}] [expr {$sy + 0.35}]
+    set dy [expr {$sy + 0.25}]
+    via via1 [expr {$cx - 0.35}] [expr {$dy - 0.13}] [expr {$cx - 0.09}] [expr {$dy + 0.13}]
+    lappend drains [list [expr {$cx - 0.22}] $dy]
+}
+lassign [lindex $inv_box 0 0] n1 n2 n3 n4
+lassign [lindex $inv_box 1 0] p1 p2 p3 p4
+wire metal2 0.4 [expr {($n1 + $n3) / 2.0}] $gate_y $core_x2 $gate_y
+label_port RANGE metal2 [expr {$core_x2 - 0.5}] $gate_y 9
+
+# Drains joined and taken out on metal4 as RANGE_B
+lassign [lindex $drains 0] dx1 dy1
+lassign [lindex $drains 1] dx2 dy2
+set range_b_x [expr {$n1 - 1.2}]
+rect metal2 $range_b_x [expr {$dy1 - 0.2}] [expr {$dx2 + 0.2}] [expr {$dy1 + 0.2}]
+rect metal2 [expr {$dx2 - 0.2}] [expr {min($dy1, $dy2) - 0.2}] [expr {$dx2 + 0.2}] [expr {max($dy1, $dy2) + 0.2}]
+stack $range_b_x $dy1 metal2 metal4 0.5
+
+# PMOS ring and source down to VDD
+set px [expr {($p1 + $p3) / 2.0 + 0.79}]
+set py [expr {($p2 + $p4) / 2.0 - 0.8}]
+via via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+rect metal2 [expr {$px - 0.2}] $rail_y1 [expr {$px + 0.2}] $py
+
+# Shunt MIMs, one 2 x 2 array a side, mirrored about the axis
+# Stub offsets from the unflipped array's left edge: top plates and bottom-plate strips
+set array_p [list w [size shunt_mim w] l [size shunt_mim w] nx 2 ny 2]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $array_p] array_w array_h
+set top_stubs {{13.69 14.21} {44.25 44.77}}
+set bottom_stubs {{28.84 29.36} {59.40 59.92}}
+set array_y [expr {$gate_y + 3.0}]
+
+proc stub_x {bbox net stub} {
+    lassign $bbox x1 y1 x2 y2
+    lassign $stub a b
+    if {$net eq "P"} {
+        list [expr {$x1 + $a}] [expr {$x1 + $b}]
+    } else {
+        list [expr {$x2 - $b}] [expr {$x2 - $a}]
+    }
+}
+
+# Move a placed array whose box came back shifted, and return the new box
+proc move_placed {bbox x y} {
+    lassign $bbox x1 y1
+    select cell device$::device_count
+    move [expr {round(($x - $x1) * 200)}]i [expr {round(($y - $y1) * 200)}]i
+    select cell device$::device_count
+    lmap value [box values] {expr {$value / 200.0}}
+}
+
+foreach net {P N} {
+    if {$net eq "P"} {
+        set x [expr {-2.0 - $array_w}]
+        set bbox [device sky130_fd_pr__cap_mim_m3_1 $array_p $x $array_y]
+    } else {
+        set x 2.0
+        set bbox [device sky130_fd_pr__cap_mim_m3_1 $array_p $x $array_y h]
+    }
+    set bbox [move_placed $bbox $x $array_y]
+    set shunt($net) $bbox
+    lassign $bbox a1 a2 a3 a4
+
+    # Top plates joined below the array and down to the shunt resistor
+    lassign [res_pad_center [dict get $row_box RS$net] top] rx ry
+    set xs [list [expr {$rx - 0.5}] [expr {$rx + 0.5}]]
+    foreach stub $top_stubs {
+        lassign [stub_x $bbox $net $stub] s1 s2
+        rect metal4 $s1 [expr {$a2 - 1.0}] $s2 [expr {$a2 + 0.2}]
+        lappend xs $s1 $s2
+    }
+    rect metal4 [tcl::mathfunc::min {*}$xs] [expr {$a2 - 1.5}] [tcl::mathfunc::max {*}$xs] [expr {$a2 - 0.5}]
+    stack $rx $ry metal1 metal4 1.0
+    rect metal4 [expr {$rx - 0.5}] $ry [expr {$rx + 0.5}] [expr {$a2 - 1.0}]
+
+    # Bottom plates joined above the array
+    set xs {}
+    foreach stub $bottom_stubs {
+        lassign [stub_x $bbox $net $stub] s1 s2
+        rect metal4 $s1 [expr {$a4 - 0.2}] $s2 [expr {$a4 + 1.0}]
+        lappend xs $s1 $s2
+    }
+    rect metal4 [tcl::mathfunc::min {*}$xs] [expr {$a4 + 0.5}] [tcl::mathfunc::max {*}$xs] [expr {$a4 + 1.5}]
+}
+set array_top [expr {max([lindex $shunt(P) 3], [lindex $shunt(N) 3])}]
+
+# Shunt switch on the axis above the arrays
+set fingers [lrepeat [size shunt_sw nf] {RANGE_B SW_P SW_N}]
+set width [row_width $nfet [finger_w shunt_sw] [size shunt_sw l] [llength $fingers]]
+set sw [mos_row $nfet [finger_w shunt_sw] [size shunt_sw l] $fingers \
+    [expr {-$width / 2.0}] [expr {$array_top + 3.0}] mode bars]
+lassign [dict get $sw ring] sw_x1 sw_y1 sw_x2 sw_y2
+lassign [dict get $sw band_x] sw_bx1 sw_bx2
+
+# Bias resistors beside the switch, VSS at the bottom to the ring
+lassign [res_params shunt_bias] bias_type bias_p
+lassign [extent $bias_type $bias_p] bias_w bias_h
+foreach net {P N} side {-1 1} band {SW_P SW_N} {
+    set tx [expr {$side * ($sw_x2 + 1.5)}]
+    lassign [dict get $sw bands $band] b1 b2
+    if {$side < 0} {
+        rect metal3 [expr {$tx - 0.8}] $b1 $sw_bx1 $b2
+    } else {
+        rect metal3 $sw_bx2 $b1 [expr {$tx + 0.8}] $b2
+    }
+    via via3 [expr {$tx - 0.4}] [expr {$b1 + 0.05}] [expr {$tx + 0.4}] [expr {$b2 - 0.05}]
+
+    set rx [expr {$side < 0 ? $tx - 3.5 - $bias_w : $tx + 3.5}]
+    set bbox [device $bias_type $bias_p $rx $sw_y1]
+    lassign [res_pad_center $bbox bottom] px py
+    rect metal1 [expr {min($px, $side * $sw_x2)}] [expr {$py - 0.3}] [expr {max($px, $side * $sw_x2)}] [expr {$py + 0.3}]
+    lassign [res_pad_center $bbox top] px py
+    stack $px $py metal1 metal4 0.5
+    rect metal4 [expr {min($px, $tx) - 0.4}] [expr {$py - 0.4}] [expr {max($px, $tx) + 0.4}] [expr {$py + 0.4}]
+    rect metal4 [expr {$tx - 0.4}] [expr {$array_top + 0.5}] [expr {$tx + 0.4}] $py
+}
+
+# Switch gate out to RANGE_B, which comes up the right side on metal4
+lassign [lindex [dict get $sw bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
+set via_y [expr {$bar_y1 - 0.37}]
+set range_x [expr {$core_x2 - 4.0}]
+rect metal1 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.16}] $bar_x2 $bar_y2
+via via1 [expr {$bar_x2 - 0.29}] [expr {$via_y - 0.13}] [expr {$bar_x2 - 0.03}] [expr {$via_y + 0.13}]
+rect metal2 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.2}] $range_x [expr {$via_y + 0.2}]
+stack $range_x $via_y metal2 metal4 0.5
+rect metal4 [expr {$range_b_x - 0.4}] [expr {$dy1 - 0.4}] [expr {$range_x + 0.4}] [expr {$dy1 + 0.4}]
+rect metal4 [expr {$range_x - 0.4}] $dy1 [expr {$range_x + 0.4}] $via_y
+
+# VSS trunk on metal5 up the axis
+# The tail, main-pair, auxiliary-tail and switch rings are tapped on their edges at the axis, so
+# that every tail and dummy reaches the VSS port through metal and not only through the
+# substrate. The quad's LO straps and the auxiliary pair's shield leave no room at the axis.
+set trunk_taps [list $tail_y2 $main_y1 $at_y2 $sw_y2]
+rect metal5 -0.8 [expr {$tail_y2 - 0.8}] 0.8 [expr {$sw_y2 + 0.8}]
+foreach y $trunk_taps {
+    stack 0.0 $y metal1 metal5 0.5
+}
+
+# Range inverter's ring to the trunk
+# Tap the ring's left bar above the RANGE_B strap on metal2, and rise to metal5 left of the
+# RANGE_B riser, whose metal4 leaves no room at the ring.
+set tap_x [expr {$n1 + 0.21}]
+set tap_y [expr {$n4 - 0.55}]
+set rise_x [expr {$n1 - 3.2}]
+stack $tap_x $tap_y metal1 metal2 0.5
+wire metal2 0.4 $tap_x $tap_y $rise_x $tap_y
+stack $rise_x $tap_y metal2 metal5 0.5
+rect metal5 -0.8 [expr {$tap_y - 0.8}] [expr {$rise_x + 0.8}] [expr {$tap_y + 0.8}]
+
+# Write the layout with its device cells
+load mauve_core
+cd $out
+writeall force
+gds write mauve_core.gds
+quit -noprompt
