@@ -17,11 +17,11 @@ RCP C1 VSS {1/(twopi*fq*0.2p*q_match_c)}
 .ends board_match
 
 * degeneration coil
-* 30 nH between the sources, Q 20 at 870 MHz as a series resistance, 0.3 pF pads
+* 22 nH between the sources, Q 20 at 870 MHz as a series resistance, 0.3 pF pads
 .subckt board_coil DEG_P DEG_N VSS
 .param fq=870e6 twopi=6.283185307
-LD DEG_P D1 30n
-RLD D1 DEG_N {twopi*fq*30n/q_coil}
+LD DEG_P D1 22n
+RLD D1 DEG_N {twopi*fq*22n/q_coil}
 CPP DEG_P VSS 0.3p
 CPN DEG_N VSS 0.3p
 .ends board_coil

@@ -10,6 +10,6 @@ XRN IN_N OUT_N VSS sky130_fd_pr__res_high_po w=0.35 l=6.227
 * cross arms
 * about 20 fF with the aux gates and wires gives the lag that the main path's IM3 needs. The top
 * plate comes first and sits on GA, so the bottom plate's substrate capacitance loads the RF pin.
-XCP OUT_N IN_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
-XCN OUT_P IN_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05
+XCP OUT_N IN_P sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+XCN OUT_P IN_N sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 .ends mauve_phase

@@ -8,7 +8,7 @@ file mkdir $out
 # MOS: total width, length and fingers. Resistors: width and length. MIMs: side.
 set size {
     main_pair   {w 160 l 0.15 nf 16}
-    main_stop   {w 4 l 2.5}
+    main_stop   {w 3 l 2.5}
     main_mim    {w 22}
     main_bias   {w 0.35 l 20.2}
     main_tail   {w 400 l 0.5 nf 40}
@@ -16,7 +16,7 @@ set size {
     cm_r        {w 5.73 l 2.22}
     cm_mim      {w 22}
     lattice_r   {w 0.35 l 6.227}
-    lattice_mim {w 3.05}
+    lattice_mim {w 2.8}
     aux_pair    {w 14 l 0.15 nf 2}
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}

@@ -207,7 +207,25 @@ proc extract {} {
     set extracted build/extracted/mauve_core.spice
     set merged build/extracted/mauve_core_merged.spice
     file delete $extracted $merged
-    if {[run signoff extract $::core_config mauve_core]} {
+
+    # Extract through a configuration without the merged netlist, which does not exist yet
+    set config build/extract/mauve_core.toml
+    file mkdir [file dirname $config]
+    set channel [open $::core_config r]
+    set text [read $channel]
+    close $channel
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string match {\[\[bench\]\]*} $line] || [string match {\[\[fault\]\]*} $line]} break
+        if {![string match {extracted =*} $line]} {
+            lappend kept $line
+        }
+    }
+    set channel [open $config w]
+    puts $channel "# written by scripts/flow.tcl from $::core_config, without its merged netlist, benches and faults"
+    puts $channel [join $kept \n]
+    close $channel
+    if {[run signoff extract $config mauve_core]} {
         say "error: signoff extract failed on the core"
         exit 1
     }
