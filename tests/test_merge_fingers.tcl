@@ -1,6 +1,5 @@
 # Finger merge of the extracted core
 
-
 # Run the merge on a case and return the status, output and merged lines
 proc merge_case {text} {
     set dir [scratch_dir]
