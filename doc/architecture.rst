@@ -12,10 +12,11 @@ Cancellation Technique" (Otaka et al., IEEE Journal of Solid-State Circuits,
 phase shifter.
 
 With the input matched, the main path's IM3 keeps about the phase relation to
-its own fundamental that a memoryless compressive stage has (172 deg in the
-main-path block run at typical). The auxiliary drains are therefore crossed
-onto the summing nodes, and an RC lattice at the auxiliary input lags its
-signal by about the main path's own lag (89 deg in that run). A CMOS inverter
+its own fundamental that a memoryless compressive stage has (the main-path
+block run at typical puts the main IM3 81 deg ahead of the pin's third-order
+term while the fundamental lags 78 deg). The auxiliary drains are therefore
+crossed onto the summing nodes, and an RC lattice at the auxiliary input lags
+its signal by about the main path's own lag (87 deg in that run). A CMOS inverter
 buffer drives the quad from a 1230 MHz LO, and a switched shunt, AC-coupled
 across the IF pins, gives a low range about 6 dB below the high range.
 
@@ -27,26 +28,27 @@ across the IF pins, gives a low range about 6 dB below the high range.
                              (lag)     (VTA)       coil (board)   lo_buffer <-- LO_P/LO_N
    IREF, AUX_EN --> bias --> VGM, VTM, VTA
 
-The core (gm_main, gm_aux, phase and quad) is to be drawn. The LO buffer and the
-bias stay schematic. The match, the coil and the IF load are board parts,
-written as lumped models with their stated losses in benches/application.sp.
+The core (gm_main, gm_aux, phase and quad) is drawn by layout/mauve_core.tcl
+and signed off on its extraction. The LO buffer and the bias stay schematic.
+The match, the coil and the IF load are board parts, written as lumped models
+with their stated losses in benches/application.sp.
 
 Ports
 -----
 
-============  =====  ==========================  ==========================================
-Pin           Dir    Level                       Function
-============  =====  ==========================  ==========================================
-RF_P, RF_N    in     VGM, set inside             RF input, AC-coupled through the match
-LO_P, LO_N    in     0 to VDD                    LO, 1230 MHz, 50% duty
-IF_P, IF_N    out    VDD - 0.53 to 0.66 V        IF output, 345 to 375 MHz, the same level
-                                                 in both ranges
-DEG_P, DEG_N  inout  0.40 to 0.45 V              main sources, to the external coil
-IREF          in     50 uA into the pin          bias reference
-RANGE         in     CMOS                        1 selects the high range
-AUX_EN        in     CMOS                        1 enables the auxiliary path
-VDD, VSS      supply 1.7 to 1.9 V
-============  =====  ==========================  ==========================================
+============  ======  ==========================  ==========================================
+Pin           Dir     Level                       Function
+============  ======  ==========================  ==========================================
+RF_P, RF_N    in      VGM, set inside             RF input, AC-coupled through the match
+LO_P, LO_N    in      0 to VDD                    LO, 1230 MHz, 50% duty
+IF_P, IF_N    out     VDD - 0.53 to 0.66 V        IF output, 345 to 375 MHz, the same level
+                                                  in both ranges
+DEG_P, DEG_N  inout   0.32 to 0.35 V              main sources, to the external coil
+IREF          in      50 uA into the pin          bias reference
+RANGE         in      CMOS                        1 selects the high range
+AUX_EN        in      CMOS                        1 enables the auxiliary path
+VDD, VSS      supply  1.7 to 1.9 V
+============  ======  ==========================  ==========================================
 
 Blocks
 ------
@@ -54,13 +56,15 @@ Blocks
 ===============  =============================================================  ====================
 Block            Devices                                                        Budget at typical
 ===============  =============================================================  ====================
-mauve_gm_main    NMOS pair 160/0.15, 1.8 pF gate-source MIM, 20 kohm gate       2.0 mA per side
-                 bias from VGM, split tails 400/0.5 over 100 ohm poly
-mauve_phase      lattice: 7 kohm res_high_po series arms, 17 fF MIM cross       lag about 90 deg,
+mauve_gm_main    NMOS pair 160/0.15 behind 40 ohm gate stoppers, 1 pF           2.0 mA per side
+                 gate-source MIM, 20 kohm gate bias from VGM, split tails
+                 400/0.5 over 66 ohm poly, common-mode damping at the gates
+                 (1 pF MIMs to a midpoint, 99 ohm to VSS)
+mauve_phase      lattice: 7 kohm res_high_po series arms, 16 fF MIM cross       lag about 87 deg,
                  arms, aux gate DC through the series arms                      input load > 2 kohm
 mauve_gm_aux     NMOS pair 14/0.15, R_A 100 ohm between the sources, split      70 uA per side
                  tails 10/2 gated by VTA, drains crossed onto SUM
-mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 291 ohm res_high_po       load drop about
+mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 285 ohm res_high_po       load drop about
                  loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      0.6 V
                  40/0.15 NMOS switch at VSS, RANGE inverter
 mauve_lo_buffer  two inverters per phase, last stage 54/18 for a crossing       1.0 mA, edges under
@@ -93,23 +97,26 @@ Budgets
 ===================  ====================================  ==============================
 Item                 Typical design                        Limit
 ===================  ====================================  ==============================
-Supply current       main 4.0, aux 0.14, LO buffer 1.0,    24 mW at typical
-                     bias 0.22, total about 5.4 mA
+Supply current       main 4.1, aux 0.14, LO buffer 1.1,    24 mW at typical
+                     bias 0.22, total about 5.6 mA
 Auxiliary share      about 4%                              20% at every corner
-High-range gain      about 9.8 dB                          8 dB at every corner
+High-range gain      about 11 dB                           8 dB at every corner
 Range step           about 6 dB                            5 to 7 dB at typical,
                                                            4 to 8 dB at every corner
-IM3 reduction        about 14 dB at typical                12 dB at typical, 6 dB at
+IM3 reduction        about 15 dB at typical                12 dB at typical, 6 dB at
                                                            every corner and over mismatch
 Gain loss            about 0.8 dB (lattice loading and     1.5 dB at typical
                      r of about 0.05)
-SSB NF, 85 C         about 13.4 dB at tt, 14 dB at ss_cold                         14 dB
+SSB NF, 85 C         about 12.5 dB at tt, 13.4 dB at       14 dB at every corner, with
+                     ss_cold                               0.5 dB kept for margin
 ===================  ====================================  ==============================
 
-Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.40 to 0.45 V, set by the
-bias's replica stack. SUM must stay at least 0.15 V above DEG during LO edges,
-which the 36/0.15 lvt switches and an LO crossing near 1.4 V provide. The IF common mode sits about 0.6 V
-below VDD.
+Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.32 to 0.35 V, set by the
+bias's replica stack over a 66 ohm tail resistor. SUM must stay at least 0.15 V
+above DEG during LO edges, which the 36/0.15 lvt switches and an LO crossing
+near 1.4 V provide with about 0.1 V to spare. The IF common mode sits about
+0.6 V below VDD, and the load drop's window of 0.53 to 0.66 V is as wide as the
+poly resistors' corner spread, so the loads are centred on it.
 
 Cancellation must track over corners without trimming. The residual IM3 is
 abs(1 - a e^(j e)), where a is the amplitude ratio of the two IM3 products and
@@ -125,4 +132,41 @@ and off) and a floor run with the 865 MHz tone alone, and benches/tones.tcl
 prints the figures. noise runs .noise and .ac with the LO frozen, and
 benches/noise_figure.tcl refers each band to the IF. power, stability, p1db,
 main_phase, lo_buffer and bias complete the set. CI runs signoff/mauve.toml at
-tt, ss_cold and ff_hot, with 8 mismatch samples of twotone at tt.
+tt, ss_cold and ff_hot, with 8 mismatch samples of twotone at tt, on the
+extracted core, and signoff/mauve_core.toml (kind analog) for the core's DRC,
+LVS, extraction and its one gain row.
+
+Input network and stability
+---------------------------
+
+The input's real part comes from the degeneration (omega_T L). The 1 pF added
+gate-source MIM puts omega_T near 2 GHz, and the 22 nH coil, with the drawn
+core's source capacitance of about 0.33 pF a side in wiring, gives a gate
+impedance that the board's L-section (21 nH series, 0.2 pF shunt) brings to
+66 + j0.3 ohm differential at 870 MHz on the extracted core at typical. The
+match sits between the power match and the noise match, so S11 is about
+-17 dB.
+
+Two networks keep the input passive without the board's loss. In common mode
+the coil carries no current and the gates show a negative resistance, so two
+1 pF MIMs couple the RF pins to a midpoint with 99 ohm to VSS. In differential
+mode the midpoint is quiet, so the network loads each pin with about 1 pF and
+adds no noise. In differential mode the source network turns capacitive above
+the coil's self-resonance (about 2.2 GHz with the drawn core), so a 40 ohm gate
+stopper sits in series with each gate and its MIM. The project's own row
+input_passive_lossless holds the stability sweep through a board with every
+part at Q 1000 to at least 0 ohm at every corner.
+
+Layout
+------
+
+layout/mauve_core.tcl places the kit's device generators and wires them by
+explicit paint. The main pair is an ABBA row with end dummies, the tails and
+tail resistors are interdigitated, the lattice sits on the axis at the
+auxiliary gates with a VSS shield between GA_P and GA_N, the quad is a
+common-centroid row of 24 fingers, and the shunt MIMs are two 2 x 2 arrays
+mirrored about the axis. A metal5 trunk on the axis ties the guard rings to
+VSS. The benches simulate Magic's extraction with each transistor's fingers
+merged back into nf (scripts/merge_fingers.tcl), which keeps every wire
+capacitance and runs as fast as the schematic. A netlist with a transistor per
+finger took about five times as long.

@@ -1,42 +1,128 @@
 Design notes
 ============
 
-These notes record how the first cut was sized, the failures met while building
-it, and the cancellation budget as far as the typical runs fill it. Every figure
-names the run that made it. All figures come from the schematic with estimated
-wire loads; nothing here is extracted or from a model.
+These notes record how the mixer was sized, the failures met while building it,
+and the budgets as the runs fill them. Every figure names the run that made it
+and its view. Figures marked extracted come from the drawn core as the benches
+simulate it: Magic's extraction with each transistor's fingers merged back into
+nf (scripts/merge_fingers.tcl), with the LO buffer and the bias as schematic.
+Figures marked schematic come from the schematic with estimated wire loads,
+before the core was drawn. Nothing here is from a model.
 
 Main path and lattice
 ---------------------
 
-The main pair (160/0.15 at 2.0 mA per side) with 1.8 pF of added gate-source MIM
-and the 30 nH coil shows 218 - j145 ohm per side at the gate at 870 MHz, which
-the board's L-section (15.6 nH series, 1.59 pF shunt) matches to 25 ohm with a
-voltage step-up of about 3.3.
+The main pair (160/0.15 at 2.0 mA per side) sits behind 40 ohm gate stoppers
+with 1 pF of added gate-source MIM (22 x 22 um), over a 22 nH coil. The board's
+L-section (21 nH series, 0.2 pF shunt) brings the input to 66 + j0.3 ohm
+differential at 870 MHz (extracted, tt, the stability deck cut to an .ac at
+850 to 890 MHz), about -17 dB of return loss. The match sits between the power
+match and the noise match: on the schematic, 19.8 nH and 0.43 pF gave
+50.3 - j1.9 ohm and 13.03 dB of noise figure at ss_cold, and 21 nH with 0.2 pF
+gave 63.6 - j16 ohm and 12.85 dB.
 
 The lattice lag is set from the main-path block run (``signoff sim
 signoff/mauve.toml main_phase --corner tt``), which drives the main pair through
 the board match with the real bias, the lattice and the auxiliary pair as loads,
-and the summing nodes held at 0.75 V:
+and the summing nodes held at 0.75 V. The blocks of this bench are schematic:
 
 =========================  ===========  ==============================================
 Figure                     tt           Meaning
 =========================  ===========  ==============================================
-main_fund_phase_deg        -89.2 deg    main drain current against the pin voltage
-main_im3_phase_deg         80.2 deg     IM3 at 855 MHz against the pin's 2 x 865 - 875
-                                        term, so IM3 sits 169 deg from the fundamental
-lattice_lag_deg            89.8 deg     lattice output against its input, loaded
-lattice_gain               0.73         the same, magnitude
-main_fund_ua               444 uA       differential, per tone, at -26 dBm
-main_im3_ua                0.56 uA      differential, at 855 MHz
+main_fund_phase_deg        -77.8 deg    main drain current against the pin voltage
+main_im3_phase_deg         80.8 deg     IM3 at 855 MHz against the pin's 2 x 865 - 875
+                                        term
+lattice_lag_deg            87.0 deg     lattice output against its input, loaded
+lattice_gain               0.732        the same, magnitude
+main_fund_ua               616 uA       differential, per tone, at -26 dBm
+main_im3_ua                1.22 uA      differential, at 855 MHz
 =========================  ===========  ==============================================
 
 The auxiliary IM3 lands in antiphase with the main IM3 when the lattice lags by
-the main IM3's own lead over a compressive stage plus the auxiliary pair's small
-lag, about 91 deg in all. The cross-arm capacitors were first set from a sweep
-of the pre-quad sum (summing nodes on DC sources), where 30 fF left a 9 deg
-error and 22 fF about 1 deg, and then trimmed in the whole mixer to 2.9 x 2.9 um
-with the 7 kohm arms.
+about the main path's lag. The cross-arm MIMs were set on the extracted core,
+where 3.05 um left the high range 15 to 17 deg late at tt and 2.8 um leaves it
+8 to 10 deg late, with the low range within 1 deg.
+
+Margins before drawing
+----------------------
+
+The first cut met every transistor row on the schematic, but three figures had
+no margin for the drawn core. The table gives each before and after, from
+``signoff sim signoff/mauve.toml BENCH --corner C``.
+
+=============================  ===========================  ==========================  ==========================
+Figure                         First cut, schematic         Redesign, schematic         Drawn core, extracted
+=============================  ===========================  ==========================  ==========================
+SSB NF at 85 C, ss_cold        13.98 dB                     12.95 dB (20 ohm stoppers)  13.35 dB
+SSB NF at 85 C, tt / ff_hot    13.48 / 13.01 dB             12.42 / 12.22 dB            12.52 / 11.91 dB
+sum_margin_v, ss_cold          0.167 V                      0.241 V                     0.258 V
+input through a lossless       -0.49 ohm (common mode,      +0.56 ohm (differential,    +2.04 / +2.48 / +1.32 ohm
+board, tt / ss_cold / ff_hot   832 MHz, tt)                 tt, 20 ohm stoppers)        (differential)
+=============================  ===========================  ==========================  ==========================
+
+The noise figure was traded against the main pair's omega_T. The first cut's
+1.8 pF gate-source MIM put omega_T near 1.2 GHz, and the main pair made 35% of
+the output noise in the RF band. A 22 um MIM (about 1 pF) puts omega_T near
+2 GHz, the pair's share falls to 21% at tt, and the board match was reset for
+the higher input resistance. The attempts are recorded in the design failures
+below, because the first ones made the differential input active near 3 GHz.
+
+The summing-node headroom came from lowering DEG, not from the quad. Three
+198 ohm tail segments (66 ohm) in place of two, and a 5.9 kohm resistor in the
+VGM replica in place of 7.6 kohm, put DEG at 0.34 V at tt and 0.32 V at
+ss_cold. The tail keeps about 0.2 V of V_DS, and the main pair gains the
+0.09 V that DEG lost.
+
+The input is held passive through a board of Q 1000 by the row
+input_passive_lossless, a sweep that the stability bench runs after the locked
+one with every board part's Q raised by alterparam.
+
+The IF level window
+-------------------
+
+The load drop must lie within 0.53 to 0.66 V, a window of +-11% about its
+centre, while the poly loads move by about +14% at ss_cold and -12% at ff_hot
+with a current that IREF fixes. The loads (3.73 um, about 285 ohm) are
+centred on the window, which leaves 0.3 mV at each end: 0.6597 V at ss_cold
+and 0.5304 V at ff_hot (extracted). A current that tracks the poly would widen
+the margin, and the crossing corners miss the window (see Corner crossings).
+
+The drawn core
+--------------
+
+layout/mauve_core.tcl draws the core in batch Magic from the kit's generators
+(``make layout``), and signoff/mauve_core.toml passes DRC in both decks and LVS.
+The core is 28,488 um2 by the LVS check's area figure. ``make extract`` runs
+``signoff extract`` and merges the fingers, which turns 159 extracted fingers
+into 15 transistors, drops 19 shorted dummies, and keeps every wire capacitor.
+The power bench at tt took 107 s with a transistor per finger, 27 s merged and
+22 s on the schematic, and its figures agree within 0.03% between the two
+extractions. twotone at tt takes 5.2 min merged, the same as the schematic.
+
+Extracted wiring capacitance, from build/extracted/mauve_core_merged.spice
+(fF, the largest terms):
+
+==========  ======  ==================================================================
+Net         Total   By destination
+==========  ======  ==================================================================
+GA_P        3.7     VSS 1.91, RF_N 1.06, S_P 0.38, SUM_N 0.26, GA_N 0.02
+GA_N        3.7     VSS 1.91, RF_P 1.05, S_N 0.31, SUM_P 0.27, GA_P 0.02
+SUM_P       138     DEG_P 44, SUM_N 21, VSS 18, DEG_N 17, IF_N 13, IF_P 12
+SUM_N       137     DEG_N 46, SUM_P 21, IF_P 16, VSS 15, DEG_P 13, IF_N 13
+RF_P        68      CM_G 43 (beside the common-mode MIM), VSS 16, DEG_P 2.1
+RF_N        67      CM_G 43, VSS 16, DEG_N 2.1
+IF_P        49      SUM_N 16, SUM_P 12, VSS 11, IF_N 7.0
+IF_N        47      SUM_N 13, SUM_P 13, VSS 11, IF_P 7.0
+DEG_P       334     TS_P 76, DEG_N 58, G_P 46, TS_N 45, SUM_P 44, VSS 28, VTM 20
+DEG_N       329     TS_N 77, DEG_P 58, G_N 46, SUM_N 46, TS_P 34, VSS 28, VTM 19
+LOQ_P       22      VSS 11, LOQ_N 6.9
+==========  ======  ==================================================================
+
+The schematic's estimates were 5 fF on each GA net, 20 fF on SUM, 10 fF on RF
+and 15 fF on IF. The GA nets came out under the estimate, and GA_P to GA_N is
+0.02 fF behind the VSS shield. The DEG nets carry about 0.33 pF each, mostly
+between the long bands of the interdigitated tail row, which the schematic did
+not estimate at all. That capacitance set the coil (see the design failures).
 
 Cancellation budget
 -------------------
@@ -44,41 +130,37 @@ Cancellation budget
 The residual IM3 is abs(1 - a e^(j e)). The two-tone script prints the
 amplitude ratio a and phase error e of the auxiliary path's share of IM3 (IM3
 with the path on minus off, over minus the IM3 with it off) for each range and
-sideband. The table below is from the sign-off run of the schematic
-(``signoff run signoff/mauve.toml``, twotone at each corner, and ``signoff sim
-signoff/mauve.toml main_phase --corner C`` for the block terms).
+sideband. The table below is from ``signoff sim signoff/mauve.toml twotone
+--corner C`` on the extracted core and ``signoff sim signoff/mauve.toml
+main_phase --corner C`` for the block terms (schematic blocks).
 
 =====================  ==========  ==========  ==========
 Term                   tt          ss_cold     ff_hot
 =====================  ==========  ==========  ==========
-R_A (two 198 ohm       99 ohm      about +14%  about -15%
-segments)                          (res high)  (res low)
-Lattice lag            89.8 deg    101.0 deg   77.5 deg
-Lattice gain           0.731       0.717       0.756
-Main fundamental       -89.2 deg   -91.1 deg   -86.7 deg
+R_A (two 198 ohm       99 ohm      res high    res low
+segments)
+Lattice lag            87.0 deg    98.2 deg    74.8 deg
+Lattice gain           0.732       0.716       0.760
+Main fundamental       -77.8 deg   -80.8 deg   -74.7 deg
 phase
-Main IM3 phase         80.2 deg    79.6 deg    78.3 deg
-Main IM3 at SUM        0.56 uA     0.62 uA     0.57 uA
-a, high range          0.82        0.89 to     0.84 to
-                                   0.90        0.85
-e, high range          +2.7 to     +12.9 to    -7.2 to
-                       +4.3 deg    +15.3 deg   -5.7 deg
-a, low range           0.92        1.03        0.92 to 0.93
-e, low range           -0.1 to     +8.7 to     -9.8 to
-                       +0.5 deg    +10.2 deg   -8.9 deg
-IM3 reduction (worse)  14.3 dB     11.3 dB     14.2 dB
+Main IM3 phase         80.8 deg    76.0 deg    87.4 deg
+Main IM3 at SUM        1.22 uA     1.30 uA     1.08 uA
+a, high range          0.90 to     1.04 to     0.92 to
+                       0.92        1.07        0.94
+e, high range          +8.0 to     +16.0 to    -0.5 to
+                       +9.7 deg    +19.2 deg   +0.3 deg
+a, low range           1.06 to     1.26 to     1.04 to
+                       1.07        1.29        1.06
+e, low range           -0.8 to     +4.1 to     -7.2 to
+                       -0.7 deg    +5.1 deg    -6.6 deg
+IM3 reduction (worse)  14.84 dB    9.05 dB     17.03 dB
 =====================  ==========  ==========  ==========
 
-The lattice's RC spread dominates. With res and cap both high at ss_cold the lag
-grows by 11.2 deg and e follows it, and at ff_hot it shrinks by 12.3 deg. The
-amplitude term stays within 0.9 to 1.15 over the corners, so a corner design
-that holds the lag (for example a lattice resistor that tracks the auxiliary
-bias) would recover most of the corner reduction. The auxiliary mirror's error
-is under 3.3% at every corner in the bias bench.
-
-The high range balances at a lower a than the low range (0.82 against 0.92 at
-tt) because part of its IM3 arises after the quad, where the IF swing is 6 dB
-larger, and the auxiliary path cannot cancel it.
+The lattice's RC spread still dominates the phase: with res and cap high at
+ss_cold the lag grows by 11 deg and the high range's e follows it. The high
+range balances at a lower a than the low range because part of its IM3 arises
+after the quad, where the IF swing is 6 dB larger, and the auxiliary path
+cannot cancel it.
 
 Design failures
 ---------------
@@ -235,6 +317,56 @@ The noise figure at ss_cold
    now. The noise figure has only 0.02 dB of margin at ss_cold, and the typical
    reduction dropped from 17.7 to 14.3 dB in the trade.
 
+Common-mode damping at the sources did not damp
+   Through a lossless board the first cut's input showed -0.56 ohm in common
+   mode near 830 MHz at tt (stability bench with every board part at Q 1000).
+   Two resistors from the sources to a midpoint bypassed by a 15 um MIM were
+   tried first, on scratch copies of the stability run: 5 kohm gave -0.48 ohm,
+   2 kohm -0.47 ohm, 1 kohm -0.58 ohm and 500 ohm -0.75 ohm, the least real
+   part moving down in frequency as the resistor fell. A source resistance to AC
+   ground adds gm R C_s / C_gs of negative resistance to what it damps, so it
+   helps only below about C_gs / (gm C_s), near 80 ohm, which would short the
+   coil. The network now sits at the gates: two 22 um MIMs to a midpoint with
+   99 ohm to VSS. The midpoint is quiet in differential mode, so it adds only
+   about 1 pF a pin, which the board's shunt capacitor gave up (1.59 to
+   0.59 pF, then 0.2 pF). The common mode went to +0.76 ohm and the common-mode
+   kick decay from 37 to 57 dB.
+
+A smaller gate-source MIM made the differential input active near 3 GHz
+   A 24 um MIM with the match reset gave 12.57 dB of noise figure at ss_cold on
+   the schematic, but -0.85 ohm in differential mode at 3.2 GHz through the
+   lossless board, above the coil's self-resonance, where the source network
+   turns capacitive. An RC across the sources (198 ohm and a 12 um MIM) made
+   the input positive but took the noise figure to 14.74 dB, because it lowers
+   the input's real part at 870 MHz. A 20 ohm gate stopper between the pin and
+   the MIM gave 12.80 dB and +0.16 ohm, and the same resistor on the gate side
+   of the MIM gave -1.12 ohm. The stopper sits in series with the whole gate
+   capacitance, with 22 um MIMs, and was raised to 30 and then 40 ohm (3 x 2.5 um
+   of res_generic_po), which took the extracted margin at ff_hot from +0.08 to
+   +1.32 ohm for 0.2 dB of noise figure at ss_cold.
+
+The drawn core's source capacitance cost 2.7 dB of gain
+   The first extracted run with the 30 nH coil gave 8.67 dB of high-range gain
+   at tt against 10.97 dB on the schematic, a reduction of 7.25 dB (a 1.33 to
+   1.36, because the main path lost gain and the auxiliary path did not), a
+   noise figure of 14.83 dB at 85 C and -0.15 ohm through the lossless board.
+   Adding the extracted capacitances to the schematic one group at a time
+   (noise bench at tt, RF source share of the output) put 1.2 dB on the 0.33 pF
+   at each DEG net, 0.4 dB on DEG_P to DEG_N, and about 0.1 dB each on SUM and
+   on G to DEG. The source capacitance lowers the coil's self-resonance from
+   about 2.4 to 1.6 GHz, so at 870 MHz the degeneration acts like a larger
+   coil. A 22 nH coil restores it: 12.3 dB of noise figure at tt and 4.0e-18
+   V^2/Hz of source share against 4.3e-18 on the schematic. The board's coil is
+   now 22 nH.
+
+The tails reached VSS only through the substrate
+   The first LVS of the whole core found the auxiliary tails' and the range
+   inverter's sources joined to VSS only through their guard rings' taps. A
+   metal5 trunk on the axis now ties the rings to the VSS port. The first
+   attempts shorted RANGE_B to VSS twice, once through a tap on the shunt
+   switch's ring that touched its gate bar and once through the inverter's tap
+   overlapping the RANGE_B strap, and LVS found both.
+
 Convergence record
 ------------------
 
@@ -301,65 +433,63 @@ Last run
 ~~~~~~~~
 
 This table is replaced each time the run is repeated. It is from ``make
-crossings`` on the schematic with estimated wire loads, after the
-common-mode damping at the main sources and before any layout. A value marked
-(missed) misses its row. Rows marked (own) are the project's own rows of
-signoff/mauve.toml, the others are locked.
+crossings`` on the extracted core (merged fingers), with the 22 nH coil, 40 ohm
+stoppers and 2.8 um lattice MIMs. A value marked (missed) misses its row. Rows
+marked (own) are the project's own rows of signoff/mauve.toml, the others are
+locked.
 
 =================================  =======================  ==============  ==============  ========  ========
 Figure                             Row and limit            cross_ss        cross_ff        cross_sf  cross_fs
 =================================  =======================  ==============  ==============  ========  ========
-twotone.gain_high_db               gain_high, at least 8    8.87            8.90            9.88      9.66
-twotone.range_step_db              function_range, 4 to 8   6.26            5.56            6.23      6.29
-twotone.gain_loss_db                                        1.02            0.78            0.78      0.80
-twotone.im3_reduction_db           im3_reduction,           0.60 (missed)   8.49            15.47     15.38
+twotone.gain_high_db               gain_high, at least 8    10.54           9.62            11.19     10.96
+twotone.range_step_db              function_range, 4 to 8   6.06            5.09            5.86      5.96
+twotone.gain_loss_db                                        1.00            0.78            0.80      0.81
+twotone.im3_reduction_db           im3_reduction,           -2.63 (missed)  12.76           17.30     19.06
                                    at least 6
-twotone.iip3_low_dbm               iip3_low, at least 0     0.85            9.37            14.69     13.35
-twotone.if_drop_low_v              if_level (own),          0.494 (missed)  0.706 (missed)  0.597     0.601
+twotone.iip3_low_dbm               iip3_low, at least 0     -1.20 (missed)  11.16           16.34     11.48
+twotone.if_drop_low_v              if_level (own),          0.495 (missed)  0.704 (missed)  0.597     0.602
                                    0.53 to 0.66
-twotone.if_cm_shift_v              if_range_cm_step (own),  5 uV            -11 uV          -1 uV     -5 uV
+twotone.if_cm_shift_v              if_range_cm_step (own),  6 uV            -11 uV          0 uV      -2 uV
                                    within 20 mV
-twotone.sum_margin_v               sum_headroom (own),      0.268           0.137 (missed)  0.308     0.245
+twotone.sum_margin_v               sum_headroom (own),      0.341           0.242           0.405     0.347
                                    at least 0.15
-twotone.deg_v                                               0.317           0.488           0.423     0.409
-twotone.floor_margin_db                                     50.8            46.3            35.5      41.2
-a, high and low range                                       1.33 to 1.38    0.70 to 0.88    0.83 to   0.84 to
-                                                                                            0.94      0.91
-e, high and low range                                       -43 to -30 deg  +12 to +16 deg  0 to +2   -1 to +4
+twotone.deg_v                                               0.253           0.397           0.343     0.330
+a, high and low range                                       1.59 to 1.75    0.94 to 1.21    0.88 to   0.99 to
+                                                                                            1.04      1.10
+e, high and low range                                       -52 to -36 deg  +2 to +12 deg   0 to +5   -3 to +6
                                                                                             deg       deg
-noise.nf_ssb_db, at 85 C           nf_ssb, at most 14       14.20 (missed)  13.27           13.25     13.75
+noise.nf_ssb_db, at 85 C           nf_ssb, at most 14       13.19           12.43           12.18     12.87
 lo_buffer.lo_edge_max_ps                                    33.0            29.6            30.8      27.4
 lo_buffer.lo_cross_v                                        1.40            1.30            1.45      1.36
-lo_buffer.lo_idd_ma                                         0.94            1.01            1.03      1.04
-bias.main_tail_ma                                           1.98            2.02            1.99      2.01
-bias.main_ratio_err_pct                                     1.00            1.09            0.28      0.47
-bias.aux_tail_ua                                            69.9            70.4            70.4      71.1
-bias.aux_ratio_err_pct                                      0.18            0.56            0.51      1.51
-bias.deg_v                                                  0.332           0.517           0.434     0.426
-bias.vgm_v                                                  1.221           1.299           1.228     1.293
-main_phase.lattice_lag_deg                                  71.4            107.5           89.8      89.8
-main_phase.lattice_gain                                     0.783           0.696           0.731     0.731
-main_phase.main_fund_phase_deg                              -84.6           -91.4           -88.1     -88.4
-main_phase.main_im3_phase_deg                               66.0            86.5            82.7      79.3
-main_phase.main_im3_ua                                      0.97            0.35            0.55      0.57
-power.power_mw                                              8.96            9.23            9.69      9.77
-power.aux_share_pct                aux_share, at most 20    3.98            3.91            3.93      3.93
-stability.min_rin_ohm              input_passive,           0.85            1.85            1.44      1.05
+bias.main_tail_ma                                           2.03            2.06            2.04      2.06
+bias.aux_ratio_err_pct                                      1.59            1.75            1.89      3.08
+bias.deg_v                                                  0.267           0.424           0.354     0.346
+main_phase.lattice_lag_deg                                  68.9            104.6           87.0      87.0
+main_phase.lattice_gain                                     0.787           0.695           0.732     0.732
+main_phase.main_im3_phase_deg                               64.4            79.2            82.5      79.0
+main_phase.main_im3_ua                                      1.53            0.87            1.26      1.19
+power.power_mw                                              9.33            9.57            10.08     10.18
+power.aux_share_pct                aux_share, at most 20    3.87            3.80            3.83      3.82
+stability.min_rin_ohm              input_passive,           7.98            11.77           10.06     10.05
                                    at least 0
-stability.kick_decay_db                                     36.2            41.1            38.0      37.0
+stability.min_rin_lossless_ohm     input_passive_lossless   -0.030          3.91            2.10      2.05
+                                   (own), at least 0        (missed)
+stability.kick_decay_db                                     56.1            60.9            61.4      62.2
 =================================  =======================  ==============  ==============  ========  ========
 
-The a and e rows are the cancellation split that the two-tone script prints
-for each range and sideband. Every run printed its figures, and sf and fs meet
-every row. The block that stops working is the cancellation at cross_ss, where
-the reduction falls to 0.6 dB. There the auxiliary IM3 is 1.33 to 1.38 times the
-main path's and 30 to 43 deg off antiphase. The lattice lags 18.4 deg less than
-at tt because its RC is low, and the main IM3 phase moves 14.2 deg the same
-way (tt figures of the cancellation budget), so these two terms nearly offset. The lattice's higher gain (0.783, cubed
-about +23%) explains only part of the amplitude. Most of the error was not
-traced in this run. The IIP3 there keeps 0.85 dB of margin. At cross_ss DEG
-also falls to 0.32 V, under the port table's 0.40 to 0.45 V, because the main
-gate bias holds DEG at ss_cold by its resistor rising with res high, and here
-the resistor is low. The loads' low resistance puts the IF drop at 0.494 V, and
-the noise figure at 85 C with res and cap low is 14.20 dB. At cross_ff the
-high-resistance loads drop 0.706 V, and SUM sits only 0.137 V over a DEG of 0.49 V.
+Every run printed its figures, and sf and fs meet every row. Five rows miss,
+all at the passives-against-transistors crossings, and they are listed in
+signoff/pending:
+
+- The cancellation fails at cross_ss (ss, res and cap low, 1.7 V, -40 C). The
+  auxiliary IM3 is 1.59 to 1.75 times the main path's and 36 to 52 deg early.
+  The lattice lags 18 deg less than at tt and the main IM3 phase moves 16 deg
+  the same way, so the lattice does not explain the phase. R_A is 13% low,
+  which raises the auxiliary IM3 by about a third at a current that IREF holds.
+  DEG falls to 0.25 V, so the main tails run with about 0.14 V of V_DS. The
+  IIP3 there, -1.2 dBm, is lower with the auxiliary path on than off. The
+  plan's remedy, an auxiliary tail current set across a res_high_po replica so
+  that I x R_A holds, adds a feedback loop and is not built yet.
+- The IF level misses at both passives crossings (0.495 and 0.704 V), because
+  the poly loads move by +-14% while the current does not follow them.
+- The lossless-board input reads -0.03 ohm at cross_ss.

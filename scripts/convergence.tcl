@@ -23,10 +23,8 @@ if {$fine eq $deck || [string map {15.85m x} $deck] eq $deck} {
 variant fine $fine
 
 set channel [open $folder/convergence.toml w]
-puts $channel "include = \"signoff/mauve.limits.toml\""
-puts $channel "\[library\]"
-puts $channel "cells = \[\"mauve_gm_main\", \"mauve_gm_aux\", \"mauve_phase\", \"mauve_quad\", \"mauve_lo_buffer\", \"mauve_bias\"\]"
-puts $channel "schematic = \"ip/{cell}.sp\""
+puts $channel "include = \"$config\""
+puts $channel "name = \"mauve_convergence\""
 foreach name {base quiet fine} power {-26 -36 -26} {
     puts $channel "\[\[bench\]\]\nname = \"$name\"\ndeck = \"$folder/$name.sp\"\npost = \"tclsh benches/tones.tcl -power_dbm $power\"\nminutes = 40"
 }

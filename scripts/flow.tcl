@@ -248,8 +248,8 @@ switch -- [lindex $argv 0] {
     build { build }
     main { main }
     test { test }
-    convergence { source [file join $root scripts convergence.tcl] }
-    crossings { source [file join $root scripts crossings.tcl] }
+    convergence { build; source [file join $root scripts convergence.tcl] }
+    crossings { build; source [file join $root scripts crossings.tcl] }
     default {
         say "usage: flow.tcl build|main|test|convergence|crossings|layout|extract|layout-png"
         exit 2
