@@ -50,9 +50,9 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Row input_passive through the match at the board's RF port, both
        modes, both LO states, AUX_EN high and low, with a kick transient.
-     - stability bench: min_rin_ohm 1.16 ohm at tt and 1.12 ohm at ss_cold
-       (common mode, near 870 MHz), kick decay 37.2 dB in common mode. The
-       margin rests on the match inductor's loss.
+     - stability bench, extracted core: min_rin_ohm 10.0 ohm at tt, 10.4 ohm
+       at ss_cold and 9.4 ohm at ff_hot, and the project's row
+       input_passive_lossless (row 21).
    * - 4
      - The auxiliary current budget was wrong.
      - The plan raised the auxiliary pair to 0.3 to 0.4 mA per side from a
@@ -177,8 +177,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        7 kohm with a smaller auxiliary pair, whose lighter gate keeps more of
        the lattice's gain. The estimated 5 fF wire load per auxiliary gate is in
        mauve_core.
-     - Not yet: the extracted core, which will show the real wire load. Listed
-       in signoff/pending.
+     - The extracted core: each GA net carries 3.7 fF of wiring (1.9 fF to
+       VSS, 0.02 fF to the other GA net), and the lattice MIMs were re-centred
+       to 2.8 um on it. im3_reduction_typ: 14.84 dB at tt, extracted.
    * - 17
      - The LO buffer budget left out its first stages (second review).
      - C V f over all its gates gives about 1.6 mA.
@@ -192,8 +193,10 @@ Figures are from the schematic at tt unless a row says otherwise.
        were estimated at 2.4 hours of CPU.
      - moderate
      - The decks use a 4 ps maximum step. CI time is printed by phase.
-     - CI time by phase in make test, schematic only so far. The extracted
-       timing waits for the layout.
+     - CI time by phase in make test, with layout and extraction. Magic's
+       extraction with a transistor per finger ran about five times slower
+       (power bench 107 s against 22 s), so the benches simulate it with the
+       fingers merged into nf (27 s).
    * - 19
      - The floor check would fail a better circuit.
      - Twotone over 24 mismatch samples at tt gave a floor margin down to
@@ -208,3 +211,59 @@ Figures are from the schematic at tt unless a row says otherwise.
        the reduction and the IIP3 read low and the bench does not fail.
      - twotone at tt (floor_margin_db 37.3 dB) and the bound cases of the
        two-tone script's tests.
+   * - 20
+     - The noise figure had no margin, and the main pair's f_T was too low
+       (review of the first cut).
+     - 13.98 dB at ss_cold and 85 C against 14 dB on the schematic. The 1.8 pF
+       added gate-source MIM put f_T near 1.2 GHz, and the main pair made 35%
+       of the output noise.
+     - serious
+     - A 1 pF MIM, the board match reset, 40 ohm gate stoppers, and a 22 nH
+       coil for the drawn core's source capacitance.
+     - nf_ssb, extracted: 12.52 dB at tt, 13.35 dB at ss_cold, 11.91 dB at
+       ff_hot.
+   * - 21
+     - The input was passive only through the board's loss (review of the
+       first cut).
+     - Through a board of Q 1000 the stability bench gave -0.49 ohm in common
+       mode near 830 MHz at tt. Damping at the sources made it worse (design
+       notes), and a smaller gate MIM made the differential mode active near
+       3 GHz (-0.85 ohm).
+     - serious
+     - Common-mode damping at the gates (1 pF MIMs to a midpoint, 99 ohm to
+       VSS), and 40 ohm gate stoppers in series with the whole gate
+       capacitance.
+     - The project's row input_passive_lossless, extracted: +2.04 ohm at tt,
+       +2.48 ohm at ss_cold, +1.32 ohm at ff_hot. The crossing at ss with low
+       passives gives -0.03 ohm, listed in signoff/pending.
+   * - 22
+     - The summing-node headroom had no margin for the drawn SUM nets (review
+       of the first cut).
+     - sum_margin_v 0.167 V against 0.15 V at ss_cold on the schematic.
+     - serious
+     - DEG lowered from about 0.42 to 0.32 to 0.35 V with 66 ohm tail resistors
+       and a matching VGM replica.
+     - Row sum_headroom, extracted: 0.258 V at ss_cold with 138 fF on each SUM
+       net.
+   * - 23
+     - The noise bench named devices that extraction renumbers (review of the
+       second-stage plan).
+     - The bench read the load resistors' noise by instance name, so on the
+       extracted core every corner would end in an error.
+     - serious
+     - The IF-side noise is 4kT Re Z at the IF pins, and the contributions go
+       to a raw file that the post script groups. The per-resistor check runs
+       on the schematic only, in a test.
+     - nf_ssb on the extracted core, and the noise bench test on the
+       schematic in tests/run.tcl.
+   * - 24
+     - The drawn core's source capacitance cost 2.7 dB of gain (first
+       extracted run).
+     - With the 30 nH coil the extracted core gave 8.67 dB of gain at tt, a
+       reduction of 7.25 dB and a noise figure of 14.83 dB, because each DEG
+       net carries 0.33 pF of wiring, mostly in the tail row.
+     - serious
+     - The board's coil is 22 nH, which restores the effective degeneration
+       at 870 MHz.
+     - gain_high, extracted: 11.11 dB at tt, 11.57 dB at ss_cold, 10.45 dB at
+       ff_hot.

@@ -17,8 +17,11 @@ III and IV), built here in CMOS with an RC lattice as the phase shifter.
  IREF, AUX_EN --> bias --> VGM, VTM, VTA
 ```
 
-The blocks are hand-written SPICE subcircuits in `ip/`, one a file. The
-testbenches are plain ngspice decks in `benches/`. doc/architecture.rst
+The blocks are hand-written SPICE subcircuits in `ip/`, one a file. The core
+(gm_main, gm_aux, phase and quad) is drawn by one Magic Tcl script,
+layout/mauve_core.tcl, from the kit's device generators, and every whole-mixer
+figure is taken on its extraction. The LO buffer and the bias stay schematic.
+The testbenches are plain ngspice decks in `benches/`. doc/architecture.rst
 describes the design and its budgets, doc/design_notes.rst the sizing and the
 failures met while building it, and doc/design_review.rst the review findings
 with the test that covers each.
@@ -62,7 +65,7 @@ lists them with the rest of the open items.
 | RF_P, RF_N | in | VGM, set inside | RF input, AC-coupled through the board match |
 | LO_P, LO_N | in | 0 to VDD | LO, 1230 MHz, 50% duty |
 | IF_P, IF_N | out | VDD - 0.53 to 0.66 V, the same in both ranges | IF output, 345 to 375 MHz |
-| DEG_P, DEG_N | inout | 0.40 to 0.45 V | main sources, to the external coil |
+| DEG_P, DEG_N | inout | 0.32 to 0.35 V | main sources, to the external coil |
 | IREF | in | 50 uA into the pin | bias reference |
 | RANGE | in | CMOS | 1 selects the high range |
 | AUX_EN | in | CMOS | 1 enables the auxiliary path |
@@ -76,8 +79,8 @@ benches/application.sp.
 | Part | Value |
 |---|---|
 | RF source | 50 ohm differential, two antiphase halves of 25 ohm to VSS. A tone of P watts has a differential EMF of sqrt(8 x 50 x P) peak. |
-| Match, per side | 20 pF DC block (Q 100), 15.6 nH series inductor (Q 30), 1.59 pF shunt capacitor at the RF pin (Q 100) |
-| Degeneration coil | 30 nH between DEG_P and DEG_N, Q 20 at 870 MHz as a series resistance, 0.3 pF pad from each end to VSS |
+| Match, per side | 20 pF DC block (Q 100), 21 nH series inductor (Q 30), 0.2 pF shunt capacitor at the RF pin (Q 100) |
+| Degeneration coil | 22 nH between DEG_P and DEG_N, Q 20 at 870 MHz as a series resistance, 0.3 pF pad from each end to VSS |
 | LO source | complementary 0 to VDD pulses at exactly 1230 MHz, 50 ps 10 to 90% edges, 50 ohm each |
 | IREF | 50 uA from VDD into the pin |
 | IF load | 2 kohm differential, 0.5 pF from each pin to VSS |
@@ -85,8 +88,8 @@ benches/application.sp.
 
 ## Tools
 
-You need ngspice (45 is used here), tclsh 8.6, GNU make, patch, the SKY130 kit
-under `PDK_ROOT` (sky130A), and `signoff`, the sign-off command that judges the
+You need ngspice (45 is used here), tclsh 8.6, GNU make, patch, Magic (8.3),
+Netgen and KLayout, the SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the sign-off command that judges the
 project's figures against the locked limits. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed is on the pending list in signoff/pending, which CI
@@ -96,11 +99,23 @@ prints.
 
 ```
 make          # two-tone testbench at tt, with the results table
-make test     # measurement tests, then signoff run on signoff/mauve.toml, timed by phase
-make crossings  # short benches and twotone at the four crossing corners, outside CI
+make test     # layout, extraction, measurement tests, then signoff run on both configurations, timed by phase
+make layout   # draw the core in batch Magic into build/layout
+make extract  # extract the core and merge its fingers into build/extracted
+make layout-png       # redraw doc/mauve_core_layout.png from the built GDS
+make crossings        # short benches and twotone at the four crossing corners, outside CI
+make convergence      # two-tone convergence record, outside CI
 ```
 
-`.ci/run` installs what is missing (Debian packages) and runs `make test`.
+`.ci/run` installs what is missing (Debian packages; Magic has none, so it
+fails plainly without it) and runs `make test`. signoff/mauve_core.toml (kind
+analog) signs off the drawn core: DRC in both decks, LVS, extraction and its
+one gain row. signoff/mauve.toml signs off the whole mixer on the extracted
+core. Both simulate Magic's extraction with each transistor's fingers merged
+back into nf by scripts/merge_fingers.tcl, which keeps every wire capacitance
+and runs as fast as the schematic; a transistor per finger ran about five
+times slower. Mauve has no logic (RANGE and AUX_EN are static and decoded by
+transistor inverters), so it has no OpenROAD flow.
 `make convergence` runs the two-tone testbench outside CI with both tones 10 dB
 lower and with the time step halved and reltol cut tenfold, and prints how far
 each IM3 bin moves. Its last record is in doc/design_notes.rst.
@@ -112,5 +127,5 @@ every figure with its row's limit. Its last table is in doc/design_notes.rst.
 
 signoff/pending lists every row that is not met yet, with its best figure, and
 every part of the specification that is not built yet: the Verilog-A model and
-its rows, the drawn core and its faults, and the rows that the corner crossing
-run misses.
+its rows, the phase-capacitor fault, the datasheet, and the rows that the
+corner crossing run misses.
