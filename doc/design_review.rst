@@ -39,9 +39,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        every corner, term by term. An RC lattice, whose gain does not move
        with RC.
      - Tolerance table in the design notes, filled at tt, ss_cold and
-       ff_hot from the sign-off run. make crossings shows the residual far
-       outside the budget at ss with res and cap low (a 1.33 to 1.38, e -43
-       to -30 deg, 0.6 dB of reduction).
+       ff_hot on the extracted core. make crossings shows the residual far
+       outside the budget at ss with res and cap low (a 1.59 to 1.75, e -52
+       to -36 deg, -2.6 dB of reduction), listed in signoff/pending.
    * - 3
      - The input shows negative resistance at the pins.
      - In common mode the split tails leave the sources capacitive, and the
