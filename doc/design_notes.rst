@@ -489,7 +489,15 @@ signoff/pending:
   DEG falls to 0.25 V, so the main tails run with about 0.14 V of V_DS. The
   IIP3 there, -1.2 dBm, is lower with the auxiliary path on than off. The
   plan's remedy, an auxiliary tail current set across a res_high_po replica so
-  that I x R_A holds, adds a feedback loop and is not built yet.
+  that I x R_A holds, adds a feedback loop and is not built yet. One attempt
+  was recorded on the high range at cross_ss, on copies of the crossing run
+  cut to the two high-range transients: raising DEG by about 0.07 V (VGM
+  replica 7.3 kohm in place of 5.9 kohm) took e from -49 to -13 deg, so the
+  phase error comes from the main tails running near triode. The amplitude
+  stayed at 1.87, which gave 0.66 dB. Setting R_A back to its nominal value as
+  well changed a by 2%, and setting the lattice arms back to nominal took it to
+  1.67 (3.3 dB). The amplitude follows the lattice's RC and the slow, cold
+  transistors, not R_A, so the fix is an auxiliary current that tracks them.
 - The IF level misses at both passives crossings (0.495 and 0.704 V), because
   the poly loads move by +-14% while the current does not follow them.
 - The lossless-board input reads -0.03 ohm at cross_ss.
