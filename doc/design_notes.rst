@@ -374,32 +374,32 @@ Convergence record
 lower, and with the maximum step halved and reltol cut tenfold, and prints how
 far each IM3 bin moves.
 
-The record below is from ``make convergence`` on the schematic at tt. Each
-column is the IM3 bin level in dBV. The quiet run failed the floor check (3.3 dB
-of margin, because the floor falls 10 dB while the IM3 falls 30 dB), which the
-record reports and reads past.
+The record below is from ``make convergence`` on the extracted core at tt (the
+deck writes the 1/163 LO-period grid). Each column is the IM3 bin level in
+dBV.
 
 ==========  ====  =========  =========  =======  ==========
 Case        Bin   Base dBV   Quiet dBV  Fall dB  Fine move
 ==========  ====  =========  =========  =======  ==========
-high_on     345   -97.56     -128.85    31.29    -0.04 dB
-high_on     375   -97.38     -128.69    31.31    -0.09 dB
-high_off    345   -83.07     -113.26    30.19    +0.01 dB
-high_off    375   -83.06     -113.27    30.21    -0.01 dB
-low_on      345   -112.31    -147.91    35.60    +0.46 dB
-low_on      375   -112.53    -153.60    41.07    +0.33 dB
-low_off     345   -90.83     -120.94    30.11    +0.04 dB
-low_off     375   -90.84     -121.07    30.23    +0.01 dB
+high_on     345   -94.71     -123.78    29.07    -0.12 dB
+high_on     375   -94.04     -122.80    28.76    -0.17 dB
+high_off    345   -79.04     -108.92    29.88    +0.01 dB
+high_off    375   -79.19     -109.11    29.92    +0.00 dB
+low_on      345   -110.79    -134.60    23.81    -0.15 dB
+low_on      375   -109.64    -133.07    23.43    -0.07 dB
+low_off     345   -86.83     -116.69    29.86    +0.01 dB
+low_off     375   -86.92     -116.63    29.71    +0.03 dB
 ==========  ====  =========  =========  =======  ==========
 
-Every bin moves less than 0.5 dB with the step halved and reltol cut tenfold,
+Every bin moves at most 0.17 dB with the step halved and reltol cut tenfold,
 so the two-tone figures at tt are converged. With the auxiliary path off, IM3
-falls 30.1 to 30.2 dB for tones 10 dB lower, as a third-order product should.
-With the path on it falls 31.3 dB in the high range and 35.6 to 41.1 dB in the
-low range, which misses the 0.5 dB aim. The cancelled residual is not a pure
-third-order term: the third-order parts cancel, and what is left carries
-fifth-order terms, which fall faster with the tone power. That part of the
-record stays open.
+falls 29.7 to 29.9 dB for tones 10 dB lower, as a third-order product should.
+With the path on it falls 28.8 to 29.1 dB in the high range and 23.4 to 23.8 dB
+in the low range, which misses the 0.5 dB aim. The cancelled residual is not a
+pure third-order term: the third-order parts cancel, and what is left carries
+higher-order terms and the products that arise after the quad. That part of
+the record stays open. On the first-cut schematic the same run gave path-on
+falls of 31.3 to 41.1 dB.
 
 Corner crossings
 ----------------
