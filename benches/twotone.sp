@@ -71,6 +71,10 @@ tran $step 240n 0 4p
 linearize v(if_p) v(if_n)
 let vif = v(if_p) - v(if_n)
 wrdata if_high_off.txt vif
+let gate = (time ge 40n) * (time lt 239.9999n)
+let cm_off = mean((v(if_p)+v(if_n))*gate)/mean(gate)/2
+let drop_off = vddc - cm_off
+echo "if_drop_off_v = $&drop_off"
 
 * low range, aux off
 alter vrange dc = 0

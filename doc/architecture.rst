@@ -42,7 +42,7 @@ Pin           Dir     Level                       Function
 RF_P, RF_N    in      VGM, set inside             RF input, AC-coupled through the match
 LO_P, LO_N    in      0 to VDD                    LO, 1230 MHz, 50% duty
 IF_P, IF_N    out     VDD - 0.53 to 0.66 V        IF output, 345 to 375 MHz, the same level
-                                                  in both ranges
+                                                  in both ranges, auxiliary path on
 DEG_P, DEG_N  inout   0.32 to 0.35 V              main sources, to the external coil
 IREF          in      50 uA into the pin          bias reference
 RANGE         in      CMOS                        1 selects the high range
@@ -107,8 +107,8 @@ IM3 reduction        about 15 dB at typical                12 dB at typical, 6 d
                                                            every corner and over mismatch
 Gain loss            about 0.8 dB (lattice loading and     1.5 dB at typical
                      r of about 0.05)
-SSB NF, 85 C         about 12.5 dB at tt, 13.4 dB at       14 dB at every corner, with
-                     ss_cold                               0.5 dB kept for margin
+SSB NF, 85 C         about 12.5 dB at tt, 13.4 dB with     14 dB at every corner, with
+                     ss_cold's process and supply          0.5 dB kept for margin
 ===================  ====================================  ==============================
 
 Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.32 to 0.35 V, set by the

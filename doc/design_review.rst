@@ -267,3 +267,48 @@ Figures are from the schematic at tt unless a row says otherwise.
        at 870 MHz.
      - gain_high, extracted: 11.11 dB at tt, 11.57 dB at ss_cold, 10.45 dB at
        ff_hot.
+   * - 25
+     - The 40 ohm gate stoppers were said to leave the differential input
+       active above the coil's self-resonance (review of the changed plan).
+     - A hand model of one half-circuit with the coil at Q 1000 put the gate's
+       real part at -160 to -450 ohm near 2.2 to 2.5 GHz, and asked for 85 to
+       305 ohm of stopper.
+     - serious as claimed, did not hold at the locked corners
+     - None at the locked corners. The stability bench's sweep through the
+       lossless board, on the extracted core, stays positive. At the crossing
+       with ss transistors and low passives it reads -0.03 ohm, which is
+       listed.
+     - input_passive_lossless, extracted: +2.04, +2.48 and +1.32 ohm at tt,
+       ss_cold and ff_hot (10 MHz to 10 GHz); make crossings.
+   * - 26
+     - The slow corner's noise figure was said to be taken at -40 C (review of
+       the changed plan).
+     - The budget's 13.4 dB at ss_cold, scaled from -40 C to 85 C, would give
+       15.2 dB.
+     - moderate as claimed, did not hold
+     - None. The row nf_ssb runs the noise bench at 85 C at every corner (ss,
+       1.7 V and 85 C for ss_cold), and the budget now says so. The stoppers'
+       loss is inside the simulated figure.
+     - nf_ssb, extracted, 85 C: 13.35 dB with ss_cold's process and supply.
+   * - 27
+     - The IF level moves when the auxiliary path is disabled (review of the
+       changed plan).
+     - With AUX_EN low each load loses 70 uA, so the drop falls by about 20 mV
+       and leaves the 0.53 V floor at ff_hot, where it is 0.5304 V with the
+       path on.
+     - moderate
+     - The port table's window is stated with the auxiliary path on, its
+       normal state. twotone prints if_drop_off_v, the drop with the path off
+       in the high range, so the datasheet can give both levels.
+     - twotone at every corner (if_drop_off_v, printed, no row).
+   * - 28
+     - The benches simulate a merged netlist that nothing was said to check
+       (review of the changed plan).
+     - A merge that dropped one of six quad-switch fingers would change the
+       switch by 17% and pass every check.
+     - minor as claimed, did not hold
+     - None. The sign-off command's pex check matches a netlist given by
+       ``extracted`` against the schematic and requires at least half of
+       Magic's capacitance, and the merge script has known-answer tests.
+     - pex in signoff/mauve_core.toml and signoff/mauve.toml; the finger
+       merge tests.

@@ -28,35 +28,43 @@ with the test that covers each.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from
-`signoff run signoff/mauve.toml` (its run folder is build/signoff/mauve), bench
-named in the last column. Nothing is extracted yet, and the model is not
-written. The noise figure is an estimate from .noise with the LO frozen.
+Every whole-mixer figure below comes from the drawn core's extraction (Magic's
+capacitances, fingers merged into nf) with the LO buffer and the bias as
+schematic, from `signoff run signoff/mauve.toml` in a clean clone (run folder
+build/signoff/mauve), bench named in the last column. The sign-off command
+writes "met on the schematic" for these rows because the LO buffer and the bias
+have no layout. The noise figure is an estimate from .noise with the LO frozen.
+The model is not written yet.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| High-range conversion gain | at least 8 dB | 9.81 dB | 10.47 dB | 9.02 dB | twotone |
-| Range step (high minus low) | 5 to 7 dB at tt, 4 to 8 dB | 6.26 dB | 6.30 dB | 6.11 dB | twotone |
-| IIP3, low range, -26 dBm per tone | at least 0 dBm | 13.9 dBm | 9.7 dBm | 11.1 dBm | twotone |
-| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 14.3 dB | 11.3 dB | 14.2 dB | twotone |
-| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 12.0 to 14.6 dB | | | twotone |
-| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.79 dB | | | twotone |
-| SSB noise figure, high range, at 85 C | at most 14 dB | 13.48 dB | 13.98 dB | 13.01 dB | noise |
-| Supply power | at most 24 mW at tt | 9.73 mW | | | power |
-| Auxiliary share of the supply current | at most 20% | 3.9% | 3.9% | 3.9% | power |
-| Least input resistance through the match | at least 0 ohm | 1.16 ohm | 1.12 ohm | 1.18 ohm | stability |
-| Kick decay, common mode (differential is over 80 dB) | | 37.2 dB | 37.4 dB | 36.9 dB | stability |
-| P1dB, path on against off (stretch) | at most 1 dB | 1.69 dB | 1.92 dB | 1.59 dB | p1db |
-| VDD minus the IF common mode, either range | 0.53 to 0.66 V | 0.599 V | 0.658 V | 0.531 V | twotone |
+| High-range conversion gain | at least 8 dB | 11.11 dB | 11.57 dB | 10.45 dB | twotone |
+| Range step (high minus low) | 5 to 7 dB at tt, 4 to 8 dB | 5.93 dB | 5.91 dB | 5.83 dB | twotone |
+| IIP3, low range, -26 dBm per tone | at least 0 dBm | 13.4 dBm | 6.5 dBm | 11.1 dBm | twotone |
+| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 14.84 dB | 9.05 dB | 17.03 dB | twotone |
+| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 13.14 to 16.24 dB | | | twotone |
+| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.80 dB | | | twotone |
+| SSB noise figure, high range, at 85 C | at most 14 dB | 12.52 dB | 13.35 dB | 11.91 dB | noise |
+| Supply power | at most 24 mW at tt | 10.13 mW | | | power |
+| Auxiliary share of the supply current | at most 20% | 3.8% | 3.8% | 3.8% | power |
+| Least input resistance through the match | at least 0 ohm | 10.0 ohm | 10.4 ohm | 9.4 ohm | stability |
+| The same through a lossless board (Q 1000) | at least 0 ohm | 2.04 ohm | 2.48 ohm | 1.32 ohm | stability |
+| Kick decay, common mode | | 75.4 dB | 67.8 dB | 59.5 dB | stability |
+| P1dB, path on against off (stretch) | at most 1 dB | 1.61 dB | 1.80 dB | 1.54 dB | p1db |
+| VDD minus the IF common mode, path on | 0.53 to 0.66 V | 0.599 V | 0.6597 V | 0.5304 V | twotone |
 | IF common mode, low minus high range | within 20 mV | under 5 uV | under 5 uV | under 5 uV | twotone |
-| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.28 V | 0.17 V | 0.41 V | twotone |
+| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.38 V | 0.26 V | 0.51 V | twotone |
 
-Every binding row that runs on transistors is met at every corner on the
-schematic. The noise figure at ss_cold has 0.02 dB of margin. The stretch row
-on P1dB is missed, because the auxiliary path raises the low-range P1dB by about
-1.7 dB. A recorded convergence run (`make convergence`) shows every IM3 bin moving
-less than 0.5 dB with the time step halved and reltol cut tenfold. The model rows wait for the model, and signoff/pending
-lists them with the rest of the open items.
+The drawn core (signoff/mauve_core.toml) passes DRC in both decks and LVS, and
+its own gain row (core_gain_high) gives 11.09 dB at tt. Every binding row that
+runs on transistors is met at every corner on the extracted core. Three
+margins are thin: the IF level has 0.3 mV at ss_cold and at ff_hot (mismatch
+moves it by up to 6 mV at tt, and the row is not run over the samples), the
+noise figure has 0.65 dB at ss_cold, and the reduction at ss_cold has 3 dB. The
+stretch row on P1dB is missed, because the auxiliary path raises the low-range
+P1dB. At the crossing corners outside CI (`make crossings`), the cancellation
+fails at ss with low passives, and signoff/pending lists it with the other
+open items. The corner and convergence records are in doc/design_notes.rst.
 
 ## Pins
 
@@ -64,7 +72,7 @@ lists them with the rest of the open items.
 |---|---|---|---|
 | RF_P, RF_N | in | VGM, set inside | RF input, AC-coupled through the board match |
 | LO_P, LO_N | in | 0 to VDD | LO, 1230 MHz, 50% duty |
-| IF_P, IF_N | out | VDD - 0.53 to 0.66 V, the same in both ranges | IF output, 345 to 375 MHz |
+| IF_P, IF_N | out | VDD - 0.53 to 0.66 V with the auxiliary path on, the same in both ranges | IF output, 345 to 375 MHz |
 | DEG_P, DEG_N | inout | 0.32 to 0.35 V | main sources, to the external coil |
 | IREF | in | 50 uA into the pin | bias reference |
 | RANGE | in | CMOS | 1 selects the high range |
