@@ -159,6 +159,15 @@ proc abba {a b count} {
     return $order
 }
 
+# Fingers of a split pair in ABBA order between end dummies, each {gate drain source}
+proc abba_fingers {part p_nets n_nets} {
+    set fingers [list dummy]
+    foreach name [abba P N [size $part nf]] {
+        lappend fingers [expr {$name eq "P" ? $p_nets : $n_nets}]
+    }
+    lappend fingers dummy
+}
+
 proc quad_order {names count} {
     set half {}
     for {set index 0} {$index < $count / 2} {incr index} {
@@ -416,11 +425,7 @@ foreach item $tail_res {
 }
 
 # Main tails, interdigitated with end dummies
-set fingers [list dummy]
-foreach name [abba P N [size main_tail nf]] {
-    lappend fingers [expr {$name eq "P" ? {VTM DEG_P TSP} : {VTM DEG_N TSN}}]
-}
-lappend fingers dummy
+set fingers [abba_fingers main_tail {VTM DEG_P TSP} {VTM DEG_N TSN}]
 set width [row_width $nfet [finger_w main_tail] [size main_tail l] [llength $fingers]]
 set tail [mos_row $nfet [finger_w main_tail] [size main_tail l] $fingers \
     [expr {-$width / 2.0}] [expr {$y_res + $res_h + 1.5}] mode bars]
@@ -439,7 +444,6 @@ foreach item $tail_res {
 
 # Tail gate out to VTM on metal2
 lassign [lindex [dict get $tail bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
-set edge_x [expr {$tail_x1 - 14.0}]
 set via_y [expr {$bar_y1 - 0.37}]
 rect metal1 $bar_x1 [expr {$via_y - 0.16}] [expr {$bar_x1 + 0.32}] $bar_y2
 via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
@@ -447,11 +451,7 @@ rect metal2 [expr {$bar_x1 - 3.0}] [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}]
 label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 11
 
 # Main pair, ABBA with end dummies, gates up to the G bands
-set fingers [list dummy]
-foreach name [abba P N [size main_pair nf]] {
-    lappend fingers [expr {$name eq "P" ? {G_P DEG_P SUM_P} : {G_N DEG_N SUM_N}}]
-}
-lappend fingers dummy
+set fingers [abba_fingers main_pair {G_P DEG_P SUM_P} {G_N DEG_N SUM_N}]
 set width [row_width $nfet [finger_w main_pair] [size main_pair l] [llength $fingers]]
 set main [mos_row $nfet [finger_w main_pair] [size main_pair l] $fingers \
     [expr {-$width / 2.0}] [expr {$tail_y2 + 2.5}] gate top gate_band 1.0]
