@@ -5,7 +5,7 @@ variable script benches/noise_figure.tcl
 variable table_file nf_bands.txt
 
 # Make a run folder with a band table and the RF band's contributions
-proc noise_dir {name {contributions nf_contributions.raw}} {
+proc noise_dir {name {contributions nf_contributions_case.txt}} {
     set dir [table_dir $name]
     file copy [file join tests cases $contributions] [file join $dir nf_contributions.raw]
     return $dir
