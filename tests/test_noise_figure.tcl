@@ -5,9 +5,9 @@ variable script benches/noise_figure.tcl
 variable table_file nf_bands.txt
 
 # Make a run folder with a band table and the RF band's contributions
-proc noise_dir {name {contributions nf_contributions_case.txt}} {
+proc noise_dir {name} {
     set dir [table_dir $name]
-    file copy [file join tests cases $contributions] [file join $dir nf_contributions.raw]
+    file copy [file join tests cases nf_contributions_case.txt] [file join $dir nf_contributions.raw]
     return $dir
 }
 
