@@ -56,7 +56,7 @@ Blocks
 ===============  =============================================================  ====================
 Block            Devices                                                        Budget at typical
 ===============  =============================================================  ====================
-mauve_gm_main    NMOS pair 160/0.15 behind 40 ohm gate stoppers, 1 pF           2.0 mA per side
+mauve_gm_main    NMOS pair 160/0.15 behind 45 ohm gate stoppers, 1 pF           2.0 mA per side
                  gate-source MIM, 20 kohm gate bias from VGM, split tails
                  400/0.5 over 66 ohm poly, common-mode damping at the gates
                  (1 pF MIMs to a midpoint, 99 ohm to VSS)
@@ -152,8 +152,8 @@ the coil carries no current and the gates show a negative resistance, so two
 1 pF MIMs couple the RF pins to a midpoint with 99 ohm to VSS. In differential
 mode the midpoint is quiet, so the network loads each pin with about 1 pF and
 adds no noise. In differential mode the source network turns capacitive above
-the coil's self-resonance (about 2.2 GHz with the drawn core), so a 40 ohm gate
-stopper sits in series with each gate and its MIM. The project's own row
+the coil's self-resonance (about 2 to 2.2 GHz with the drawn core), so a 45 ohm
+gate stopper sits in series with each gate and its MIM. The project's own row
 input_passive_lossless holds the stability sweep through a board with every
 part at Q 1000 to at least 0 ohm at every corner.
 

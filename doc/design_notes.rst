@@ -12,7 +12,7 @@ before the core was drawn. Nothing here is from a model.
 Main path and lattice
 ---------------------
 
-The main pair (160/0.15 at 2.0 mA per side) sits behind 40 ohm gate stoppers
+The main pair (160/0.15 at 2.0 mA per side) sits behind 45 ohm gate stoppers
 with 1 pF of added gate-source MIM (22 x 22 um), over a 22 nH coil. The board's
 L-section (21 nH series, 0.2 pF shunt) brings the input to 66 + j0.3 ohm
 differential at 870 MHz (extracted, tt, the stability deck cut to an .ac at
@@ -343,7 +343,8 @@ A smaller gate-source MIM made the differential input active near 3 GHz
    of the MIM gave -1.12 ohm. The stopper sits in series with the whole gate
    capacitance, with 22 um MIMs, and was raised to 30 and then 40 ohm (3 x 2.5 um
    of res_generic_po), which took the extracted margin at ff_hot from +0.08 to
-   +1.32 ohm for 0.2 dB of noise figure at ss_cold.
+   +1.32 ohm for 0.2 dB of noise figure at ss_cold. It went to 45 ohm (2.67 x
+   2.5 um) for the crossing at ss with low passives (see Corner crossings).
 
 The drawn core's source capacitance cost 2.7 dB of gain
    The first extracted run with the 30 nH coil gave 8.67 dB of high-range gain
@@ -484,20 +485,76 @@ signoff/pending:
 - The cancellation fails at cross_ss (ss, res and cap low, 1.7 V, -40 C). The
   auxiliary IM3 is 1.59 to 1.75 times the main path's and 36 to 52 deg early.
   The lattice lags 18 deg less than at tt and the main IM3 phase moves 16 deg
-  the same way, so the lattice does not explain the phase. R_A is 13% low,
-  which raises the auxiliary IM3 by about a third at a current that IREF holds.
-  DEG falls to 0.25 V, so the main tails run with about 0.14 V of V_DS. The
-  IIP3 there, -1.2 dBm, is lower with the auxiliary path on than off. The
-  plan's remedy, an auxiliary tail current set across a res_high_po replica so
-  that I x R_A holds, adds a feedback loop and is not built yet. One attempt
-  was recorded on the high range at cross_ss, on copies of the crossing run
-  cut to the two high-range transients: raising DEG by about 0.07 V (VGM
-  replica 7.3 kohm in place of 5.9 kohm) took e from -49 to -13 deg, so the
-  phase error comes from the main tails running near triode. The amplitude
-  stayed at 1.87, which gave 0.66 dB. Setting R_A back to its nominal value as
-  well changed a by 2%, and setting the lattice arms back to nominal took it to
-  1.67 (3.3 dB). The amplitude follows the lattice's RC and the slow, cold
-  transistors, not R_A, so the fix is an auxiliary current that tracks them.
+  the same way, so the lattice does not explain the phase. DEG falls to 0.25 V,
+  so the main tails run with about 0.14 V of V_DS. The IIP3 there, -1.2 dBm, is
+  lower with the auxiliary path on than off.
 - The IF level misses at both passives crossings (0.495 and 0.704 V), because
   the poly loads move by +-14% while the current does not follow them.
-- The lossless-board input reads -0.03 ohm at cross_ss.
+- The lossless-board input reads -0.03 ohm at cross_ss, in differential mode
+  near 2.04 GHz with LO_N high and AUX_EN high.
+
+Attempts at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt ran on copies of the crossing run's deck and cells (the extracted
+core with merged fingers), with the cells edited, by ``ngspice -b`` in a scratch
+folder. The twotone copies leave out the floor run. a and e are the auxiliary
+IM3's amplitude and phase against the main path's, at 345 MHz.
+
+The cancellation at cross_ss, three attempts:
+
+================================================  ============  ===========  ==============  ==============
+Attempt                                           Corner        a, e         Reduction       Low-range IIP3
+================================================  ============  ===========  ==============  ==============
+As built                                          cross_ss      1.74, -49    -2.63 dB        -1.20 dBm
+1. DEG up about 0.07 V (VGM replica 7.3 kohm),    cross_ss      1.87, -13    0.66 dB (high)
+   high range only
+2. Auxiliary reference of 7, 10, 14, 18, 22 and   cross_ss      1.25 to      -3.17 to        -1.68 to
+   28 fingers (35 to 140 uA)                                    1.81, -44    +0.93 dB        +0.81 dBm
+                                                                to -55
+3. Both: VGM replica 7.3 kohm and 10 fingers      cross_ss      1.63, -11    2.69 dB         2.60 dBm
+   (50 uA)
+                                                  tt            0.83, +18    9.07 dB         9.75 dBm
+                                                  ss_cold       0.99, +29    5.32 dB         5.36 dBm
+                                                  ff_hot        0.83, +8     13.59 dB        14.08 dBm
+================================================  ============  ===========  ==============  ==============
+
+Attempt 1 showed that the phase error comes from the main tails running near
+triode, and that the amplitude does not follow R_A (setting R_A back to its
+nominal value moved a by 2%, setting the lattice arms back took it to 1.67).
+Attempt 2 showed that the auxiliary IM3 hardly follows its own current between
+50 and 140 uA, as a degenerated pair near its IM3 extremum does, and falls only
+below that. The same ss, res and cap low corner at 27 C gives a = 1.51 and
+e = -34 deg (0.38 dB), so cold alone does not explain it: slow devices, low
+resistors and 1.7 V add up. Attempt 3 mends the IIP3 at cross_ss but costs the
+typical reduction 5.8 dB (14.84 to 9.07, under the specification's 12 dB) and
+the ss_cold reduction 3.7 dB (under 6 dB). Any fixed bias that moves a by the
+factor of 1.7 that cross_ss needs moves it as much at the locked corners. The
+fix is an auxiliary tail current, or a DEG level, that tracks the resistors and
+the devices, which is a self-biased loop with a start-up and a stability row of
+its own. It is not built, and the row stays in signoff/pending with its best
+figure as built (-2.63 dB).
+
+The IF level at the passives crossings, three attempts:
+
+1. Load centring, from the recorded run: the drop is the load current times
+   the load, so scaling the load moves both ends alike. Lifting 0.495 V to
+   0.53 V needs 7.1% more load, which puts cross_ff at 0.754 V. The span of
+   0.209 V is larger than the window's 0.13 V, so no load value holds both.
+2. Another poly: the kit's corner tables move res_generic_po by -12.7% and
+   +15.4% and res_high_po by -14.8% and +13.8% between res low and high, so a
+   load of either, or of both in series, spreads alike.
+3. A current that tracks the resistors, run as IREF scaled by the sheet
+   resistance's spread (58.7 uA at cross_ss, 43.9 uA at cross_ff). The drop is
+   then 0.580 and 0.619 V, inside the window, but the reduction at cross_ff
+   falls from 12.76 to 9.08 dB and the cancellation at cross_ss stays at
+   -2.83 dB. A bias of that kind is a self-biased reference, which the mixer
+   does not have (IREF is the port table's 50 uA), so it is not built and the
+   row stays in signoff/pending.
+
+The lossless input at cross_ss was mended. Gate stoppers of 45 ohm in place of
+40 ohm (res_generic_po 2.67 by 2.5 um in place of 3 by 2.5 um) give +0.59 ohm
+there (50 ohm gave +1.21 ohm, 60 ohm +2.54 ohm) and raise the noise figure at
+ss_cold and 85 C from 13.35 to 13.45 dB, which keeps 0.55 dB of margin. The
+stopper first tried was lengthened to 2.8 um, which broke li.3, met1.2 and
+poly.5 spacing beside the guard ring, so the width was cut instead.

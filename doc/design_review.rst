@@ -41,7 +41,9 @@ Figures are from the schematic at tt unless a row says otherwise.
      - Tolerance table in the design notes, filled at tt, ss_cold and
        ff_hot on the extracted core. make crossings shows the residual far
        outside the budget at ss with res and cap low (a 1.59 to 1.75, e -52
-       to -36 deg, -2.6 dB of reduction), listed in signoff/pending.
+       to -36 deg, -2.6 dB of reduction). Three recorded attempts with a fixed
+       bias failed (design notes, Attempts at the crossings), and the row is
+       listed in signoff/pending.
    * - 3
      - The input shows negative resistance at the pins.
      - In common mode the split tails leave the sources capacitive, and the
@@ -232,10 +234,10 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Common-mode damping at the gates (1 pF MIMs to a midpoint, 99 ohm to
        VSS), and 40 ohm gate stoppers in series with the whole gate
-       capacitance.
-     - The project's row input_passive_lossless, extracted: +2.04 ohm at tt,
-       +2.48 ohm at ss_cold, +1.32 ohm at ff_hot. The crossing at ss with low
-       passives gives -0.03 ohm, listed in signoff/pending.
+       capacitance, raised to 45 ohm for the crossing at ss with low passives.
+     - The project's row input_passive_lossless, extracted, at tt, ss_cold and
+       ff_hot; the crossing at ss with low passives gave -0.03 ohm with 40 ohm
+       stoppers and +0.63 ohm with 45 ohm (design notes, Corner crossings).
    * - 22
      - The summing-node headroom had no margin for the drawn SUM nets (review
        of the first cut).
@@ -276,8 +278,9 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious as claimed, did not hold at the locked corners
      - None at the locked corners. The stability bench's sweep through the
        lossless board, on the extracted core, stays positive. At the crossing
-       with ss transistors and low passives it reads -0.03 ohm, which is
-       listed.
+       with ss transistors and low passives it read -0.03 ohm near 2.04 GHz,
+       so the stoppers went to 45 ohm (+0.63 ohm there, on copies of the
+       crossing run).
      - input_passive_lossless, extracted: +2.04, +2.48 and +1.32 ohm at tt,
        ss_cold and ff_hot (10 MHz to 10 GHz); make crossings.
    * - 26

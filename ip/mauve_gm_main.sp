@@ -7,10 +7,11 @@ XMP SUM_P G_P DEG_P VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26
 XMN SUM_N G_N DEG_N VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=165 ps=185
 
 * gate stoppers
-* 40 ohm in series with the whole gate capacitance keeps the differential input passive
-* near the coil's self-resonance (about 2.2 GHz) without the board's loss, at about 0.6 dB of noise figure.
-XRGP RF_P G_P sky130_fd_pr__res_generic_po w=3 l=2.5
-XRGN RF_N G_N sky130_fd_pr__res_generic_po w=3 l=2.5
+* 45 ohm in series with the whole gate capacitance keeps the differential input passive
+* near the coil's self-resonance (about 2 GHz) without the board's loss, also at ss with res and
+* cap low, at about 0.7 dB of noise figure.
+XRGP RF_P G_P sky130_fd_pr__res_generic_po w=2.67 l=2.5
+XRGN RF_N G_N sky130_fd_pr__res_generic_po w=2.67 l=2.5
 
 * added gate-source capacitance
 * 22 x 22 um (about 1 pF) sets omega_T near 2 GHz, so that omega_T times the coil gives the input's

@@ -8,7 +8,7 @@ file mkdir $out
 # MOS: total width, length and fingers. Resistors: width and length. MIMs: side.
 set size {
     main_pair   {w 160 l 0.15 nf 16}
-    main_stop   {w 3 l 2.5}
+    main_stop   {w 2.67 l 2.5}
     main_mim    {w 22}
     main_bias   {w 0.35 l 20.2}
     main_tail   {w 400 l 0.5 nf 40}
