@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence crossings layout extract layout-png clean
+.PHONY: all build test convergence crossings layout extract layout-png model records plots clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -27,6 +27,15 @@ extract: layout
 
 layout-png: layout
 	$(TCLSH) scripts/flow.tcl layout-png
+
+model:
+	$(TCLSH) scripts/flow.tcl model
+
+records:
+	$(TCLSH) scripts/flow.tcl records
+
+plots:
+	$(TCLSH) scripts/flow.tcl plots
 
 clean:
 	rm -rf build

@@ -553,8 +553,93 @@ The IF level at the passives crossings, three attempts:
    row stays in signoff/pending.
 
 The lossless input at cross_ss was mended. Gate stoppers of 45 ohm in place of
-40 ohm (res_generic_po 2.67 by 2.5 um in place of 3 by 2.5 um) give +0.59 ohm
+40 ohm (res_generic_po 2.67 by 2.5 um in place of 3 by 2.5 um) give +0.63 ohm
 there (50 ohm gave +1.21 ohm, 60 ohm +2.54 ohm) and raise the noise figure at
-ss_cold and 85 C from 13.35 to 13.45 dB, which keeps 0.55 dB of margin. The
-stopper first tried was lengthened to 2.8 um, which broke li.3, met1.2 and
-poly.5 spacing beside the guard ring, so the width was cut instead.
+ss_cold and 85 C from 13.35 to 13.46 dB, which keeps 0.54 dB of margin. Both
+figures come from copies of the stability run at cross_ss and of the noise run
+at ss_cold with the stoppers edited in the extracted cells. The stopper first
+tried was lengthened to 2.8 um, which broke li.3, met1.2 and poly.5 spacing
+beside the guard ring, so the width was cut instead. The table above is from
+the run with 40 ohm stoppers, and ``make crossings`` was not repeated after
+the change.
+
+Behavioural model
+-----------------
+
+The model (model/mauve.va) stands in for the drawn core. Its passives are the
+extraction's own resistors, MIMs and wire capacitors, so a change of the
+layout reaches the model, and its transistors are three kinds of element:
+
+- ``mauve_gm``, for each side of both transconductors and for their tails: a
+  full cubic of the drain current in the device's own v_gs, v_ds and v_bs
+  about its operating point, and the device's charge derivatives at that point
+  (the intrinsic ones as a matrix, which is not reciprocal, plus overlaps and
+  junctions). The body terms matter because DEG and the auxiliary sources
+  carry most of the input, and the tails must keep their gate, because a tail
+  with 66 ohm under its source has about twice the output resistance of its
+  own r_o.
+- ``mauve_quad_pair``, for each pair of switches that shares a summing node:
+  both switches draw the pair's current as common-gate devices of a smooth
+  square law, the pair commutates it with tanh(v_LO / V_s), and each switch
+  conducts with its own V_DS, falling as in triode below the edge of
+  saturation.
+- ``mauve_range_switch``, the low range's NMOS switch as its on-conductance.
+  The range inverter is static and left out.
+
+The model bench (model/model.tcl, the command bench ``model``) fits the model
+at its corner in this order, all on the extracted core through the sign-off
+command's header and netlist:
+
+1. The mixer runs with the LO and no tones, and every core net is averaged over
+   24 LO periods. That is each device's operating point.
+2. Each device is swept alone at its operating point, v_gs over +-40 mV, v_ds
+   over +-60 mV and v_bs over +-80 mV, which span about the largest swing of
+   each at -26 dBm per tone, and the full cubic is fitted by least squares. Its
+   charge derivatives come from the operating point.
+3. Both paths run with the quad off and SUM held at its mean level, AUX_EN low
+   and high, and the lattice's .ac gives its gain and lag. The main path's
+   second- and third-order terms are then scaled, separately for the gate and
+   drain terms and for the body terms, so that its complex a3 matches the
+   transistors' (two real unknowns for one complex figure, by Newton's
+   method). The auxiliary path's terms are scaled together for the magnitude
+   alone, because its phase is within a few degrees before the fit.
+4. Two-tone currents of the paths' own amplitude are injected at SUM_P and
+   SUM_N in both ranges with the LO running and the RF quiet. The switches'
+   edge of saturation is fitted so that the model's high-range IM3 matches.
+5. The model and the transistors run the same two-tone test (each range, the
+   auxiliary path on and off), and the bench prints each range's reduction,
+   the path-off IM3 step between the ranges and agreement_db, the difference of
+   the worse ranges. The transistors' run is made at tt only, where the row
+   model_agreement holds.
+6. The model alone runs the two-tone test at every centre frequency from 840
+   to 900 MHz on the 5 MHz grid (im3_reduction_band_db).
+
+Each fit fails the bench when it does not converge within 8 steps. The device
+fit with a v_gs span of +-60 mV left the main path's a3/a1 1.0 dB low and
+8.4 deg early, and with +-15 mV it made the model's operating point singular,
+so the span follows the signal. Without the body terms the main path's a1 was
+7 deg late, and with the tails as bare current sources 6 deg late. A knob on
+the switches' channel-length modulation moved the high-range IM3 the wrong way
+and was dropped for the edge of saturation, which sets it.
+
+Model against transistors at tt, from ``signoff sim signoff/mauve.toml model
+--corner tt`` on the extracted core with 45 ohm stoppers:
+
+=========================================  ==============  ==============
+Figure                                     Transistors     Model
+=========================================  ==============  ==============
+Main path a3/a1 at 870 MHz, after the fit  0.57 /V2        -0.03 dB, +0.3 deg
+Auxiliary path a3/a1                       5.7 /V2         +0.07 dB, -0.9 deg
+Lattice gain and lag                       0.698, 91.3     0.698, 91.4
+Quad IM3 per cubed tone, high range        (fitted)        +0.03 dB
+Quad IM3 per cubed tone, low range                         +7.5 dB
+Reduction, high range                      15.60 dB        15.18 dB
+Reduction, low range                       20.05 dB        20.22 dB
+Path-off IM3 step, low to high range       7.77 dB         8.76 dB
+agreement_db (worse range against worse)                   0.42 dB
+=========================================  ==============  ==============
+
+The model's low range makes 7.5 dB more IM3 from the currents at SUM than the
+transistors do. That part does not scale with the IF swing, so it comes from
+the summing node's side (the switches' common-gate law and the transconductors'
+drain terms), and it stays below the low range's cancelled residual.

@@ -48,7 +48,7 @@ proc capture {args} {
 }
 
 proc require_tools {} {
-    foreach tool {ngspice tclsh signoff patch magic netgen} {
+    foreach tool {ngspice tclsh signoff patch magic netgen openvaf gnuplot} {
         if {[auto_execok $tool] eq ""} {
             say "error: $tool is not installed"
             exit 1
@@ -68,11 +68,25 @@ proc validate {} {
     }
 }
 
-# Check the tools and configurations, then draw and extract the core
+# Check the tools and configurations, then draw and extract the core and compile the model
 proc build {} {
     validate
     layout
     extract
+    model
+}
+
+# Compile the Verilog-A model, which the model bench also compiles into its own run folder
+proc model {} {
+    file mkdir build/model
+    if {[run openvaf model/mauve.va -o build/model/mauve.osdi]} {
+        say "error: openvaf failed on model/mauve.va"
+        exit 1
+    }
+    if {![file exists build/model/mauve.osdi]} {
+        say "error: openvaf wrote no build/model/mauve.osdi"
+        exit 1
+    }
 }
 
 # Print a table of the figures that one bench printed
@@ -131,6 +145,7 @@ proc test {} {
     set validated [clock seconds]
     layout
     extract
+    model
     set built [clock seconds]
 
     if {[run tclsh tests/run.tcl]} {
@@ -149,7 +164,7 @@ proc test {} {
     say ""
     say "CI time by phase"
     phase "build (validate)" [expr {$validated - $start}]
-    phase "layout and extraction" [expr {$built - $validated}]
+    phase "layout, extraction, model" [expr {$built - $validated}]
     phase tests [expr {$tested - $built}]
     phase "core: drc" [check_seconds $core_text drc]
     phase "core: lvs" [check_seconds $core_text lvs]
@@ -245,13 +260,16 @@ switch -- [lindex $argv 0] {
     layout { layout }
     extract { extract }
     layout-png { layout_png }
+    model { model }
+    records { build; source [file join $root scripts records.tcl] }
+    plots { if {[run tclsh scripts/plots.tcl]} { exit 1 } }
     build { build }
     main { main }
     test { test }
     convergence { build; source [file join $root scripts convergence.tcl] }
     crossings { build; source [file join $root scripts crossings.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence|crossings|layout|extract|layout-png"
+        say "usage: flow.tcl build|main|test|convergence|crossings|layout|extract|layout-png|model|records|plots"
         exit 2
     }
 }

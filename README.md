@@ -97,7 +97,8 @@ benches/application.sp.
 ## Tools
 
 You need ngspice (45 is used here), tclsh 8.6, GNU make, patch, Magic (8.3),
-Netgen and KLayout, the SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the sign-off command that judges the
+Netgen, KLayout, OpenVAF (for the Verilog-A model), gnuplot (for the plots), the
+SKY130 kit under `PDK_ROOT` (sky130A), and `signoff`, the sign-off command that judges the
 project's figures against the locked limits. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed is on the pending list in signoff/pending, which CI
@@ -113,6 +114,9 @@ make extract  # extract the core and merge its fingers into build/extracted
 make layout-png       # redraw doc/mauve_core_layout.png from the built GDS
 make crossings        # short benches and twotone at the four crossing corners, outside CI
 make convergence      # two-tone convergence record, outside CI
+make model            # compile model/mauve.va with OpenVAF into build/model
+make records          # model records outside CI (tone power, band, mismatch), then the plots
+make plots            # redraw the datasheet's plots from doc/records
 ```
 
 `.ci/run` installs what is missing (Debian packages; Magic has none, so it
@@ -130,6 +134,20 @@ each IM3 bin moves. Its last record is in doc/design_notes.rst.
 `make crossings` runs each block's short bench and twotone outside CI at the
 four corners where process, supply, temperature and passives cross, and prints
 every figure with its row's limit. Its last table is in doc/design_notes.rst.
+
+## Model
+
+model/mauve.va is the behavioural model of the core in Verilog-A, without
+events: each transconductor side is a full cubic in its own v_gs, v_ds and v_bs
+about its operating point, with its charge derivatives as linear elements, and
+each switching pair draws its current as two common-gate devices and commutates
+it with tanh(v_LO / V_s), each switch conducting with its own V_DS. The core's
+passives are the extraction's own elements. The command bench `model`
+(model/model.tcl) fits the model at each corner from runs of the extracted core
+through the sign-off command's header and netlist, checks each path's complex
+a3/a1 at 870 MHz, and compares its two-tone reduction with the transistors'.
+doc/design_notes.rst describes the fit, and doc/datasheet.rst gives the part's
+figures.
 
 ## Open items
 
