@@ -170,3 +170,19 @@ VSS. The benches simulate Magic's extraction with each transistor's fingers
 merged back into nf (scripts/merge_fingers.tcl), which keeps every wire
 capacitance and runs as fast as the schematic. A netlist with a transistor per
 finger took about five times as long.
+
+Model
+-----
+
+model/mauve.va models the core in Verilog-A without events, and the mixer
+around it (board, LO at the quad gates, VGM, VTM and VTA) is plain SPICE in the
+model bench's decks. The core's passives are the extraction's own elements.
+Each transistor of gm_main and gm_aux, tails included, is a full cubic in its
+own v_gs, v_ds and v_bs about its operating point with its charge derivatives
+as linear elements. Each switching pair draws its current as two common-gate
+devices and commutates it with tanh(v_LO / V_s), each switch conducting with
+its own V_DS. The command bench ``model`` fits the model at each corner from
+runs of the extracted core and prints model.agreement_db at tt and
+model.im3_reduction_band_db. The project's row model_reduction_typ holds the
+model's own reduction at tt to at least 12 dB, and the lattice MIM fault must
+fail it. The design notes give the fit.

@@ -597,12 +597,14 @@ command's header and netlist:
    each at -26 dBm per tone, and the full cubic is fitted by least squares. Its
    charge derivatives come from the operating point.
 3. Both paths run with the quad off and SUM held at its mean level, AUX_EN low
-   and high, and the lattice's .ac gives its gain and lag. The main path's
-   second- and third-order terms are then scaled, separately for the gate and
-   drain terms and for the body terms, so that its complex a3 matches the
-   transistors' (two real unknowns for one complex figure, by Newton's
-   method). The auxiliary path's terms are scaled together for the magnitude
-   alone, because its phase is within a few degrees before the fit.
+   and high, and the lattice's .ac gives its gain and lag. Two figures of the
+   main path are then fitted so that its complex a3 matches the transistors'
+   (two real unknowns for one complex figure, by Newton's method): a scale of
+   its nonlinearity (second-order terms by s, third-order by s^2), and an
+   advance in time of the offsets that drive its nonlinear terms, which turns
+   the IM3 current's phase and stands for what the linearised charges leave
+   out. The auxiliary path's nonlinearity is scaled for the magnitude alone,
+   because its phase is within a few degrees before the fit.
 4. Two-tone currents of the paths' own amplitude are injected at SUM_P and
    SUM_N in both ranges with the LO running and the RF quiet. The switches'
    edge of saturation is fitted so that the model's high-range IM3 matches.
@@ -614,13 +616,27 @@ command's header and netlist:
 6. The model alone runs the two-tone test at every centre frequency from 840
    to 900 MHz on the 5 MHz grid (im3_reduction_band_db).
 
-Each fit fails the bench when it does not converge within 8 steps. The device
-fit with a v_gs span of +-60 mV left the main path's a3/a1 1.0 dB low and
-8.4 deg early, and with +-15 mV it made the model's operating point singular,
-so the span follows the signal. Without the body terms the main path's a1 was
-7 deg late, and with the tails as bare current sources 6 deg late. A knob on
-the switches' channel-length modulation moved the high-range IM3 the wrong way
-and was dropped for the edge of saturation, which sets it.
+Each fit fails the bench when it does not converge within 8 steps. Failures met
+while building the fit:
+
+- The device fit with a v_gs span of +-60 mV left the main path's a3/a1 1.0 dB
+  low and 8.4 deg early, and with +-15 mV it made the model's operating point
+  singular, so the span follows the signal.
+- Without the body terms the main path's a1 was 7 deg late, and with the tails
+  as bare current sources 6 deg late.
+- Before the fit the main path's IM3 phase is 7 deg early at tt, 10 deg early
+  at ss_cold and 7 deg late at ff_hot. A first fit scaled the gate and drain
+  terms apart from the body terms. It converged at tt, at ss_cold and on every
+  mismatch sample, but could not turn the phase far enough at ff_hot and did
+  not converge there. A second fit scaled the second- and third-order terms
+  apart, which converged everywhere but needed the third-order terms 21 times
+  larger at tt. The advance converges at every corner in two Newton steps with
+  the nonlinearity scaled by 1.06 to 1.19 (advance +15.5 ps at tt, +29.7 ps at
+  ss_cold, -31.5 ps at ff_hot).
+- A cubic charge at the drain, tried as the phase figure, needed about 30
+  pF/V2 and made the operating point singular.
+- A knob on the switches' channel-length modulation moved the high-range IM3
+  the wrong way and was dropped for the edge of saturation, which sets it.
 
 Model against transistors at tt, from ``signoff sim signoff/mauve.toml model
 --corner tt`` on the extracted core with 45 ohm stoppers:

@@ -109,7 +109,10 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - Per-side polynomials with the capacitances as elements from a block
        .ac, and a check of the complex a3/a1 against a block two-tone run.
-     - Not yet. The model bench and model_agreement come with the model.
+     - The model bench: each device's charge derivatives at its operating
+       point, and the paths' complex a3/a1 at 870 MHz checked against the
+       transistors' block runs (model, tt: main -0.03 dB and +0.3 deg,
+       auxiliary +0.07 dB and -0.9 deg after the fit). model_agreement.
    * - 10
      - The CPU budget left out faults and extraction.
      - Schematic rows alone were estimated at 18 minutes on 8 cores.
@@ -315,3 +318,32 @@ Figures are from the schematic at tt unless a row says otherwise.
        Magic's capacitance, and the merge script has known-answer tests.
      - pex in signoff/mauve_core.toml and signoff/mauve.toml; the finger
        merge tests.
+   * - 29
+     - The planned model could not agree on the worse range (review of the
+       second-stage plan).
+     - Part of the high range's IM3 arises after the quad: the path-off IM3
+       steps 7.8 dB between the ranges against a 6.3 dB gain step, so a model
+       with linear loads would cancel both ranges alike and read about 7 dB
+       off.
+     - serious
+     - Switches that conduct with their own V_DS, fitted with two-tone
+       currents at SUM in both ranges, and SUM kept as a node. The bench
+       prints each range's reduction and the path-off step.
+     - model bench at tt, extracted: the high range is the worse range in
+       both (transistors 15.60 dB, model 15.18 dB, agreement 0.42 dB), and the
+       path-off step is 7.77 dB against the model's 8.76 dB.
+   * - 30
+     - The phase-capacitor fault could not be drawn or reach the extraction
+       (review of the second-stage plan).
+     - A tenth of the lattice MIM is under the generator's least size, and a
+       patch to the schematic alone only breaks LVS.
+     - serious
+     - The slip is the lattice MIMs left at the generator's default 2 x 2 um,
+       patched in the layout script and the schematic together, rebuilt with
+       make extract so that the merged extraction the benches simulate
+       carries it, and caught by the model's own reduction row.
+     - tests/faults/lattice_mim_default.patch as a [[fault]] of
+       signoff/mauve.toml on model_reduction_typ. A run of the model bench on
+       the patched copy at tt gave a lattice lag of 69.2 deg against 91.3
+       deg and a model reduction of 9.37 dB in the low range (row: at least
+       12 dB).

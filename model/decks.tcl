@@ -573,15 +573,17 @@ proc model_core {context devices scale aux_on name} {
             set line [format ".model gm_%s mauve_gm vgs0=%.6f vds0=%.6f vbs0=%.6f" $id \
                 [dict get $device vgs0] [dict get $device vds0] [expr {-[dict get $device vs0]}]]
             # Scale the fitted paths' nonlinearity, second order by s and third by s^2,
-            # with one s for the gate and drain terms and one for the terms with v_bs
+            # and advance the offsets that drive it
             dict for {term value} [dict get $device cubic] {
                 set order [expr {[string index $term 1] + [string index $term 2] + [string index $term 3]}]
                 set value [expr {$on * $value}]
                 if {$fitted && $order >= 2} {
-                    set knob [expr {[string index $term 3] > 0 ? "${role}_body" : $role}]
-                    set value [expr {$value * pow([dict get $scale $knob], $order - 1)}]
+                    set value [expr {$value * pow([dict get $scale $role], $order - 1)}]
                 }
                 append line [format " %s=%.6e" $term $value]
+            }
+            if {$fitted} {
+                append line [format " advance=%.6e" [expr {1e-12 * [dict get $scale ${role}_advance]}]]
             }
             foreach term {cgg cgd cgs cdg cdd cds csg csd css cgso cgdo cgbo} {
                 append line [format " %s=%.4e" $term [dict get $device charge_$term]]
@@ -663,24 +665,24 @@ proc model_paths {context op devices scale {states {off on}}} {
 }
 
 # Complex error of the model's cubic term of one path against the transistors'
-# The path's two nonlinearity scales, of the gate and drain terms and of the body terms,
-# are the unknowns. Since v_gs and v_bs differ in phase, their shares set the IM3 phase.
+# The path's nonlinearity scale and the advance of its nonlinear terms (ps) are the
+# unknowns: the first sets the IM3's magnitude and the second its phase.
 # Fitting the auxiliary path reruns only the path-on deck, since the path-off run does
 # not depend on it.
-proc path_residual {context op devices scale path target nonlinearity body} {
+proc path_residual {context op devices scale path target nonlinearity advance} {
     dict set scale $path $nonlinearity
-    dict set scale ${path}_body $body
+    dict set scale ${path}_advance $advance
     set states [expr {$path eq "main" ? "off" : "on"}]
     set paths [model_paths $context $op $devices $scale $states]
     set ratio [fit::cdiv [dict get $paths $path a3] $target]
-    puts [format "fit step: %s gate terms %.4f, body terms %.4f, a3 %+.2f dB %+.2f deg against the transistors" \
-        $path $nonlinearity $body [expr {20.0 * log10([fit::cabs $ratio])}] [fit::cdeg $ratio]]
+    puts [format "fit step: %s nonlinearity %.4f, advance %.2f ps, a3 %+.2f dB %+.2f deg against the transistors" \
+        $path $nonlinearity $advance [expr {20.0 * log10([fit::cabs $ratio])}] [fit::cdeg $ratio]]
     list [expr {[lindex $ratio 0] - 1.0}] [lindex $ratio 1]
 }
 
 # Difference in dB between the model's auxiliary cubic term and the transistors'
 proc aux_error {context op devices scale target value} {
-    set residual [path_residual $context $op $devices $scale aux $target $value $value]
+    set residual [path_residual $context $op $devices $scale aux $target $value 0.0]
     expr {20.0 * log10(hypot(1.0 + [lindex $residual 0], [lindex $residual 1]))}
 }
 

@@ -473,3 +473,77 @@ proc ::fit::iip3_from_sweep {powers fundamentals im3s {tolerance 0.3}} {
     }
     list [expr {$sum / ($stop - $start + 1)}] [lindex $powers $start] [lindex $powers $stop]
 }
+
+# Find a root of a one-argument command by bracketing, then by regula falsi
+# The ladder steps out from x0 by factor, up and down in turn, within lower and upper,
+# until f changes sign between neighbouring points. Returns the x where abs(f) <= tolerance.
+proc ::fit::bracket {command x0 factor lower upper tolerance max_iterations} {
+    if {$factor <= 1.0 || $lower <= 0 || $upper <= $lower || $x0 < $lower || $x0 > $upper} {
+        error "bracket: bad ladder (x0 $x0, factor $factor, lower $lower, upper $upper)"
+    }
+    set f0 [number [{*}$command $x0] "bracket value"]
+    if {abs($f0) <= $tolerance} {
+        return $x0
+    }
+
+    # Step out until the sign changes
+    set points [list $x0 $f0]
+    set up $x0
+    set f_up $f0
+    set down $x0
+    set f_down $f0
+    set found 0
+    for {set step 0} {$step < $max_iterations && !$found} {incr step} {
+        foreach side {up down} {
+            set x [expr {$side eq "up" ? $up * $factor : $down / $factor}]
+            if {$x < $lower || $x > $upper} {
+                continue
+            }
+            set f [number [{*}$command $x] "bracket value"]
+            if {abs($f) <= $tolerance} {
+                return $x
+            }
+            set previous [set $side]
+            set f_previous [set f_$side]
+            set $side $x
+            set f_$side $f
+            if {($f < 0) != ($f_previous < 0)} {
+                set a $previous
+                set f_a $f_previous
+                set b $x
+                set f_b $f
+                set found 1
+                break
+            }
+        }
+    }
+    if {!$found} {
+        error "bracket: no change of sign between $down and $up (f $f_down and $f_up)"
+    }
+
+    # Close the bracket by regula falsi, halving a stale end's value (Illinois)
+    set stale ""
+    for {set iteration 0} {$iteration < $max_iterations} {incr iteration} {
+        set x [expr {$b - $f_b * ($b - $a) / ($f_b - $f_a)}]
+        set f [number [{*}$command $x] "bracket value"]
+        if {abs($f) <= $tolerance} {
+            return $x
+        }
+        if {($f < 0) == ($f_b < 0)} {
+            set b $x
+            set f_b $f
+            if {$stale eq "a"} {
+                set f_a [expr {$f_a / 2.0}]
+            }
+            set stale a
+        } else {
+            set a $x
+            set f_a $f
+            if {$stale eq "b"} {
+                set f_b [expr {$f_b / 2.0}]
+            }
+            set stale b
+        }
+    }
+    error "bracket: did not converge after $max_iterations iterations (last x = $x, f = $f)"
+}

@@ -8,14 +8,18 @@
 // and v_bs (z), since DEG and the auxiliary sources carry most of the input and move the
 // device's drain and body voltages as much as its gate voltage. The coefficient cIJK
 // multiplies x^I y^J z^K.
-// Beyond their limits the offsets level off smoothly, because a cubic fitted over
-// +-40 mV turns back further out and would give the operating point a second solution.
-// The bend is of ninth order, so it moves no term up to the cubic. The capacitances are
+// Beyond their limits the offsets of the nonlinear terms level off smoothly, because a
+// cubic fitted over +-40 mV turns back further out and would give the operating point a
+// second solution. The bend is of ninth order, so it moves no term up to the cubic. The
+// nonlinear terms see their offsets advanced in time by 'advance', a fitted figure that
+// sets the phase of the IM3 current against the fundamental and stands for what the
+// linearised charges leave out. It has no part in the operating point. The capacitances are
 // the device's own charge derivatives at the operating point, the intrinsic ones as a
 // matrix, because the channel charge is not shared alike between source and drain.
 module mauve_gm(d, g, s, b);
     inout d, g, s, b;
     electrical d, g, s, b;
+    electrical xa, ya, za;
     parameter real vgs0 = 0;
     parameter real vds0 = 0;
     parameter real vbs0 = 0;
@@ -39,6 +43,7 @@ module mauve_gm(d, g, s, b);
     parameter real c102 = 0;
     parameter real c012 = 0;
     parameter real c111 = 0;
+    parameter real advance = 0;
     parameter real cgg = 0;
     parameter real cgd = 0;
     parameter real cgs = 0;
@@ -56,7 +61,7 @@ module mauve_gm(d, g, s, b);
     parameter real xmax = 0.1 from (0:inf);
     parameter real ymax = 0.2 from (0:inf);
     parameter real zmax = 0.2 from (0:inf);
-    real x, y, z;
+    real x, y, z, xl, yl, zl;
 
     // level an offset off smoothly beyond its limit
     analog function real level;
@@ -68,12 +73,20 @@ module mauve_gm(d, g, s, b);
     endfunction
 
     analog begin
-        x = level(V(g, s) - vgs0, xmax);
-        y = level(V(d, s) - vds0, ymax);
-        z = level(V(b, s) - vbs0, zmax);
+        xl = V(g, s) - vgs0;
+        yl = V(d, s) - vds0;
+        zl = V(b, s) - vbs0;
 
-        // drain current
-        I(d, s) <+ c000 + c100 * x + c010 * y + c001 * z
+        // offsets that drive the nonlinear terms, advanced in time by the fitted advance
+        V(xa) <+ xl + advance * ddt(xl);
+        V(ya) <+ yl + advance * ddt(yl);
+        V(za) <+ zl + advance * ddt(zl);
+        x = level(V(xa), xmax);
+        y = level(V(ya), ymax);
+        z = level(V(za), zmax);
+
+        // drain current, linear terms on the offsets themselves
+        I(d, s) <+ c000 + c100 * xl + c010 * yl + c001 * zl
             + c200 * x * x + c020 * y * y + c002 * z * z
             + c110 * x * y + c101 * x * z + c011 * y * z
             + c300 * x * x * x + c030 * y * y * y + c003 * z * z * z

@@ -12,6 +12,7 @@ set window_start 40e-9
 set window_length 200e-9
 set fit_tolerance 0.01
 set fit_tolerance_db 0.05
+set quad_tolerance_db 0.1
 set fit_iterations 8
 set parallel_decks 4
 
@@ -92,28 +93,27 @@ set transistor_paths [transistor_paths $deck_context $op]
 print_path transistors $transistor_paths
 
 # Fit each path's cubic term to its transistor run, as a complex number
-set scale [dict create main 1.0 main_body 1.0 aux 1.0 aux_body 1.0 quad 1.0]
+set scale [dict create main 1.0 main_advance 0.0 aux 1.0 aux_advance 0.0 quad 1.0]
 set model_paths [model_paths $deck_context $op $devices $scale]
 print_path "model before the fit" $model_paths
 check_paths $transistor_paths $model_paths
 set command [list ::path_residual $deck_context $op $devices $scale main [dict get $transistor_paths main a3]]
-if {[catch {fit::newton2 $command {1.0 1.0} {0.05 0.05} $fit_tolerance $fit_iterations} value]} {
+if {[catch {fit::newton2 $command {1.0 0.0} {0.05 2.0} $fit_tolerance $fit_iterations} value]} {
     fail "fit of the main path's cubic term: $value"
 }
-lassign $value nonlinearity body
+lassign $value nonlinearity advance
 dict set scale main $nonlinearity
-dict set scale main_body $body
-puts [format "fit: main path gate and drain terms scaled by %.4f, body terms by %.4f" $nonlinearity $body]
+dict set scale main_advance $advance
+puts [format "fit: main path nonlinearity scaled by %.4f, advanced by %.2f ps" $nonlinearity $advance]
 
 # Fit the auxiliary path's magnitude alone
-# Its phase is within a few degrees before the fit, and its body terms barely move it.
+# Its phase is within a few degrees before the fit.
 set command [list ::aux_error $deck_context $op $devices $scale [dict get $transistor_paths aux a3]]
 if {[catch {fit::secant $command 1.0 1.05 $fit_tolerance_db $fit_iterations} value]} {
     fail "fit of the auxiliary path's cubic term: $value"
 }
 dict set scale aux $value
-dict set scale aux_body $value
-puts [format "fit: auxiliary path terms scaled by %.4f" $value]
+puts [format "fit: auxiliary path nonlinearity scaled by %.4f" $value]
 set model_paths [model_paths $deck_context $op $devices $scale]
 print_path "model after the fit" $model_paths
 check_paths $transistor_paths $model_paths
@@ -128,7 +128,9 @@ set model_quad [model_quad $deck_context $op $devices $scale $injection]
 print_quad "model before the fit" $model_quad
 set target [quad_im3 $transistor_quad high]
 set command [list ::quad_error $deck_context $op $devices $scale $injection $target]
-if {[catch {fit::secant $command 1.0 0.95 $fit_tolerance_db $fit_iterations} value]} {
+# The IM3 need not fall steadily with the edge, so the root is bracketed first, and it
+# scatters by about 0.05 dB between neighbouring edges, so the tolerance is 0.1 dB.
+if {[catch {fit::bracket $command 1.0 1.1 0.5 3.0 $quad_tolerance_db 12} value]} {
     fail "fit of the switches' edge of saturation: $value"
 }
 dict set scale quad $value

@@ -305,3 +305,36 @@ case "fit: IIP3 with falling powers fails" {
     lassign [sweep_with_iip3 -36.0 12.0] powers fundamentals im3s
     expect_error {fit::iip3_from_sweep [lreverse $powers] $fundamentals $im3s} {do not rise}
 }
+
+# Functions for the bracketing search
+proc cube_minus_two {x} {
+    expr {$x * $x * $x - 2.0}
+}
+
+proc falling_log {x} {
+    expr {-20.0 * log10($x / 1.6)}
+}
+
+proc no_sign_change {x} {
+    expr {$x * $x + 1.0}
+}
+
+case "fit: bracket finds a root above the start" {
+    set root [fit::bracket [namespace current]::cube_minus_two 1.0 1.1 0.1 10.0 1e-9 30]
+    expect_near root $root [expr {pow(2.0, 1.0 / 3.0)}] 1e-6
+}
+
+case "fit: bracket finds a falling root from either side" {
+    foreach start {1.0 3.0} {
+        set root [fit::bracket [namespace current]::falling_log $start 1.1 0.1 10.0 1e-6 30]
+        expect_near "root from $start" $root 1.6 1e-5
+    }
+}
+
+case "fit: bracket without a change of sign fails" {
+    expect_error {fit::bracket [namespace current]::no_sign_change 1.0 1.1 0.5 2.0 1e-6 30} {no change of sign}
+}
+
+case "fit: bracket with a start outside its limits fails" {
+    expect_error {fit::bracket [namespace current]::cube_minus_two 20.0 1.1 0.1 10.0 1e-6 30} {bad ladder}
+}
