@@ -33,8 +33,9 @@ set pipes {}
 foreach run $runs {
     lassign $run bench corner count
     set log [file join $folder $bench.$corner.log]
-    say "+ signoff sim $records_config $bench --corner $corner --samples $count > $log"
-    lappend pipes [open "|signoff sim $records_config $bench --corner $corner --samples $count >& $log" r] $log
+    set out [file join $folder $bench.$corner]
+    say "+ signoff sim $records_config $bench --corner $corner --samples $count --out $out > $log"
+    lappend pipes [open "|sh -c {exec signoff sim $records_config $bench --corner $corner --samples $count --out $out > $log 2>&1}" r] $log
 }
 set failed 0
 foreach {pipe log} $pipes {
