@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence crossings layout extract layout-png model records plots clean
+.PHONY: all build test convergence crossings layout extract layout-png model records records-gather plots clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -33,6 +33,9 @@ model:
 
 records:
 	$(TCLSH) scripts/flow.tcl records
+
+records-gather:
+	$(TCLSH) scripts/flow.tcl records-gather
 
 plots:
 	$(TCLSH) scripts/flow.tcl plots

@@ -638,24 +638,93 @@ while building the fit:
 - A knob on the switches' channel-length modulation moved the high-range IM3
   the wrong way and was dropped for the edge of saturation, which sets it.
 
-Model against transistors at tt, from ``signoff sim signoff/mauve.toml model
---corner tt`` on the extracted core with 45 ohm stoppers:
+Model against transistors, from the model bench in the clean-clone CI run of
+commit 724ef89 (extracted core, 45 ohm stoppers). The fit checks are the
+model's complex a3/a1 against the transistors' block runs after the fit.
 
-=========================================  ==============  ==============
-Figure                                     Transistors     Model
-=========================================  ==============  ==============
-Main path a3/a1 at 870 MHz, after the fit  0.57 /V2        -0.03 dB, +0.3 deg
-Auxiliary path a3/a1                       5.7 /V2         +0.07 dB, -0.9 deg
-Lattice gain and lag                       0.698, 91.3     0.698, 91.4
-Quad IM3 per cubed tone, high range        (fitted)        +0.03 dB
-Quad IM3 per cubed tone, low range                         +7.5 dB
-Reduction, high range                      15.60 dB        15.18 dB
-Reduction, low range                       20.05 dB        20.22 dB
-Path-off IM3 step, low to high range       7.77 dB         8.76 dB
-agreement_db (worse range against worse)                   0.42 dB
-=========================================  ==============  ==============
+=========================================  ===================  ===================  ===================
+Figure                                     tt                   ss_cold              ff_hot
+=========================================  ===================  ===================  ===================
+Main path a3/a1 before the fit             -1.18 dB, -7.1 deg   -0.93 dB, -9.7 deg   -2.26 dB, +6.8 deg
+Main path fit: scale, advance              1.079, +15.6 ps      1.056, +29.7 ps      1.192, -31.7 ps
+Main path a3/a1 after the fit              -0.05 dB, +0.3 deg   -0.06 dB, +0.5 deg   -0.04 dB, +0.1 deg
+Auxiliary path a3/a1 after the fit         +0.07 dB, -0.8 deg   -0.11 dB, -0.7 deg   +0.24 dB, +0.3 deg
+Lattice lag, model against transistors     91.35 / 91.33 deg    102.09 / 102.06 deg  79.47 / 79.45 deg
+Switches' edge, share of the overdrive     0.972                1.103                0.909
+Quad IM3 per cubed tone, low range         +6.4 dB              +6.0 dB              +6.8 dB
+Model reduction, high / low range          15.76 / 21.83 dB     10.25 / 8.30 dB      23.91 / 21.62 dB
+Transistor reduction, worse (twotone row)  15.60 dB (high)      8.88 dB              15.81 dB
+agreement_db (row at tt)                   0.16 dB
+Path-off IM3 step, model / transistors     8.92 / 7.77 dB
+Least band reduction, 840 to 900 MHz       13.80 dB (840)       8.29 dB (895)        18.09 dB (890)
+=========================================  ===================  ===================  ===================
 
-The model's low range makes 7.5 dB more IM3 from the currents at SUM than the
-transistors do. That part does not scale with the IF swing, so it comes from
-the summing node's side (the switches' common-gate law and the transconductors'
-drain terms), and it stays below the low range's cancelled residual.
+The transistors' reduction at ss_cold and ff_hot comes from the twotone bench
+of the same run, not from the model bench, which runs the transistors' two-tone
+test at tt only. The model agrees at tt, where the row holds, and within 0.6 dB
+at ss_cold, but reads about 6 dB deep at ff_hot, where its low range cancels
+further than the transistors' worse range. The model's low range makes about
+6.5 dB more IM3 from currents at SUM than the transistors do at every corner.
+That part does not scale with the IF swing, so it comes from the summing node's
+side (the switches' common-gate law and the transconductors' drain terms).
+
+Model records
+~~~~~~~~~~~~~
+
+``make records`` runs the model bench with its record options, outside CI:
+at tt with a sweep of the tone power and a transistor check at -36 dBm, at
+ss_cold and ff_hot for the band, and at tt on the 8 fixed mismatch seeds, each
+seed with the model refitted from its own transistor runs. It writes
+doc/records (generated, with the run in each file's first line) and the plots
+in doc/. The last records were made on commit 724ef89's model with the power
+sweep fixed afterwards: the tt run was repeated after a format error and a
+power grid that missed -26 and -36 dBm had stopped its first attempt, and the
+ss_cold run was repeated after the switches' fit stepped out of bounds, which
+led to the bracketed fit. ``make records-gather`` then gathered the fragments.
+
+IM3 against tone power, model at tt (doc/plot_im3_power.png). With the
+auxiliary path off the model's IM3 keeps the 3:1 slope from -40 to -16 dBm and
+gives an IIP3 of 0.78 dBm in the high range and 2.05 dBm in the low range. With
+the path on there is no 3:1 region: the cancelled residual is not a third-order
+term, as the convergence record found on the transistors. The two checks
+against the transistors:
+
+==========  ======  ========  ============  ============
+Power       Range   Path      Tone, model   IM3, model
+                              minus trans.  minus trans.
+==========  ======  ========  ============  ============
+-26 dBm     high    off       +0.01 dB      +1.64 dB
+-26 dBm     high    on        -0.01 dB      +1.30 dB
+-26 dBm     low     off       +0.01 dB      +0.67 dB
+-26 dBm     low     on        +0.02 dB      -1.47 dB
+-36 dBm     high    off       +0.01 dB      +2.18 dB
+-36 dBm     high    on        -0.02 dB      +6.64 dB
+-36 dBm     low     off       +0.01 dB      +0.63 dB
+-36 dBm     low     on        +0.02 dB      +4.73 dB
+==========  ======  ========  ============  ============
+
+At -36 dBm the transistors cancel 15.48 dB in the high range and 11.15 dB in
+the low range, and the model about 5 dB less. The model is fitted at -26 dBm,
+so its path-on IM3 away from that power is an extrapolation, and the datasheet
+gives the model's IIP3 with the path off only.
+
+Band, model (doc/plot_band.png, the model bench's own rows in CI): the least
+reduction from 840 to 900 MHz is 13.80 dB at tt (840 MHz, high range), 8.29 dB
+at ss_cold (895 MHz, low range) and 18.09 dB at ff_hot (890 MHz, low range). No
+transistor run away from 870 MHz checks it.
+
+Cancellation depth over the mismatch seeds, model at tt (doc/plot_depth.png):
+the high range keeps a from 0.909 to 0.995 and e from +6.6 to +10.1 deg, a
+depth of 15.11 to 17.82 dB, and the low range a from 0.980 to 1.095 and e from
+-0.1 to +4.2 deg, 18.26 to 42.75 dB. The worse range is the high range on every
+seed, and the transistors' twotone row over the same seeds gives 13.63 to
+17.20 dB.
+
+CI time. The clean-clone CI run of commit 724ef89 took 40.1 minutes on 8
+cores, past the 30-minute aim: 25.1 minutes of mixer rows, of which the model
+bench is the longest (about 10 minutes at tt with up to four decks side by
+side), and 12.5 minutes of mixer faults, of which the lattice fault reruns the
+extraction and the model bench at tt.
+
+Release runs. ``signoff run signoff/mauve_core.toml --release`` on commit
+724ef89 ended in SIGNOFF PASS.

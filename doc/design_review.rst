@@ -111,8 +111,8 @@ Figures are from the schematic at tt unless a row says otherwise.
        .ac, and a check of the complex a3/a1 against a block two-tone run.
      - The model bench: each device's charge derivatives at its operating
        point, and the paths' complex a3/a1 at 870 MHz checked against the
-       transistors' block runs (model, tt: main -0.03 dB and +0.3 deg,
-       auxiliary +0.07 dB and -0.9 deg after the fit). model_agreement.
+       transistors' block runs (model in CI, tt: main -0.05 dB and +0.3 deg,
+       auxiliary +0.07 dB and -0.8 deg after the fit). model_agreement.
    * - 10
      - The CPU budget left out faults and extraction.
      - Schematic rows alone were estimated at 18 minutes on 8 cores.
@@ -329,9 +329,9 @@ Figures are from the schematic at tt unless a row says otherwise.
      - Switches that conduct with their own V_DS, fitted with two-tone
        currents at SUM in both ranges, and SUM kept as a node. The bench
        prints each range's reduction and the path-off step.
-     - model bench at tt, extracted: the high range is the worse range in
-       both (transistors 15.60 dB, model 15.18 dB, agreement 0.42 dB), and the
-       path-off step is 7.77 dB against the model's 8.76 dB.
+     - model bench at tt in CI, extracted: the high range is the worse range
+       in both (transistors 15.60 dB, model 15.76 dB, agreement 0.16 dB), and
+       the path-off step is 7.77 dB against the model's 8.92 dB.
    * - 30
      - The phase-capacitor fault could not be drawn or reach the extraction
        (review of the second-stage plan).
@@ -343,7 +343,64 @@ Figures are from the schematic at tt unless a row says otherwise.
        make extract so that the merged extraction the benches simulate
        carries it, and caught by the model's own reduction row.
      - tests/faults/lattice_mim_default.patch as a [[fault]] of
-       signoff/mauve.toml on model_reduction_typ. A run of the model bench on
-       the patched copy at tt gave a lattice lag of 69.2 deg against 91.3
-       deg and a model reduction of 9.37 dB in the low range (row: at least
-       12 dB).
+       signoff/mauve.toml on model_reduction_typ. In the CI run of commit
+       724ef89 the fault gave a lattice lag of 69.2 deg against 91.3 deg and
+       a model reduction of 8.73 dB in the low range (row: at least 12 dB),
+       with the transistors at 6.92 dB.
+   * - 31
+     - The model's cubic holds near -26 dBm only, so IM3 against tone power is
+       an extrapolation (review of the model plan).
+     - The device fit spans about the swing at -26 dBm per tone, and the fit's
+       scale and advance are taken there. At -16 dBm the gate swing is about
+       three times the span.
+     - serious
+     - None in the model. The record of IM3 against tone power checks the
+       model against the transistors at -26 and -36 dBm, and the datasheet
+       gives the model's IIP3 from the 3:1 region with that check beside it.
+     - make records (the check lines of the model bench at tt, design notes).
+   * - 32
+     - The mismatch sweep of cancellation depth was not in the plan's steps
+       (review of the model plan).
+     - Refitting the model per seed needs the seed's transistor runs, and a
+       fit that does not converge on a seed fails the bench.
+     - serious as claimed, did not hold
+     - None. make records runs the model bench on each of the 8 fixed seeds at
+       tt on the extracted core, which refits the model per seed; every seed
+       converged.
+     - make records (doc/records/depth.txt and its plot).
+   * - 33
+     - agreement_db compares the worse ranges only, so two wrong ranges that
+       swap can agree (review of the model plan).
+     - Transistors at 20 and 14 dB with a model at 14 and 20 dB read 0 dB.
+     - moderate
+     - Not changed, because the row is the specification's worse range
+       against worse range. The bench prints each range's reduction from both,
+       and at tt the high range is the worse in both (15.60 against 15.76 dB)
+       while the low ranges differ by 1.8 dB (20.05 against 21.83 dB). At
+       ff_hot, where no row holds the model, it reads about 6 dB deeper than
+       the transistors' twotone row (design notes). No transistor run away
+       from 870 MHz checks the model's band.
+     - model bench at tt, printed per range.
+   * - 34
+     - The lattice fault could not move the model (review of the model plan).
+     - A schematic-only patch leaves the extraction as it is, and a
+       layout-only patch breaks LVS.
+     - serious as claimed, did not hold
+     - None. The patch changes the layout script and the schematic together,
+       so LVS matches, and the fault is rebuilt with make extract, which
+       writes the merged extraction the model is fitted from.
+     - The row 30 entry: the model's reduction falls to 8.73 dB at tt.
+   * - 35
+     - The phase figure is an advance, which no causal element gives, and it
+       acts on all of the offsets' content (review of the model plan).
+     - The advance is realised as v + tau dv/dt, whose gain is
+       sqrt(1 + (omega tau)^2): 1.1 at 2.46 GHz with the 30 ps fitted at
+       ss_cold, and more at the LO edges' harmonics, which the summing node
+       carries.
+     - moderate
+     - Not changed. The advance is fitted at 870 MHz, where the fit checks
+       the complex a3 of the main path, and the agreement row checks the whole
+       mixer at tt with the LO running. The band's edges rest on the model
+       alone.
+     - model_agreement at tt; the band record is labelled as the model's.
+

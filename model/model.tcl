@@ -192,7 +192,8 @@ if {[dict get $options band]} {
 # Sweep the tone power on the model and check two powers against the transistors
 if {[dict get $options power_sweep]} {
     set levels [dict create]
-    for {set power -40} {$power <= -10} {incr power 5} {
+    # The grid holds -36 and -26 dBm, where the transistors are checked
+    foreach power {-40 -36 -31 -26 -21 -16 -10} {
         set tones [model_twotone $deck_context $op $devices $scale 870e6 {high low} $power]
         foreach range {high low} {
             foreach state {off on} {
@@ -218,7 +219,7 @@ if {[dict get $options power_sweep]} {
                 puts "model IIP3, $range range, path $state: $result"
             } else {
                 lassign $result iip3 from to
-                puts [format "model IIP3, %s range, path %s: %.2f dBm from the 3:1 region %d to %d dBm" $range $state $iip3 $from $to]
+                puts [format "model IIP3, %s range, path %s: %.2f dBm from the 3:1 region %g to %g dBm" $range $state $iip3 $from $to]
             }
         }
     }

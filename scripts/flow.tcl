@@ -262,6 +262,7 @@ switch -- [lindex $argv 0] {
     layout-png { layout_png }
     model { model }
     records { build; source [file join $root scripts records.tcl] }
+    records-gather { set gather_only 1; source [file join $root scripts records.tcl] }
     plots { if {[run tclsh scripts/plots.tcl]} { exit 1 } }
     build { build }
     main { main }
@@ -269,7 +270,7 @@ switch -- [lindex $argv 0] {
     convergence { build; source [file join $root scripts convergence.tcl] }
     crossings { build; source [file join $root scripts crossings.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence|crossings|layout|extract|layout-png|model|records|plots"
+        say "usage: flow.tcl build|main|test|convergence|crossings|layout|extract|layout-png|model|records|records-gather|plots"
         exit 2
     }
 }

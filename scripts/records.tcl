@@ -5,48 +5,55 @@ set fragments [file normalize $folder/fragments]
 set records_config $folder/records.toml
 set samples 8
 
+# Gather only, from the fragments of the last runs, when asked
+if {![info exists gather_only]} {
+    set gather_only 0
+}
+
 require_tools
-file delete -force $folder
-file mkdir $fragments
+if {!$gather_only} {
+    file delete -force $folder
+    file mkdir $fragments
 
-# Write the record benches on top of the project's configuration
-# Each is the model bench with its record options, so it fits the model afresh at its corner.
-set channel [open $records_config w]
-puts $channel "include = \"$config\"\nname = \"mauve_records\""
-foreach {bench options} [list \
-        model_records "-power_sweep 1" \
-        model_corners "-transistor_twotone 0" \
-        model_samples "-transistor_twotone 0 -band 0"] {
-    puts $channel "\n\[\[bench\]\]\nname = \"$bench\"\ncell = \"mauve_core\"\nminutes = 240"
-    puts $channel "command = \"tclsh model/model.tcl -records $fragments $options\""
-}
-close $channel
-if {[run signoff validate $records_config]} {
-    say "error: signoff does not accept $records_config"
-    exit 1
-}
-
-# Run the record benches side by side
-set runs [list \
-    "model_records tt 0" "model_corners ss_cold 0" "model_corners ff_hot 0" "model_samples tt $samples"]
-set pipes {}
-foreach run $runs {
-    lassign $run bench corner count
-    set log [file join $folder $bench.$corner.log]
-    set out [file join $folder $bench.$corner]
-    say "+ signoff sim $records_config $bench --corner $corner --samples $count --out $out > $log"
-    lappend pipes [open "|sh -c {exec signoff sim $records_config $bench --corner $corner --samples $count --out $out > $log 2>&1}" r] $log
-}
-set failed 0
-foreach {pipe log} $pipes {
-    read $pipe
-    if {[catch {close $pipe} message]} {
-        say "error: the run logged in $log failed: $message"
-        set failed 1
+    # Write the record benches on top of the project's configuration
+    # Each is the model bench with its record options, so it fits the model afresh at its corner.
+    set channel [open $records_config w]
+    puts $channel "include = \"$config\"\nname = \"mauve_records\""
+    foreach {bench options} [list \
+            model_records "-power_sweep 1" \
+            model_corners "-transistor_twotone 0" \
+            model_samples "-transistor_twotone 0 -band 0"] {
+        puts $channel "\n\[\[bench\]\]\nname = \"$bench\"\ncell = \"mauve_core\"\nminutes = 240"
+        puts $channel "command = \"tclsh model/model.tcl -records $fragments $options\""
     }
-}
-if {$failed} {
-    exit 1
+    close $channel
+    if {[run signoff validate $records_config]} {
+        say "error: signoff does not accept $records_config"
+        exit 1
+    }
+
+    # Run the record benches side by side
+    set runs [list \
+        "model_records tt 0" "model_corners ss_cold 0" "model_corners ff_hot 0" "model_samples tt $samples"]
+    set pipes {}
+    foreach run $runs {
+        lassign $run bench corner count
+        set log [file join $folder $bench.$corner.log]
+        set out [file join $folder $bench.$corner]
+        say "+ signoff sim $records_config $bench --corner $corner --samples $count --out $out > $log"
+        lappend pipes [open "|sh -c {exec signoff sim $records_config $bench --corner $corner --samples $count --out $out > $log 2>&1}" r] $log
+    }
+    set failed 0
+    foreach {pipe log} $pipes {
+        read $pipe
+        if {[catch {close $pipe} message]} {
+            say "error: the run logged in $log failed: $message"
+            set failed 1
+        }
+    }
+    if {$failed} {
+        exit 1
+    }
 }
 
 # Gather one record file from the fragments of each run

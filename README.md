@@ -30,41 +30,48 @@ with the test that covers each.
 
 Every whole-mixer figure below comes from the drawn core's extraction (Magic's
 capacitances, fingers merged into nf) with the LO buffer and the bias as
-schematic, from `signoff run signoff/mauve.toml` in a clean clone (run folder
-build/signoff/mauve), bench named in the last column. The sign-off command
-writes "met on the schematic" for these rows because the LO buffer and the bias
-have no layout. The noise figure is an estimate from .noise with the LO frozen.
-The model is not written yet.
+schematic, from `signoff run signoff/mauve.toml` in the clean-clone CI run of
+commit 724ef89 (run folder build/signoff/mauve), bench named in the last column.
+The sign-off command writes "met on the schematic" for these rows because the
+LO buffer and the bias have no layout. The noise figure is an estimate from
+.noise with the LO frozen. The model rows come from the Verilog-A model fitted
+in the same run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| High-range conversion gain | at least 8 dB | 11.11 dB | 11.57 dB | 10.45 dB | twotone |
+| High-range conversion gain | at least 8 dB | 11.02 dB | 11.48 dB | 10.36 dB | twotone |
 | Range step (high minus low) | 5 to 7 dB at tt, 4 to 8 dB | 5.93 dB | 5.91 dB | 5.83 dB | twotone |
-| IIP3, low range, -26 dBm per tone | at least 0 dBm | 13.4 dBm | 6.5 dBm | 11.1 dBm | twotone |
-| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 14.84 dB | 9.05 dB | 17.03 dB | twotone |
-| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 13.14 to 16.24 dB | | | twotone |
-| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.80 dB | | | twotone |
-| SSB noise figure, high range, at 85 C | at most 14 dB | 12.52 dB | 13.35 dB | 11.91 dB | noise |
+| IIP3, low range, -26 dBm per tone | at least 0 dBm | 11.9 dBm | 6.1 dBm | 10.5 dBm | twotone |
+| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 15.59 dB | 8.88 dB | 15.81 dB | twotone |
+| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 13.63 to 17.20 dB | | | twotone |
+| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.81 dB | | | twotone |
+| SSB noise figure, high range, at 85 C | at most 14 dB | 12.63 dB | 13.46 dB | 12.00 dB | noise |
 | Supply power | at most 24 mW at tt | 10.13 mW | | | power |
 | Auxiliary share of the supply current | at most 20% | 3.8% | 3.8% | 3.8% | power |
-| Least input resistance through the match | at least 0 ohm | 10.0 ohm | 10.4 ohm | 9.4 ohm | stability |
-| The same through a lossless board (Q 1000) | at least 0 ohm | 2.04 ohm | 2.48 ohm | 1.32 ohm | stability |
-| Kick decay, common mode | | 75.4 dB | 67.8 dB | 59.5 dB | stability |
-| P1dB, path on against off (stretch) | at most 1 dB | 1.61 dB | 1.80 dB | 1.54 dB | p1db |
+| Least input resistance through the match | at least 0 ohm | 10.7 ohm | 11.1 ohm | 10.0 ohm | stability |
+| The same through a lossless board (Q 1000) | at least 0 ohm | 2.72 ohm | 3.18 ohm | 1.96 ohm | stability |
+| Kick decay, worse mode | | 68.3 dB | 65.0 dB | 70.2 dB | stability |
+| P1dB, path on against off (stretch) | at most 1 dB | 1.63 dB | 1.83 dB | 1.56 dB | p1db |
 | VDD minus the IF common mode, path on | 0.53 to 0.66 V | 0.599 V | 0.6597 V | 0.5304 V | twotone |
 | IF common mode, low minus high range | within 20 mV | under 5 uV | under 5 uV | under 5 uV | twotone |
-| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.38 V | 0.26 V | 0.51 V | twotone |
+| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.38 V | 0.26 V | 0.52 V | twotone |
+| Model against transistors, IM3 reduction | at most 2 dB at tt | 0.16 dB | | | model |
+| IM3 reduction of the model | at least 12 dB at tt (own row) | 15.76 dB | | | model |
+| Least model reduction, 840 to 900 MHz (stretch) | at least 8 dB | 13.80 dB | 8.29 dB | 18.09 dB | model |
 
 The drawn core (signoff/mauve_core.toml) passes DRC in both decks and LVS, and
-its own gain row (core_gain_high) gives 11.09 dB at tt. Every binding row that
-runs on transistors is met at every corner on the extracted core. Three
-margins are thin: the IF level has 0.3 mV at ss_cold and at ff_hot (mismatch
-moves it by up to 6 mV at tt, and the row is not run over the samples), the
-noise figure has 0.65 dB at ss_cold, and the reduction at ss_cold has 3 dB. The
-stretch row on P1dB is missed, because the auxiliary path raises the low-range
-P1dB. At the crossing corners outside CI (`make crossings`), the cancellation
-fails at ss with low passives, and signoff/pending lists it with the other
-open items. The corner and convergence records are in doc/design_notes.rst.
+its own gain row (core_gain_high) gives 11.00 dB at tt, 11.43 dB at ss_cold and
+10.35 dB at ff_hot. Every binding row that runs on transistors is met at every
+corner on the extracted core, and the model agrees with the transistors within
+0.16 dB at tt. Three margins are thin: the IF level has 0.3 mV at ss_cold and at
+ff_hot (mismatch moves it by up to 6 mV at tt, and the row is not run over the
+samples), the noise figure has 0.54 dB at ss_cold, and the reduction at ss_cold
+has 2.9 dB. The stretch row on P1dB is missed, because the auxiliary path raises
+the low-range P1dB. At the crossing corners outside CI (`make crossings`), the
+cancellation fails at ss with low passives and the IF level leaves its window at
+both passives crossings, and signoff/pending lists both with their three
+recorded attempts. The corner, crossing and convergence records and the model's
+fit are in doc/design_notes.rst, and doc/datasheet.rst gives the part's figures.
 
 ## Pins
 
@@ -116,7 +123,9 @@ make crossings        # short benches and twotone at the four crossing corners, 
 make convergence      # two-tone convergence record, outside CI
 make model            # compile model/mauve.va with OpenVAF into build/model
 make records          # model records outside CI (tone power, band, mismatch), then the plots
+make records-gather   # rebuild doc/records and the plots from the last record runs' fragments
 make plots            # redraw the datasheet's plots from doc/records
+tclsh scripts/datasheet_table.tcl VALUES_CSV RUN  # the datasheet's figures table from a sign-off run
 ```
 
 `.ci/run` installs what is missing (Debian packages; Magic has none, so it
@@ -151,7 +160,6 @@ figures.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure, and
-every part of the specification that is not built yet: the Verilog-A model and
-its rows, the phase-capacitor fault, the datasheet, and the rows that the
-corner crossing run misses.
+signoff/pending lists every row that is not met yet, with its best figure: the
+missed stretch row on P1dB, the two crossing rows that three recorded attempts
+left, and the convergence record's slope with the auxiliary path on.
