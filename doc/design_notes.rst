@@ -726,5 +726,9 @@ bench is the longest (about 10 minutes at tt with up to four decks side by
 side), and 12.5 minutes of mixer faults, of which the lattice fault reruns the
 extraction and the model bench at tt.
 
-Release runs. ``signoff run signoff/mauve_core.toml --release`` on commit
-724ef89 ended in SIGNOFF PASS.
+Release runs. ``signoff run signoff/mauve_core.toml --release`` and ``signoff
+run signoff/mauve.toml --release`` on a clean clone of commit 724ef89 both ended
+in SIGNOFF PASS (the second took 53 minutes, beside another CI run). The
+crossing rows and the convergence record in signoff/pending are the project's
+own and no check of the sign-off command, and the missed P1dB row is a stretch
+row, so none of them bars a release there.
