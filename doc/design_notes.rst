@@ -375,32 +375,88 @@ Convergence record
 lower, and with the maximum step halved and reltol cut tenfold, and prints how
 far each IM3 bin moves.
 
-The record below is from ``make convergence`` on the extracted core at tt (the
-deck writes the 1/163 LO-period grid). Each column is the IM3 bin level in
-dBV.
+The record below is from ``make convergence`` on the extracted core at tt, run
+on commit 97d7ffc (the 45 ohm gate stoppers in; the deck writes the 1/163
+LO-period grid). Each column is the IM3 bin level in dBV.
 
 ==========  ====  =========  =========  =======  ==========
 Case        Bin   Base dBV   Quiet dBV  Fall dB  Fine move
 ==========  ====  =========  =========  =======  ==========
-high_on     345   -94.71     -123.78    29.07    -0.12 dB
-high_on     375   -94.04     -122.80    28.76    -0.17 dB
-high_off    345   -79.04     -108.92    29.88    +0.01 dB
-high_off    375   -79.19     -109.11    29.92    +0.00 dB
-low_on      345   -110.79    -134.60    23.81    -0.15 dB
-low_on      375   -109.64    -133.07    23.43    -0.07 dB
-low_off     345   -86.83     -116.69    29.86    +0.01 dB
-low_off     375   -86.92     -116.63    29.71    +0.03 dB
+high_on     345   -95.88     -125.08    29.20    -0.19 dB
+high_on     375   -95.02     -123.00    27.98    -0.19 dB
+high_off    345   -79.26     -109.23    29.97    +0.00 dB
+high_off    375   -79.43     -109.30    29.87    +0.00 dB
+low_on      345   -107.55    -131.73    24.18    -0.04 dB
+low_on      375   -106.66    -131.62    24.96    -0.10 dB
+low_off     345   -87.07     -117.05    29.98    +0.01 dB
+low_off     375   -87.16     -117.04    29.88    +0.03 dB
 ==========  ====  =========  =========  =======  ==========
 
-Every bin moves at most 0.17 dB with the step halved and reltol cut tenfold,
+Every bin moves at most 0.19 dB with the step halved and reltol cut tenfold,
 so the two-tone figures at tt are converged. With the auxiliary path off, IM3
-falls 29.7 to 29.9 dB for tones 10 dB lower, as a third-order product should.
-With the path on it falls 28.8 to 29.1 dB in the high range and 23.4 to 23.8 dB
+falls 29.9 to 30.0 dB for tones 10 dB lower, as a third-order product should.
+With the path on it falls 28.0 to 29.2 dB in the high range and 24.2 to 25.0 dB
 in the low range, which misses the 0.5 dB aim. The cancelled residual is not a
 pure third-order term: the third-order parts cancel, and what is left carries
-higher-order terms and the products that arise after the quad. That part of
-the record stays open. On the first-cut schematic the same run gave path-on
-falls of 31.3 to 41.1 dB.
+higher-order terms and the products that arise after the quad. The bench's
+split of the auxiliary path's share shows it: the ratio a e^(j e) of the
+auxiliary IM3 to the main path's is 0.927 at 7.7 deg (high range, 345 MHz) and
+1.092 at -1.3 deg (low range) with tones at -26 dBm, and 0.989 at 9.3 deg and
+1.184 at 0.2 deg with tones at -36 dBm, so the auxiliary share grows faster
+than the cube of the tone. On the first-cut schematic the same run gave
+path-on falls of 31.3 to 41.1 dB. The record before the stoppers (commit
+5bd819d and earlier) gave path-on falls of 28.8 to 29.1 dB (high) and 23.4 to
+23.8 dB (low).
+
+Attempts at the path-on slope
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Analysis. The bench's split gives the auxiliary share against the main path's
+IM3 as a complex ratio R at each tone level, so the path-on bin is the path-off
+bin times (1 - c R), where c is a complex scale of the auxiliary share that the
+auxiliary reference's finger count (its amplitude) and the lattice MIM (its
+phase) set. The fall with the path on is then the path-off fall plus
+20 log10(abs(1 - c R_-26) / abs(1 - c R_-36)). Swept over c from 0.7 to 1.3 in
+amplitude and -30 to +30 deg in phase, with the four R of the record above,
+the fall lies within 0.5 dB of 30 dB in all four bins only near c = 0.87 at
++2.5 deg, where the least reduction at -26 dBm is 11.74 dB, under the
+specification's 12 dB at typical. The deepest least reduction of the sweep is
+18.39 dB (c = 0.97 at -4 deg), with falls 3.4 dB off. The sweep's prediction
+for 12, 13 and 15 fingers lies within 1.2 dB of the runs below for every fall
+and reduction.
+
+Attempts. Each ran on a copy of the project with the auxiliary reference
+(XMP2 in the bias) at another finger count, 10 uA a finger, rebuilt with
+``make build`` and run through ``signoff sim`` at tt with tones at -26 and
+-36 dBm (the convergence run's base and quiet decks, without its fine run).
+Falls are given for the high range's 345 and 375 MHz bins, then the low
+range's; the reduction is the bench's im3_reduction_db at -26 and at -36 dBm.
+
+=========  ============  =======================  ===================  ============
+Fingers    a, e (high,   Falls with the path on   Reduction at -26     Low-range
+           345 MHz)      (dB)                     and -36 dBm (dB)     IIP3 (dBm)
+=========  ============  =======================  ===================  ============
+8          0.726, 12.4   30.78 30.10 34.20 37.55  9.59, 9.94           10.60
+9          0.774, 11.4   30.51 30.27 32.50 32.00  10.76, 11.23         12.71
+10         0.816, 10.6   30.54 29.88 23.97 21.45  11.84, 11.98         15.97
+11         0.852, 9.8    30.10 29.41 12.28 14.92  12.89, 12.47         19.19
+12         0.881, 8.9    29.18 28.82 20.73 22.29  13.92, 12.88         14.87
+13         0.907, 8.3    29.54 28.45 22.39 24.55  14.84, 13.66         13.01
+14, built  0.927, 7.7    29.20 27.98 24.18 24.96  15.59, 13.70         11.88
+15         0.943, 7.1    28.77 28.16 25.99 26.11  16.27, 14.12         11.14
+=========  ============  =======================  ===================  ============
+
+The low range's fall crosses 30 dB between 9 and 10 fingers, where its
+cancellation passes from one side of a = 1 to the other, and there the
+typical reduction is 10.8 to 11.8 dB, under the locked 12 dB. Fewer fingers
+bring the high range within the aim too, at still less reduction. The design
+keeps 14 fingers, which gives a deeper reduction than any point that meets the
+aim, at -36 dBm as well as at -26 dBm. The aim holds with the path off, where
+it shows that the IM3 bins are third-order products and not a numerical floor;
+with the path on the residual carries the fifth-order terms that a two-knob
+canceller leaves, so the aim is out of reach without a weaker cancellation and
+stays in signoff/pending with the built figures. Fifteen fingers give 0.68 dB
+more reduction at tt, and were not taken: no other corner was run with them.
 
 Corner crossings
 ----------------

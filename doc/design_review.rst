@@ -403,4 +403,18 @@ Figures are from the schematic at tt unless a row says otherwise.
        mixer at tt with the LO running. The band's edges rest on the model
        alone.
      - model_agreement at tt; the band record is labelled as the model's.
-
+   * - 36
+     - The plan's convergence record asks IM3 to fall 30 dB within 0.5 dB for
+       tones 10 dB lower with the auxiliary path on as well as off.
+     - On the extracted core at tt the path-on falls are 28.0 to 29.2 dB
+       (high range) and 24.2 to 25.0 dB (low range): the auxiliary share
+       against the main IM3 grows from 0.927 to 0.989 in the high range, and
+       from 1.092 to 1.184 in the low, when the tones fall 10 dB, so the
+       cancelled residual carries fifth-order terms.
+     - moderate
+     - Not changed. Analysis and seven recorded attempts at the auxiliary
+       amplitude (design notes, attempts at the path-on slope) show the aim
+       met only below the specification's 12 dB reduction at typical. The aim
+       is held with the path off, where it shows that the bins are
+       third-order products and not a numerical floor.
+     - make convergence, outside CI; signoff/pending row convergence_record.

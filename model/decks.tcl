@@ -297,6 +297,11 @@ proc read_sweep {path count} {
     return $columns
 }
 
+# The operating-point quantities that characterise echoes for each device: the charge
+# derivatives that the model's charge matrix takes, and the small-signal conductances
+set device_charges {cgg cgs cgd cdg cdd cds csg csd css cgso cgdo cgbo capbd capbs}
+set device_conductances {gds id gm gmbs}
+
 # Sweep each device about its operating point and read its capacitances
 proc characterise {context devices op} {
     set vdd [dict get $context vdd]
@@ -334,7 +339,7 @@ proc characterise {context devices op} {
     append text ".options reltol=1e-6 abstol=1e-14\n.control\nset num_threads=1\nop\n"
     foreach device $swept {
         set name "@m.x[dict get $device index].m[dict get $device model]"
-        foreach quantity {cgg cgs cgd cgb cdg cdd cds csg csd css cgso cgdo cgbo capbd capbs gds id gm gmbs} {
+        foreach quantity [concat $::device_charges $::device_conductances] {
             append text "echo \"cap [dict get $device index]_$quantity \$&$name\[$quantity\]\"\n"
         }
     }
@@ -373,7 +378,7 @@ proc characterise {context devices op} {
     set result {}
     foreach device $swept currents $columns {
         set index [dict get $device index]
-        foreach quantity {cgg cgs cgd cgb cdg cdd cds csg csd css cgso cgdo cgbo capbd capbs gds id gm gmbs} {
+        foreach quantity [concat $::device_charges $::device_conductances] {
             if {![dict exists $caps ${index}_$quantity]} {
                 fail "device [dict get $device name]: no $quantity at the operating point"
             }
@@ -381,15 +386,16 @@ proc characterise {context devices op} {
         }
         dict set device cgs_f [expr {max(0.0, -$cgs) + $cgso}]
         dict set device cgd_f [expr {max(0.0, -$cgd) + $cgdo}]
-        dict set device cgb_f [expr {max(0.0, -$cgb) + $cgbo}]
         dict set device cdb_f $capbd
         dict set device csb_f $capbs
-        foreach quantity {cgg cgs cgd cdg cdd cds csg csd css cgso cgdo cgbo capbd capbs} {
+        foreach quantity $::device_charges {
             dict set device charge_$quantity [set $quantity]
         }
         dict set device gds_op $gds
-        dict set device gmbs_op $gmbs
-        dict set device surface [fit::device_surface $xs $ys $currents]
+        if {[dict get $device role] ni {main aux main_tail aux_tail}} {
+            # The switches keep a surface in v_gs and v_ds only; the transconductors a cubic
+            dict set device surface [fit::device_surface $xs $ys $currents]
+        }
         if {[dict get $device role] in {main aux main_tail aux_tail}} {
             set all_x {}
             set all_y {}

@@ -221,30 +221,56 @@ proc ::fit::device_surface {xs ys currents} {
         error "device_surface: $distinct_y distinct y values, at least 3 needed"
     }
 
-    # Scale both offsets to unit span before the fit. A sweep of a few tens of
-    # millivolts otherwise leaves the cubic column near the pivot limit.
-    set x_scale 0.0
-    set y_scale 0.0
-    foreach x $xs y $ys {
-        set x_scale [expr {max($x_scale, abs($x))}]
-        set y_scale [expr {max($y_scale, abs($y))}]
+    # Cubic in the gate offset with the drain offset's linear and cross terms
+    lassign [monomial_fit [list $xs $ys] $currents {{0 0} {1 0} {2 0} {3 0} {0 1} {1 1}}] c0 g1 g2 g3 gd gxd
+    dict create i0 $c0 g1 $g1 g2 $g2 g3 $g3 gd $gd gxd $gxd
+}
+
+# Least-squares fit of a current to a sum of monomials in its offsets
+# columns holds one list of values for each offset, and each term one exponent for
+# each offset. Each offset is scaled to unit span before the fit, since a sweep of a
+# few tens of millivolts otherwise leaves the cubic columns near the pivot limit.
+# Returns the coefficients of the terms, in the offsets' own units.
+proc ::fit::monomial_fit {columns currents terms} {
+    set scales {}
+    set count [llength $currents]
+    foreach column $columns {
+        same_length $column $currents "monomial_fit offsets and currents"
+        set scale 0.0
+        foreach value $column {
+            set scale [expr {max($scale, abs($value))}]
+        }
+        if {$scale == 0} {
+            error "monomial_fit: an offset is zero at every sample"
+        }
+        lappend scales $scale
+    }
+    foreach term $terms {
+        if {[llength $term] != [llength $columns]} {
+            error "monomial_fit: term {$term} does not give one exponent for each of [llength $columns] offsets"
+        }
     }
     set rows {}
-    foreach x $xs y $ys {
-        set u [expr {$x / $x_scale}]
-        set w [expr {$y / $y_scale}]
-        lappend rows [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}] $w [expr {$u * $w}]]
+    for {set n 0} {$n < $count} {incr n} {
+        set row {}
+        foreach term $terms {
+            set product 1.0
+            foreach exponent $term column $columns scale $scales {
+                set product [expr {$product * pow([lindex $column $n] / $scale, $exponent)}]
+            }
+            lappend row $product
+        }
+        lappend rows $row
     }
-    lassign [lstsq $rows $currents] c0 c1 c2 c3 cd cxd
-
-    # Undo the scaling
-    dict create \
-        i0 $c0 \
-        g1 [expr {$c1 / $x_scale}] \
-        g2 [expr {$c2 / ($x_scale * $x_scale)}] \
-        g3 [expr {$c3 / ($x_scale * $x_scale * $x_scale)}] \
-        gd [expr {$cd / $y_scale}] \
-        gxd [expr {$cxd / ($x_scale * $y_scale)}]
+    set coefficients {}
+    foreach term $terms coefficient [lstsq $rows $currents] {
+        set unit 1.0
+        foreach exponent $term scale $scales {
+            set unit [expr {$unit * pow($scale, $exponent)}]
+        }
+        lappend coefficients [expr {$coefficient / $unit}]
+    }
+    return $coefficients
 }
 
 proc ::fit::secant {command x0 x1 tolerance max_iterations} {
@@ -367,32 +393,10 @@ proc ::fit::cubic_surface {xs ys zs currents} {
         }
     }
 
-    # Scale the offsets to unit span, as in device_surface
-    foreach name {x y z} {
-        set scale($name) 0.0
-        foreach value [set ${name}s] {
-            set scale($name) [expr {max($scale($name), abs($value))}]
-        }
-    }
-    set rows {}
-    foreach x $xs y $ys z $zs {
-        set u [expr {$x / $scale(x)}]
-        set w [expr {$y / $scale(y)}]
-        set v [expr {$z / $scale(z)}]
-        set row {}
-        foreach term $terms {
-            lassign $term i j k
-            lappend row [expr {pow($u, $i) * pow($w, $j) * pow($v, $k)}]
-        }
-        lappend rows $row
-    }
-    set coefficients [lstsq $rows $currents]
-
-    # Undo the scaling
     set result [dict create]
-    foreach term $terms coefficient $coefficients {
+    foreach term $terms coefficient [monomial_fit [list $xs $ys $zs] $currents $terms] {
         lassign $term i j k
-        dict set result c$i$j$k [expr {$coefficient / (pow($scale(x), $i) * pow($scale(y), $j) * pow($scale(z), $k))}]
+        dict set result c$i$j$k $coefficient
     }
     return $result
 }

@@ -5,9 +5,7 @@ source [file join $root benches measure.tcl]
 source [file join $root model fit.tcl]
 source [file join $root model decks.tcl]
 
-set pi [expr {acos(-1.0)}]
 set lo_frequency 1230e6
-set tone_power_dbm -26.0
 set window_start 40e-9
 set window_length 200e-9
 set fit_tolerance 0.01
@@ -169,22 +167,16 @@ if {[dict get $options band]} {
         lappend centres $centre
     }
     set sweep [model_band $deck_context $op $devices $scale $centres]
-    set band {}
+    set band_reductions {}
     foreach centre $centres {
         set tones [dict get $sweep $centre]
         lassign [worst_reduction $tones] range reduction
         set reductions [range_reductions $tones]
         puts [format "band %d MHz: reduction %.2f dB (%s range)" $centre $reduction $range]
         record band [format "%s %d %.2f %.2f" $corner $centre [dict get $reductions high] [dict get $reductions low]]
-        lappend band $centre $reduction
+        lappend band_reductions $reduction
     }
-    set names {}
-    set values {}
-    foreach {centre reduction} $band {
-        lappend names $centre
-        lappend values $reduction
-    }
-    lassign [fit::least $names $values] centre reduction
+    lassign [fit::least $centres $band_reductions] centre reduction
     puts [format "least band reduction at %s MHz" $centre]
     puts [format "im3_reduction_band_db = %.4f" $reduction]
 }

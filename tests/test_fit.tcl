@@ -233,6 +233,46 @@ case "fit: full cubic surface with a garbled current fails" {
     expect_error {fit::cubic_surface $xs $ys $zs $currents} {not a|number}
 }
 
+# i = 3e-3 - 2e-2 x^2 y + 5e-4 y on a grid whose x spans 50 mV and y 1 V, so a
+# missing unit conversion or a swapped exponent moves a coefficient many-fold
+proc monomial_grid {} {
+    set xs {}
+    set ys {}
+    set currents {}
+    foreach x {-0.05 -0.03 -0.01 0.01 0.02 0.05} {
+        foreach y {-1.0 -0.4 0.3 1.0} {
+            lappend xs $x
+            lappend ys $y
+            lappend currents [expr {3e-3 - 2e-2 * $x * $x * $y + 5e-4 * $y}]
+        }
+    }
+    list $xs $ys $currents
+}
+
+case "fit: monomial fit of a known sum in unequally spanned offsets" {
+    lassign [monomial_grid] xs ys currents
+    foreach terms {{{0 0} {2 1} {0 1}} {{0 1} {2 1} {0 0}}} expected {{3e-3 -2e-2 5e-4} {5e-4 -2e-2 3e-3}} {
+        foreach found [fit::monomial_fit [list $xs $ys] $currents $terms] value $expected term $terms {
+            expect_near "term {$term}" $found $value 1e-9
+        }
+    }
+}
+
+case "fit: monomial fit with a term of the wrong length fails" {
+    lassign [monomial_grid] xs ys currents
+    expect_error {fit::monomial_fit [list $xs $ys] $currents {{0 0} {2}}} {one exponent}
+}
+
+case "fit: monomial fit with an offset zero everywhere fails" {
+    lassign [monomial_grid] xs ys currents
+    expect_error {fit::monomial_fit [list $xs [lrepeat [llength $ys] 0.0]] $currents {{0 0} {1 1}}} {zero at every}
+}
+
+case "fit: monomial fit with a short offset column fails" {
+    lassign [monomial_grid] xs ys currents
+    expect_error {fit::monomial_fit [list [lrange $xs 1 end] $ys] $currents {{0 0} {1 0}}} {against}
+}
+
 # Two linear equations, 0.5 u - 0.1 v = 0 and 0.05 u + 0.2 v = 0.1
 proc linear_pair {u v} {
     list [expr {0.5 * $u - 0.1 * $v}] [expr {0.2 * $v + 0.05 * $u - 0.1}]
