@@ -99,6 +99,36 @@ The power bench at tt took 107 s with a transistor per finger, 27 s merged and
 22 s on the schematic, and its figures agree within 0.03% between the two
 extractions. twotone at tt takes 5.2 min merged, the same as the schematic.
 
+Schematic against extracted, each cell schematic / extracted. The schematic
+column is the hand-written blocks with no wire loads (the estimates left the
+core when it was drawn), from
+``signoff sim signoff/mauve.toml BENCH --corner C --schematic --samples 0``
+on a clean clone of commit 4a63718; the extracted column is from that commit's
+clean-clone CI run. The LO buffer and the bias are schematic in both.
+
+==============================  ===============  ===============  ===============
+Figure                          tt               ss_cold          ff_hot
+==============================  ===============  ===============  ===============
+High-range gain (dB)            12.43 / 11.02    13.06 / 11.48    11.64 / 10.36
+Range step (dB)                 6.24 / 5.93      6.28 / 5.91      6.08 / 5.83
+Low-range IIP3 (dBm)            11.63 / 11.88    10.03 / 6.10     9.37 / 10.54
+IM3 reduction (dB)              15.36 / 15.59    18.16 / 8.88     14.64 / 15.81
+Gain loss (dB)                  0.74 / 0.81      0.76 / 0.85      0.74 / 0.80
+SSB NF at 85 C (dB)             11.22 / 12.63    11.90 / 13.46    10.78 / 12.00
+Power (mW)                      9.89 / 10.13     9.15 / 9.36      10.68 / 10.94
+Auxiliary share (%)             3.92 / 3.82      3.89 / 3.79      3.93 / 3.82
+Input through the match (ohm)   11.80 / 10.71    11.66 / 11.12    11.41 / 10.02
+Same, lossless board (ohm)      3.86 / 2.72      3.77 / 3.18      3.41 / 1.96
+IF drop, path on (V)            0.5994 / 0.5993  0.6598 / 0.6597  0.5304 / 0.5304
+Lowest SUM above DEG (V)        0.326 / 0.379    0.225 / 0.258    0.453 / 0.515
+==============================  ===============  ===============  ===============
+
+The extraction costs 1.2 to 1.6 dB of noise figure and 1.3 to 1.6 dB of gain;
+the largest capacitance it adds is on the DEG nets (below), and no run here
+splits the cost among the nets. The cancellation was re-centred on the
+extracted core, so the schematic's reduction at ss_cold (18.16 dB) does not
+carry over (8.88 dB extracted).
+
 Extracted wiring capacitance, from build/extracted/mauve_core_merged.spice
 (fF, the largest terms):
 
@@ -776,11 +806,17 @@ depth of 15.11 to 17.82 dB, and the low range a from 0.980 to 1.095 and e from
 seed, and the transistors' twotone row over the same seeds gives 13.63 to
 17.20 dB.
 
-CI time. The clean-clone CI run of commit 724ef89 took 40.1 minutes on 8
-cores, past the 30-minute aim: 25.1 minutes of mixer rows, of which the model
-bench is the longest (about 10 minutes at tt with up to four decks side by
-side), and 12.5 minutes of mixer faults, of which the lattice fault reruns the
-extraction and the model bench at tt.
+CI time. The clean-clone CI run of commit 724ef89 took 40.1 minutes on 8 cores,
+past the 30-minute aim: 25.1 minutes of mixer rows, of which the model bench is
+the longest (about 10 minutes at tt with up to four decks side by side), and
+12.5 minutes of mixer faults, of which the lattice fault reruns the extraction
+and the model bench at tt. The clean-clone CI run of commit 4a63718, on a later
+machine and with nothing else running, took 21.7 minutes: 0.1 minutes of
+layout, extraction and model build, 0.4 minutes of tests, 1.0 minute for the
+core's configuration (DRC 0.2, LVS 0.1, extraction 0.1, rows 0.8, faults 0.1),
+and 20.1 minutes for the mixer's (rows 12.3, faults 7.7). The two runs were
+made on different machines, and what made the first twice as slow was not
+measured.
 
 Release runs. ``signoff run signoff/mauve_core.toml --release`` and ``signoff
 run signoff/mauve.toml --release`` on a clean clone of commit 724ef89 both ended
