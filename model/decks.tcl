@@ -392,10 +392,8 @@ proc characterise {context devices op} {
             dict set device charge_$quantity [set $quantity]
         }
         dict set device gds_op $gds
-        if {[dict get $device role] ni {main aux main_tail aux_tail}} {
-            # The switches keep a surface in v_gs and v_ds only; the transconductors a cubic
-            dict set device surface [fit::device_surface $xs $ys $currents]
-        }
+        # The transconductors and their tails take a full cubic, the switches a surface
+        # in v_gs and v_ds only
         if {[dict get $device role] in {main aux main_tail aux_tail}} {
             set all_x {}
             set all_y {}
@@ -408,6 +406,8 @@ proc characterise {context devices op} {
                 lappend all_currents {*}[lindex $sweep [dict get $device index]]
             }
             dict set device cubic [fit::cubic_surface $all_x $all_y $all_z $all_currents]
+        } else {
+            dict set device surface [fit::device_surface $xs $ys $currents]
         }
         if {[dict get $device role] eq "switch"} {
             dict set device square [switch_law $xs $ys $currents]

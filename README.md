@@ -164,4 +164,5 @@ signoff/pending lists every row that is not met yet, with its best figure: the
 missed stretch row on P1dB, the two crossing rows that three recorded attempts
 left, and the convergence record's slope with the auxiliary path on, which
 analysis and seven recorded attempts show to be met only by a cancellation
-weaker than the specification's 12 dB at typical (doc/design_notes.rst).
+weaker than the specification's 12 dB at typical (design notes, attempts at
+the path-on slope).
