@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence crossings layout extract layout-png model records records-gather plots clean
+.PHONY: all build test convergence crossings board-sweep layout extract layout-png model records records-gather plots clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -18,6 +18,9 @@ convergence:
 
 crossings:
 	$(TCLSH) scripts/flow.tcl crossings
+
+board-sweep:
+	$(TCLSH) scripts/flow.tcl board-sweep
 
 layout:
 	$(TCLSH) scripts/flow.tcl layout

@@ -17,13 +17,16 @@ RCP C1 VSS {1/(twopi*fq*0.2p*q_match_c)}
 .ends board_match
 
 * degeneration coil
-* 22 nH between the sources, Q 20 at 870 MHz as a series resistance, 0.3 pF pads
+* 22 nH between the sources, Q 20 at 870 MHz as a series resistance, 0.3 pF pads. The board's
+* tolerance is 22 nH +-5%, Q 15 to 30 and pads of 0.1 to 0.5 pF: the board-spread rows set
+* coil_l, coil_q and coil_pad. The stability bench scales every Q by raising q_coil from 20.
+.param coil_l=22n coil_q=20 coil_pad=0.3p
 .subckt board_coil DEG_P DEG_N VSS
 .param fq=870e6 twopi=6.283185307
-LD DEG_P D1 22n
-RLD D1 DEG_N {twopi*fq*22n/q_coil}
-CPP DEG_P VSS 0.3p
-CPN DEG_N VSS 0.3p
+LD DEG_P D1 {coil_l}
+RLD D1 DEG_N {twopi*fq*coil_l/(coil_q*q_coil/20)}
+CPP DEG_P VSS {coil_pad}
+CPN DEG_N VSS {coil_pad}
 .ends board_coil
 
 * next IF stage input

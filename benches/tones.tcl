@@ -33,6 +33,20 @@ if {![file isdirectory $dir]} {
     fail "run folder $dir does not exist"
 }
 
+# Take the tone power that the deck recorded, which an explicit -power_dbm must agree with
+set tone_file [file join $dir tone_dbm.txt]
+if {[file exists $tone_file]} {
+    set recorded [string trim [read_run_file $dir tone_dbm.txt]]
+    if {![is_number $recorded] || ![finite $recorded]} {
+        fail "$tone_file: '$recorded' is not a tone power in dBm"
+    }
+    if {"-power_dbm" in $argv && abs($recorded - $power_dbm) > 0.01} {
+        fail "-power_dbm $power_dbm disagrees with the deck's $recorded dBm in $tone_file"
+    }
+    set power_dbm $recorded
+}
+puts "tone power $power_dbm dBm"
+
 # Read one waveform and keep the window
 proc read_window {path} {
     global window_start window_length min_samples step_tolerance

@@ -10,11 +10,15 @@ Iref vdd iref 50u
 Vrange range 0 {vdd}
 Vaux aux_en 0 {vdd}
 
-* RF source: two tones of -26 dBm, 15.85 mV EMF per side, antiphase halves of 25 ohm
-V1p s1p 0 sin(0 15.85m 865e6)
-V2p src_p s1p sin(0 15.85m 875e6)
-V1n s1n 0 sin(0 -15.85m 865e6)
-V2n src_n s1n sin(0 -15.85m 875e6)
+* RF source: two tones of tone_dbm each, antiphase halves of 25 ohm
+* A tone of P watts has a differential EMF of sqrt(8 x 50 x P) peak, 15.85 mV a side at -26 dBm.
+.param tone_dbm=-26
+.param emf={sqrt(400*pwr(10, (tone_dbm-30)/10))/2}
+.csparam tone_power={tone_dbm}
+V1p s1p 0 sin(0 {emf} 865e6)
+V2p src_p s1p sin(0 {emf} 875e6)
+V1n s1n 0 sin(0 {-emf} 865e6)
+V2n src_n s1n sin(0 {-emf} 875e6)
 Rsp src_p in_p 25
 Rsn src_n in_n 25
 Xmp in_p rf_p 0 board_match
@@ -34,6 +38,8 @@ Xifl if_p if_n 0 board_ifload
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear
 .control
 set num_threads=1
+* record the tone power for the post script
+echo "$&tone_power" > tone_dbm.txt
 save v(if_p) v(if_n) v(deg_p) v(deg_n) v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
 
 * output grid of 1/163 LO period
@@ -43,9 +49,7 @@ set step = 4.98777993915p
 
 * high range, aux on
 tran $step 240n 0 4p
-let vd = v(deg_p)
-let dmin = vecmin(v(deg_p))
-linearize v(if_p) v(if_n) v(deg_p) v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
+linearize v(if_p) v(if_n) v(deg_p) v(deg_n) v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
 let gate = (time ge 40n) * (time lt 239.9999n)
 let vif = v(if_p) - v(if_n)
 wrdata if_high_on.txt vif
@@ -54,10 +58,17 @@ let sum_min = vecmin(v(xdut.xcore.sum_n)*gate + 10*(1-gate))
 if sum_low < sum_min
   let sum_min = sum_low
 end
+
+* margin of each main device's drain over its own source, sample by sample
+* DEG carries the RF at tens of mV, so its mean would hide the worst instant.
+let margin_p = vecmin((v(xdut.xcore.sum_p) - v(deg_p))*gate + 10*(1-gate))
+let sum_margin = vecmin((v(xdut.xcore.sum_n) - v(deg_n))*gate + 10*(1-gate))
+if margin_p < sum_margin
+  let sum_margin = margin_p
+end
 let deg = mean(v(deg_p)*gate)/mean(gate)
 let cm_high = mean((v(if_p)+v(if_n))*gate)/mean(gate)/2
 let drop_high = vddc - cm_high
-let sum_margin = sum_min - deg
 echo "sum_min_v = $&sum_min"
 echo "deg_v = $&deg"
 echo "sum_margin_v = $&sum_margin"

@@ -26,10 +26,11 @@ XMP0 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=10
 * main gate bias
 * 50 uA, same as the diode
 XMP1 GD PG VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-* 5/0.5 over 5.9 kohm puts DEG near 0.34 V: the resistor rises at ss_cold while
-* the diode's V_GS falls, so DEG holds over the corners
-XMG GD GD GS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRG GS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=24
+* The replica sets DEG from what the main tails need. 2.64 kohm is 40 times the tail's 66 ohm,
+* so its drop follows the tail resistor's, and the narrow 1/0.3 diode's overdrive exceeds the main
+* pair's by about the tail's saturation voltage plus 80 mV, which it follows over process and temperature.
+XMG GD GD GS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRG GS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.6
 * 2 kohm and 1.6 pF filter VGM. A slower filter lets the bias settle into the
 * two-tone window and lifts the floor at the IM3 bins.
 XRFG GD VGM VSS sky130_fd_pr__res_high_po w=0.35 l=1.0
@@ -54,4 +55,9 @@ XMA AS VTA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20
 * 1/0.15 discharges the 1.6 pF bypass in a few ns
 XMNS VTA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA VTA VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* clamp the reference pin
+* Off in operation, with IREF near 0.9 V. Without it the operating point can settle with XMC1
+* off and IREF far above VDD, which an ideal reference source allows and ngspice found at ff_hot.
+XMCL VDD VDD IREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mauve_bias

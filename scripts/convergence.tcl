@@ -14,9 +14,9 @@ proc variant {name text} {
     close $channel
 }
 variant base $deck
-variant quiet [string map {15.85m 5.012m} $deck]
+variant quiet [string map {".param tone_dbm=-26" ".param tone_dbm=-36"} $deck]
 set fine [string map {"tran $step 240n 0 4p" "tran $step 240n 0 2p" "reltol=1e-5" "reltol=1e-6"} $deck]
-if {$fine eq $deck || [string map {15.85m x} $deck] eq $deck} {
+if {$fine eq $deck || [string map {".param tone_dbm=-26" x} $deck] eq $deck} {
     say "error: the two-tone deck no longer has the lines that the variants change"
     exit 1
 }

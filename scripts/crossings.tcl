@@ -6,9 +6,8 @@ set benches {twotone noise lo_buffer bias main_phase power stability}
 set parallel 3
 
 # Crossing corners, name then process, supply, temperature, res and cap
+# The passives' crossings, cross_ss and cross_ff, are locked corners of the sign-off itself.
 set crossings {
-    cross_ss ss 1.7 -40 low low
-    cross_ff ff 1.7 85 high high
     cross_sf sf 1.8 27 {} {}
     cross_fs fs 1.8 27 {} {}
 }

@@ -106,8 +106,11 @@ proc table {bench corner text} {
     return 0
 }
 
+# Draw and extract the core first, because the two-tone run simulates its extraction
 proc main {} {
     require_tools
+    layout
+    extract
     lassign [capture signoff sim $::config twotone --corner tt --samples 0] status text
     if {$status || ![table twotone tt $text]} {
         say "error: the two-tone run printed no figures"
@@ -269,8 +272,9 @@ switch -- [lindex $argv 0] {
     test { test }
     convergence { build; source [file join $root scripts convergence.tcl] }
     crossings { build; source [file join $root scripts crossings.tcl] }
+    board-sweep { build; source [file join $root scripts board_sweep.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence|crossings|layout|extract|layout-png|model|records|records-gather|plots"
+        say "usage: flow.tcl build|main|test|convergence|crossings|board-sweep|layout|extract|layout-png|model|records|records-gather|plots"
         exit 2
     }
 }

@@ -122,6 +122,13 @@ proc levels_with {args} {
     return $levels
 }
 
+# Write a whole file
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Replace one line of a file
 proc edit_line {path number text} {
     set channel [open $path r]
@@ -175,6 +182,33 @@ case "tones: -power_dbm -20 moves the gains and IIP3 by 6 dB" {
         gain_high_db 5.0 gain_low_db -1.0 range_step_db 6.0 gain_loss_db 1.2
         im3_reduction_db 13.0 iip3_low_dbm 8.0 floor_margin_db 25.0
     }
+}
+
+case "tones: a recorded tone power of -36 dBm moves the gains and IIP3 by -10 dB" {
+    set dir [reference_dir]
+    write_text [file join $dir tone_dbm.txt] "-36\n"
+    expect_figures [run_script $script -dir $dir] {
+        gain_high_db 21.0 gain_low_db 15.0 range_step_db 6.0 gain_loss_db 1.2
+        im3_reduction_db 13.0 iip3_low_dbm -8.0 floor_margin_db 25.0
+    }
+}
+
+case "tones: a recorded tone power that -power_dbm agrees with" {
+    set dir [reference_dir]
+    write_text [file join $dir tone_dbm.txt] "-20\n"
+    expect_figures [run_script $script -dir $dir -power_dbm -20] {gain_high_db 5.0 iip3_low_dbm 8.0}
+}
+
+case "tones: -power_dbm against a different recorded tone power fails" {
+    set dir [reference_dir]
+    write_text [file join $dir tone_dbm.txt] "-36\n"
+    expect_failure [run_script $script -dir $dir -power_dbm -26] {disagrees}
+}
+
+case "tones: garbled recorded tone power fails" {
+    set dir [reference_dir]
+    write_text [file join $dir tone_dbm.txt] "-3x6\n"
+    expect_failure [run_script $script -dir $dir] {tone_dbm\.txt}
 }
 
 case "tones: SIGNOFF_DIR names the run folder" {
