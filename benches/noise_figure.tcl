@@ -212,6 +212,7 @@ set contribution_groups {
     "quad loads" {xdut.xcore.xq.xrl?}
     "low-range shunt" {xdut.xcore.xq.xsw xdut.xcore.xq.xrs? xdut.xcore.xq.xrb?}
     "range inverter" {xdut.xcore.xq.xi?}
+    "IF common-mode loop" {xdut.xcore.xq.xn? xdut.xcore.xq.xrn? xdut.xcore.xq.xrc* xdut.xcore.xq.xrr? xdut.xcore.xq.xrta xdut.xcore.xq.xa? xdut.xcore.xq.xp?}
     "core, extracted" {xdut.xcore.*}
     "board load resistor" {xifl.*}
     "local oscillator buffer and source" {rlop rlon xdut.xlo.*}
