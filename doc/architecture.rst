@@ -165,8 +165,11 @@ explicit paint. The main pair is an ABBA row with end dummies, the tails and
 tail resistors are interdigitated, the lattice sits on the axis at the
 auxiliary gates with a VSS shield between GA_P and GA_N, the quad is a
 common-centroid row of 24 fingers, and the shunt MIMs are two 2 x 2 arrays
-mirrored about the axis. A metal5 trunk on the axis ties the guard rings to
-VSS. The benches simulate Magic's extraction with each transistor's fingers
+mirrored about the axis. In the IF common-mode loop the two sinks and their
+resistors are mirrored beside the quad, the error amplifier's NMOS and PMOS
+pairs are ABBA rows with end dummies, and the twelve divider units form one
+row with XRCP and XRCN on either side of the axis. A metal5 trunk on the axis
+ties the guard rings to VSS. The benches simulate Magic's extraction with each transistor's fingers
 merged back into nf (scripts/merge_fingers.tcl), which keeps every wire
 capacitance and runs as fast as the schematic. A netlist with a transistor per
 finger took about five times as long.

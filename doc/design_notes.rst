@@ -92,9 +92,9 @@ The drawn core
 
 layout/mauve_core.tcl draws the core in batch Magic from the kit's generators
 (``make layout``), and signoff/mauve_core.toml passes DRC in both decks and LVS.
-The core is 28,488 um2 by the LVS check's area figure. ``make extract`` runs
-``signoff extract`` and merges the fingers, which turns 159 extracted fingers
-into 15 transistors, drops 19 shorted dummies, and keeps every wire capacitor.
+The core is 29,643 um2 by the LVS check's area figure. ``make extract`` runs
+``signoff extract`` and merges the fingers, which turns 183 extracted fingers
+into 21 transistors, drops 29 shorted dummies, and keeps every wire capacitor.
 The power bench at tt took 107 s with a transistor per finger, 27 s merged and
 22 s on the schematic, and its figures agree within 0.03% between the two
 extractions. twotone at tt takes 5.2 min merged, the same as the schematic.

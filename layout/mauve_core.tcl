@@ -21,13 +21,20 @@ set size {
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}
     switch      {w 36 l 0.15 nf 6}
-    load_r      {w 5.73 l 3.73}
+    load_r      {w 5.73 l 3.2}
     shunt_r     {w 5.73 l 1.6}
     shunt_mim   {w 27.5}
     shunt_sw    {w 40 l 0.15 nf 4}
     shunt_bias  {w 0.35 l 20.2}
     inv_n       {w 1 l 0.15}
     inv_p       {w 2 l 0.15}
+    sink        {w 30 l 0.5 nf 2}
+    sink_r      {w 1.41 l 3.2}
+    sense_r     {w 0.35 l 10}
+    amp_pair    {w 20 l 2 nf 2}
+    amp_load    {w 40 l 2 nf 4}
+    amp_tail_r  {w 0.35 l 6}
+    comp_mim    {w 20}
 }
 
 proc size {part key} {
@@ -132,19 +139,20 @@ proc extent {type parameters} {
     list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 
-# Guard ring of substrate taps on a centre line, in local interconnect and metal1
-proc guard_ring {x1 y1 x2 y2} {
+# Guard ring of substrate or well taps on a centre line, in local interconnect and metal1
+proc guard_ring {x1 y1 x2 y2 {well 0}} {
+    lassign [expr {$well ? "nsd nsc" : "psd psc"}] tap contact
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect $tap [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect psc [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect $contact [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
         rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
         rect mcon [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
     }
     foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect $tap [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect psc [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect $contact [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
         rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
         rect mcon [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
     }
@@ -184,10 +192,13 @@ proc quad_order {names count} {
 # Each finger is {gate drain source} or "dummy". Drains are strapped in the half of the
 # finger away from the gate contact and sources in the half next to it, each net on its
 # own metal3 band. Gates go to metal3 bands beyond the ring ("bands") or to metal1 bars
-# over runs of one net ("bars"). A drain or source on VSS goes straight to the ring.
+# over runs of one net ("bars"). A drain or source on the ring's net goes straight to the ring,
+# which is VSS for NMOS and VDD, in its own n-well, for PMOS.
 proc mos_row {type w l fingers x0 y0 args} {
     set options [dict merge {gate bottom mode bands gate_band 0.8 extra 0 space 0.28} $args]
     dict with options {}
+    set well [string match *pfet* $type]
+    set rail [expr {$well ? "VDD" : "VSS"}]
     set top [expr {$gate eq "top"}]
     set params [list w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
     lassign [extent $type $params] cell_w cell_h
@@ -201,15 +212,12 @@ proc mos_row {type w l fingers x0 y0 args} {
     set diff_bottom [expr {$top ? $y0 + 0.6 : $y0 + $ring_gate}]
     set fingers_info {}
     set index 0
+    # A PMOS cell's n-well reaches 0.18 um further past the diffusion than its implant
+    set margin [expr {$well ? 0.31 : 0.13}]
     foreach finger $fingers {
-        set bbox [device $type $params $x [expr {$top ? $diff_bottom - 0.13 : $diff_bottom - ($cell_h - 0.13 - $w)}]]
+        set bbox [device $type $params $x [expr {$top ? $diff_bottom - $margin : $diff_bottom - ($cell_h - $margin - $w)}]]
         lassign $bbox bx1 by1 bx2 by2
         set xc [expr {($bx1 + $bx2) / 2.0}]
-        if {$top} {
-            set yb [expr {$by1 + 0.13}]
-        } else {
-            set yb [expr {$by2 - 0.13 - $w}]
-        }
         lappend fingers_info [list $xc $finger]
         set x [expr {$x + $pitch}]
     }
@@ -229,7 +237,10 @@ proc mos_row {type w l fingers x0 y0 args} {
         set ring_y2 [expr {$yt + 0.6}]
         set gate_edge $yb
     }
-    guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $well
+    if {$well} {
+        rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+    }
 
     # Regions for the drain and source straps
     if {$top} {
@@ -256,8 +267,8 @@ proc mos_row {type w l fingers x0 y0 args} {
         set finger [lindex $item 1]
         if {$finger eq "dummy"} continue
         lassign $finger g d s
-        if {$d ne "VSS" && $d ni $drain_nets} { lappend drain_nets $d }
-        if {$s ne "VSS" && $s ni $source_nets} { lappend source_nets $s }
+        if {$d ne $rail && $d ni $drain_nets} { lappend drain_nets $d }
+        if {$s ne $rail && $s ni $source_nets} { lappend source_nets $s }
         if {$g ni $gate_nets} { lappend gate_nets $g }
     }
 
@@ -310,7 +321,7 @@ proc mos_row {type w l fingers x0 y0 args} {
         lassign $finger g d s
         foreach {net stripe region} [list $d $dx $drain_region $s $sx $source_region] {
             lassign $region r1 r2
-            if {$net eq "VSS"} {
+            if {$net eq $rail} {
                 rect metal1 [expr {$stripe - 0.115}] $stripe_far [expr {$stripe + 0.115}] $ring_far
                 continue
             }
@@ -365,7 +376,7 @@ proc res_pad_center {bbox end} {
 
 proc res_params {part} {
     set w [size $part w]
-    set name [expr {$w < 1 ? "0p35" : "5p73"}]
+    set name [string map {. p} [format %.2f $w]]
     list sky130_fd_pr__res_high_po_$name [list w $w l [size $part l] guard 0]
 }
 
@@ -993,13 +1004,231 @@ set py [expr {($p2 + $p4) / 2.0 - 0.8}]
 via via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
 rect metal2 [expr {$px - 0.2}] $rail_y1 [expr {$px + 0.2}] $py
 
+# IF common-mode loop
+# The sinks sit beside the quad under the VDD rail, mirrored about the axis. The divider row,
+# the error amplifier and its tail resistor fill a band between the rail and the shunt arrays,
+# the PMOS load sits under the rail on the left, and the compensation MIM above the left array.
+set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+set vss_y [expr {$n4 - 0.55}]
+set ctl_x 20.4
+
+# Sinks with end dummies, gates at the top
+set sink_fw [finger_w sink]
+set sink_l [size sink l]
+set sink_w [row_width $nfet $sink_fw $sink_l 4]
+set sink_x 25.5
+set sink_y [expr {$rail_y1 - 0.95 - 1.8 - $sink_fw}]
+lassign [res_params sink_r] sink_type sink_p
+lassign [extent $sink_type $sink_p] sr_w sr_h
+foreach net {P N} side {-1 1} {
+    set x0 [expr {$side < 0 ? -$sink_x - $sink_w : $sink_x}]
+    set finger [list CTL IF_$net SN$net]
+    set row [mos_row $nfet $sink_fw $sink_l [list dummy $finger $finger dummy] $x0 $sink_y gate top mode bars]
+    set sink($net) $row
+    lassign [dict get $row ring] r1 r2 r3 r4
+    lassign [dict get $row band_x] b1 b2
+
+    # Drain up to the IF line on metal4
+    lassign [dict get $row bands IF_$net] d1 d2
+    rect metal4 [expr {$b1 + 0.1}] [expr {$d2 - 1.9}] [expr {$b2 - 0.1}] $if_y
+    via via3 [expr {$b1 + 0.2}] [expr {$d2 - 1.6}] [expr {$b2 - 0.2}] [expr {$d2 - 0.2}]
+
+    # Degeneration resistor outboard, source at the bottom and VSS at the top to the ring
+    lassign [dict get $row bands SN$net] s1 s2
+    set rx [expr {$side * ($sink_x + $sink_w + 1.7)}]
+    set bbox [device $sink_type $sink_p [expr {$rx - $sr_w / 2.0}] [expr {$s1 + 0.3}]]
+    lassign [res_pad_center $bbox bottom] px py
+    stack $px $py metal1 metal3 0.6
+    set band_end [expr {$side < 0 ? $b1 : $b2}]
+    rect metal3 $px [expr {$py - 0.3}] $band_end [expr {$py + 0.3}]
+    lassign [res_pad_center $bbox top] px py
+    set ring_edge [expr {$side < 0 ? $r1 : $r3}]
+    rect metal1 $px [expr {$py - 0.3}] $ring_edge [expr {$py + 0.3}]
+
+    # Gate bar out on metal2 toward the axis, where CTL comes down on metal3
+    lassign [lindex [dict get $row bars] 0] gate_net bar_x1 bar_y1 bar_x2 bar_y2
+    set gx [expr {$side < 0 ? $bar_x2 - 0.16 : $bar_x1 + 0.16}]
+    set via_y [expr {$bar_y2 + 0.37}]
+    rect metal1 [expr {$gx - 0.16}] $bar_y1 [expr {$gx + 0.16}] [expr {$via_y + 0.16}]
+    via via1 [expr {$gx - 0.13}] [expr {$via_y - 0.13}] [expr {$gx + 0.13}] [expr {$via_y + 0.13}]
+    wire metal2 0.4 $gx $via_y [expr {$side * $ctl_x}] $via_y
+    via via2 [expr {$side * $ctl_x - 0.2}] [expr {$via_y - 0.2}] [expr {$side * $ctl_x + 0.2}] [expr {$via_y + 0.2}]
+    set sink_gate_y($net) $via_y
+
+    # Ring to the VSS line on metal5, over the end dummy
+    set tx [expr {$side < 0 ? $r1 + 1.14 : $r3 - 1.14}]
+    rect metal1 [expr {$tx - 0.5}] [expr {$r4 - 0.4}] [expr {$tx + 0.5}] $r4
+    stack $tx $r4 metal1 metal5 0.5
+    rect metal5 [expr {$tx - 0.8}] $r4 [expr {$tx + 0.8}] $vss_y
+    set sink_tap($net) $tx
+}
+
+# Divider row above the rail, sense units at the axis and reference units to the left
+# RCP and RCN straddle the axis, so the row reaches twelve slots left and two right.
+lassign [res_params sense_r] div_type div_p
+lassign [extent $div_type $div_p] div_w div_h
+set div_pitch 2.4
+set div_y [expr {$rail_y2 + 1.4}]
+set div_order {dummy RR7 RR6 RR5 RR4 RR3 RR2 RR1 RCB3 RCB2 RCB1 RCP RCN dummy}
+set div {}
+foreach name $div_order {
+    set xc [expr {([llength $div] - 11.5) * $div_pitch}]
+    lappend div [device $div_type $div_p [expr {$xc - $div_w / 2.0}] $div_y]
+}
+proc div_pad {index end} {
+    res_pad_center [lindex $::div $index] $end
+}
+
+# Chains joined pad to pad on metal1
+foreach {end first last} {bottom 1 2  bottom 3 4  bottom 5 6  bottom 9 10
+                          top 0 1  top 2 3  top 4 5  top 6 7  top 8 9  top 10 12} {
+    lassign [div_pad $first $end] x1 py
+    lassign [div_pad $last $end] x2
+    rect metal1 $x1 [expr {$py - 0.3}] $x2 [expr {$py + 0.3}]
+}
+
+# Dummies shorted on metal2
+foreach index {0 13} {
+    lassign [div_pad $index bottom] px p1
+    lassign [div_pad $index top] px p2
+    foreach py [list $p1 $p2] {
+        via via1 [expr {$px - 0.13}] [expr {$py - 0.5}] [expr {$px + 0.13}] [expr {$py + 0.5}]
+    }
+    rect metal2 [expr {$px - 0.2}] $p1 [expr {$px + 0.2}] $p2
+}
+
+# RR1 down to the VDD rail
+lassign [div_pad 7 bottom] px py
+via via1 [expr {$px - 0.13}] [expr {$py - 0.5}] [expr {$px + 0.13}] [expr {$py + 0.5}]
+rect metal2 [expr {$px - 0.2}] $rail_y1 [expr {$px + 0.2}] $py
+
+# RCB3 and the right dummy to the VSS line
+foreach index {8 13} {
+    lassign [div_pad $index bottom] px py
+    set sy [expr {$py + 0.45}]
+    stack $px $sy metal1 metal5 0.5
+    rect metal5 [expr {$px - 0.8}] $sy [expr {$px + 0.8}] $vss_y
+}
+
+# IF bars up to RCP and RCN on metal3
+foreach net {P N} index {11 12} {
+    lassign [div_pad $index bottom] px py
+    set bar_y [expr {$res_y + 1.0}]
+    stack $px $bar_y metal1 metal3 0.5
+    stack $px $py metal1 metal3 0.5
+    rect metal3 [expr {$px - 0.3}] $bar_y [expr {$px + 0.3}] $py
+}
+
+# Error amplifier pair left of the row, ABBA with end dummies, gates at the top
+set amp_fw [finger_w amp_pair]
+set fingers [abba_fingers amp_pair {REF CTL TA} {CMS D1 TA}]
+set width [row_width $lvt $amp_fw [size amp_pair l] [llength $fingers]]
+set amp_x2 [expr {[lindex [div_pad 0 top] 0] - 2.4}]
+set amp [mos_row $lvt $amp_fw [size amp_pair l] $fingers \
+    [expr {$amp_x2 - $width}] [expr {$rail_y2 + 1.2}] gate top]
+lassign [dict get $amp ring] amp_x1 amp_y1 amp_x2 amp_y2
+lassign [dict get $amp band_x] amp_bx1 amp_bx2
+
+# Gate bands out over the row, REF to RR3 and RR4, CMS to the sense units
+foreach net {REF CMS} index {4 11} {
+    lassign [dict get $amp gate_bands $net] g1 g2
+    set gy [expr {($g1 + $g2) / 2.0}]
+    lassign [div_pad $index top] px py
+    rect metal3 $amp_bx2 $g1 [expr {$px + 0.3}] $g2
+    via via2 [expr {$px - 0.2}] [expr {$gy - 0.2}] [expr {$px + 0.2}] [expr {$gy + 0.2}]
+    rect metal2 [expr {$px - 0.2}] [expr {min($gy, $py)}] [expr {$px + 0.2}] [expr {max($gy, $py)}]
+    via via1 [expr {$px - 0.13}] [expr {$py - 0.13}] [expr {$px + 0.13}] [expr {$py + 0.13}]
+}
+
+# Left dummy and RR7 to the pair's ring
+lassign [div_pad 0 bottom] px py
+rect metal1 $amp_x2 [expr {$py - 0.3}] $px [expr {$py + 0.3}]
+
+# Ring to the VSS line, beside the left sink's tap so that the two share one metal5 strap
+set tx $sink_tap(P)
+stack $tx $amp_y1 metal1 metal5 0.5
+rect metal5 [expr {$tx - 0.8}] $amp_y1 [expr {$tx + 0.8}] $vss_y
+rect metal5 [expr {$tx - 0.8}] [expr {$vss_y - 0.8}] -0.8 [expr {$vss_y + 0.8}]
+
+# Tail resistor left of the pair, TA at the top and VSS at the bottom
+lassign [res_params amp_tail_r] tail_type tail_p
+lassign [extent $tail_type $tail_p] ta_w ta_h
+lassign [dict get $amp bands TA] t1 t2
+set px [expr {$amp_x1 - 1.7}]
+set bbox [device $tail_type $tail_p [expr {$px - $ta_w / 2.0}] [expr {$t2 - 0.3 + 1.05 - $ta_h}]]
+lassign [res_pad_center $bbox top] px py
+stack $px $py metal1 metal3 0.5
+rect metal3 $px [expr {$py - 0.3}] $amp_bx1 [expr {$py + 0.3}]
+lassign [res_pad_center $bbox bottom] px py
+rect metal1 $px [expr {$py - 0.3}] $amp_x1 [expr {$py + 0.3}]
+
+# CTL across the row on metal3 and down to both sinks
+# It leaves the pair's drain band to the right and crosses over the resistor bodies.
+lassign [dict get $amp bands CTL] c1 c2
+set jog_x [expr {$amp_x2 + 0.9}]
+set cross_y [expr {$div_y + $div_h / 2.0}]
+rect metal3 $amp_bx2 $c1 [expr {$jog_x + 0.3}] $c2
+rect metal3 [expr {$jog_x - 0.3}] $c1 [expr {$jog_x + 0.3}] [expr {$cross_y + 0.3}]
+rect metal3 [expr {$jog_x - 0.3}] [expr {$cross_y - 0.3}] [expr {$ctl_x + 0.3}] [expr {$cross_y + 0.3}]
+foreach net {P N} side {-1 1} {
+    set x [expr {$side * $ctl_x}]
+    rect metal3 [expr {$x - 0.3}] $sink_gate_y($net) [expr {$x + 0.3}] $cross_y
+}
+
+# CTL out to the left edge as well, for the compensation MIM above the shunt arrays
+set ctl_edge [expr {$core_x1 + 2.5}]
+set ctl_y [expr {($c1 + $c2) / 2.0}]
+rect metal3 $ctl_edge [expr {$ctl_y - 0.3}] $amp_bx1 [expr {$ctl_y + 0.3}]
+via via3 [expr {$ctl_edge - 0.3}] [expr {$ctl_y - 0.3}] [expr {$ctl_edge + 0.3}] [expr {$ctl_y + 0.3}]
+
+# PMOS load under the rail at the left edge, ABBA with end dummies, D1 on one gate bar
+set load_fw [finger_w amp_load]
+set fingers [abba_fingers amp_load {D1 D1 VDD} {D1 CTL VDD}]
+set load_y [expr {($rail_y1 + $rail_y2) / 2.0 - 1.8 - $load_fw}]
+set pmos [mos_row $pfet_lvt $load_fw [size amp_load l] $fingers [expr {$core_x1 + 0.62}] $load_y mode bars]
+lassign [dict get $pmos ring] pm_x1 pm_y1 pm_x2 pm_y2
+lassign [dict get $pmos band_x] pm_bx1 pm_bx2
+
+# Ring's top bar into the rail
+foreach x [list [expr {$pm_x1 + 1.0}] [expr {($pm_x1 + $pm_x2) / 2.0}] [expr {$pm_x2 - 1.0}]] {
+    via via1 [expr {$x - 0.13}] [expr {$pm_y2 - 0.13}] [expr {$x + 0.13}] [expr {$pm_y2 + 0.13}]
+}
+
+# Gate bar out to the right and up to the D1 band
+lassign [lindex [dict get $pmos bars] 0] net bar_x1 bar_y1 bar_x2 bar_y2
+set via_y [expr {$bar_y1 - 0.37}]
+set lx [expr {$pm_x2 + 0.8}]
+lassign [dict get $pmos bands D1] d1 d2
+rect metal1 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.16}] $bar_x2 $bar_y2
+via via1 [expr {$bar_x2 - 0.29}] [expr {$via_y - 0.13}] [expr {$bar_x2 - 0.03}] [expr {$via_y + 0.13}]
+rect metal2 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.2}] [expr {$lx + 0.2}] [expr {$via_y + 0.2}]
+via via2 [expr {$lx - 0.2}] [expr {$via_y - 0.2}] [expr {$lx + 0.2}] [expr {$via_y + 0.2}]
+rect metal3 [expr {$lx - 0.3}] [expr {$via_y - 0.2}] [expr {$lx + 0.3}] $d2
+rect metal3 $pm_bx2 $d1 [expr {$lx + 0.3}] $d2
+
+# Drains up to the pair on metal4
+foreach net {D1 CTL} x [list [expr {$amp_bx1 + 2.5}] [expr {$amp_bx1 + 5.5}]] {
+    lassign [dict get $pmos bands $net] l1 l2
+    lassign [dict get $amp bands $net] a1 a2
+    rect metal4 [expr {$x - 0.3}] $l1 [expr {$x + 0.3}] $a2
+    via via3 [expr {$x - 0.3}] [expr {$l1 + 0.05}] [expr {$x + 0.3}] [expr {$l2 - 0.05}]
+    via via3 [expr {$x - 0.3}] [expr {$a1 + 0.05}] [expr {$x + 0.3}] [expr {$a2 - 0.05}]
+}
+
+# Right sink's tap on the inverter's VSS line
+rect metal5 0.8 [expr {$vss_y - 0.8}] [expr {$sink_tap(N) + 0.8}] [expr {$vss_y + 0.8}]
+
+# Top of the loop, where the shunt arrays start
+select top cell
+set loop_top [expr {[lindex [box values] 3] / 200.0}]
+
 # Shunt MIMs, one 2 x 2 array a side, mirrored about the axis
 # Stub offsets from the unflipped array's left edge: top plates and bottom-plate strips
 set array_p [list w [size shunt_mim w] l [size shunt_mim w] nx 2 ny 2]
 lassign [extent sky130_fd_pr__cap_mim_m3_1 $array_p] array_w array_h
 set top_stubs {{13.69 14.21} {44.25 44.77}}
 set bottom_stubs {{28.84 29.36} {59.40 59.92}}
-set array_y [expr {$gate_y + 3.0}]
+set array_y [expr {max($gate_y + 3.0, $loop_top + 1.6)}]
 
 proc stub_x {bbox net stub} {
     lassign $bbox x1 y1 x2 y2
@@ -1096,6 +1325,20 @@ rect metal2 [expr {$bar_x2 - 0.32}] [expr {$via_y - 0.2}] $range_x [expr {$via_y
 stack $range_x $via_y metal2 metal4 0.5
 rect metal4 [expr {$range_b_x - 0.4}] [expr {$dy1 - 0.4}] [expr {$range_x + 0.4}] [expr {$dy1 + 0.4}]
 rect metal4 [expr {$range_x - 0.4}] $dy1 [expr {$range_x + 0.4}] $via_y
+
+# Compensation MIM above the left shunt array, top plate on CTL and bottom plate to the trunk
+# Below the arrays, the LO band and the RF bias wires leave 0.2 um too little for capm.11.
+set cc_p [mim_params comp_mim]
+lassign [extent sky130_fd_pr__cap_mim_m3_1 $cc_p] cc_w cc_h
+set cc [device sky130_fd_pr__cap_mim_m3_1 $cc_p [expr {[lindex $shunt(P) 0] + 2.0}] [expr {$array_top + 2.0}]]
+lassign $cc m1 m2 m3 m4
+set cc_y [expr {($m2 + $m4) / 2.0}]
+rect metal4 [expr {$ctl_edge - 0.3}] $ctl_y [expr {$ctl_edge + 0.3}] [expr {$cc_y + 0.3}]
+rect metal4 [expr {$ctl_edge - 0.3}] [expr {$cc_y - 0.3}] [expr {$m1 + 2.0}] [expr {$cc_y + 0.3}]
+lassign [mim_bottom $cc] s1 s2 s3 s4
+set sx [expr {($s1 + $s3) / 2.0}]
+stack $sx $cc_y metal4 metal5 0.5
+rect metal5 $sx [expr {$cc_y - 0.8}] -0.8 [expr {$cc_y + 0.8}]
 
 # VSS trunk on metal5 up the axis
 # The tail, main-pair, auxiliary-tail and switch rings are tapped on their edges at the axis, so
