@@ -25,8 +25,10 @@ Xmp in_p rf_p 0 board_match
 Xmn in_n rf_n 0 board_match
 
 * LO: 1230 MHz, 50 ps 10-90% edges, 50 ohm each
+* lo_skew delays LO_N for the datasheet's skew tolerance.
+.param lo_skew=0
 Vlop lsp 0 pulse(0 {vdd} 0 {lo_ramp} {lo_ramp} {lo_width} {lo_period})
-Vlon lsn 0 pulse({vdd} 0 0 {lo_ramp} {lo_ramp} {lo_width} {lo_period})
+Vlon lsn 0 pulse({vdd} 0 {lo_skew} {lo_ramp} {lo_ramp} {lo_width} {lo_period})
 Rlop lsp lo_p 50
 Rlon lsn lo_n 50
 

@@ -43,7 +43,7 @@ RF_P, RF_N    in      VGM, set inside             RF input, AC-coupled through t
 LO_P, LO_N    in      0 to VDD                    LO, 1230 MHz, 50% duty
 IF_P, IF_N    out     VDD - 0.53 to 0.66 V        IF output, 345 to 375 MHz, the same level
                                                   in both ranges, auxiliary path on
-DEG_P, DEG_N  inout   0.32 to 0.35 V              main sources, to the external coil
+DEG_P, DEG_N  inout   0.30 to 0.39 V              main sources, to the external coil
 IREF          in      50 uA into the pin          bias reference
 RANGE         in      CMOS                        1 selects the high range
 AUX_EN        in      CMOS                        1 enables the auxiliary path
@@ -60,28 +60,43 @@ mauve_gm_main    NMOS pair 160/0.15 behind 45 ohm gate stoppers, 1 pF           
                  gate-source MIM, 20 kohm gate bias from VGM, split tails
                  400/0.5 over 66 ohm poly, common-mode damping at the gates
                  (1 pF MIMs to a midpoint, 99 ohm to VSS)
-mauve_phase      lattice: 7 kohm res_high_po series arms, 16 fF MIM cross       lag about 87 deg,
-                 arms, aux gate DC through the series arms                      input load > 2 kohm
-mauve_gm_aux     NMOS pair 14/0.15, R_A 100 ohm between the sources, split      70 uA per side
+mauve_phase      lattice: 3.5 kohm res_high_po series arms, 3.8 um MIM cross    lag set on the
+                 arms, aux gate DC through the series arms                      extracted core
+mauve_gm_aux     NMOS pair 8/0.15, R_A 100 ohm between the sources, split       20 uA per side
                  tails 10/2 gated by VTA, drains crossed onto SUM
-mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 285 ohm res_high_po       load drop about
-                 loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      0.6 V
-                 40/0.15 NMOS switch at VSS, RANGE inverter
+mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 255 ohm res_high_po       load drop VDD/3
+                 loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      or the loads' own
+                 40/0.15 NMOS switch at VSS, RANGE inverter, IF common-mode     drop, whichever is
+                 loop (sinks 30/0.5 from the IF pins, lvt error amplifier)      larger
 mauve_lo_buffer  two inverters per phase, last stage 54/18 for a crossing       1.0 mA, edges under
                  near 1.4 V                                                     40 ps at ss_cold
-mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    0.22 mA
-                 the VGM stack and the aux tail replica, AUX_EN inverter
+mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    0.2 mA
+                 the VGM replica (1/0.3 over 40 times the tail resistor) and
+                 the aux tail replica, AUX_EN inverter, IREF clamp
 ===============  =============================================================  ====================
 
 The auxiliary current is set from the IM3 balance, not from a share of the main
-current. The main path's IM3 at the summing nodes is about 0.55 uA per side
-pair at -26 dBm per tone. A 14/0.15 pair at 70 uA per side with 100 ohm between
-its sources matches it with a fundamental ratio r of about 0.05. Its gate
-capacitance is the largest load on the lattice, so a smaller pair keeps more of
-the lattice's gain, and the lattice arms can be higher for less noise. A pair at 0.3
-to 0.4 mA per side with 1 kohm between its sources made about 20 times too
-little IM3, and without degeneration and with its input attenuated it would
-lose about 2.2 dB of gain, over the 1.5 dB that the specification allows.
+current. An 8/0.15 pair at 20 uA per side sits near weak inversion, where its
+IM3 per unit fundamental is largest, so the fundamental ratio r stays near
+0.035 and the gain loss near 0.3 dB. Its gate capacitance is the largest load
+on the lattice, and the lattice's gain moves with RC in proportion to that
+load, so the pair is small and the lattice runs at half the first cut's
+impedance. A pair at 0.3 to 0.4 mA per side with 1 kohm between its sources
+made about 20 times too little IM3.
+
+DEG follows what the main tails need. VGM is the top of a replica: a 1/0.3
+diode at 50 uA over 40 times the tail resistor, so the resistor's drop follows
+the tail resistor's and the diode's overdrive, about the tail's saturation
+voltage plus 80 mV above the main pair's, follows process and temperature.
+The tails keep 80 to 91 mV over V_dsat at the five corners.
+
+The IF common mode is held by a loop in the quad. The 255 ohm loads alone drop
+at most 0.63 V where the resistors are high. Where they are lower, two sinks
+(30/0.5 over 1.1 kohm) draw extra current from the IF pins until 6/7 of the IF
+common mode equals 4/7 of VDD, so the drop is VDD/3, a ratio of like resistors
+that does not follow the sheet resistance. The loop crosses over near 10 MHz,
+far below the IF, and the sinks are off where the loads' own drop exceeds
+VDD/3.
 
 The low-range shunt is coupled to IF_P and IF_N through 6 pF capacitors, so it
 carries no DC and the IF common mode is the same in both ranges. Its NMOS switch
@@ -111,17 +126,22 @@ SSB NF, 85 C         about 12.5 dB at tt, 13.4 dB with     14 dB at every corner
                      ss_cold's process and supply          0.5 dB kept for margin
 ===================  ====================================  ==============================
 
-Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.32 to 0.35 V, set by the
-bias's replica stack over a 66 ohm tail resistor. SUM must stay at least 0.15 V
+Headroom is set at ss_cold (1.7 V, -40 C). DEG sits at 0.30 to 0.39 V over the
+five corners, set by the bias's replica of the tails' need. SUM must stay at least 0.15 V
 above DEG during LO edges, which the 36/0.15 lvt switches and an LO crossing
-near 1.4 V provide with about 0.1 V to spare. The IF common mode sits about
-0.6 V below VDD, and the load drop's window of 0.53 to 0.66 V is as wide as the
-poly resistors' corner spread, so the loads are centred on it.
+near 1.4 V provide, taken sample by sample against each main device's own
+source. The IF common mode sits VDD/3 below VDD, or lower where the loads'
+own drop is larger.
 
 Cancellation must track over corners without trimming. The residual IM3 is
 abs(1 - a e^(j e)), where a is the amplitude ratio of the two IM3 products and
-e their phase error. The design aims at a residual of at most 0.18 at typical
-(15 dB) and 0.35 at every corner (9 dB).
+e their phase error. The budget is a residual of at most 0.18 at typical with
+the nominal board, 0.25 over the five corners and 0.4 over the board's stated
+tolerance, the last two combined in quadrature (0.47, 6.5 dB). The lattice's
+lag is an RC all-pass near 90 deg, which turns about 1 rad for each unit of
+ln(RC), and R and C move together by -27% to +31% between the passive corners,
+so the corners' phase term is the lattice's own. The design notes give the
+terms as measured.
 
 Benches
 -------
@@ -131,9 +151,13 @@ the board parts. twotone runs four transients (both ranges, auxiliary path on
 and off) and a floor run with the 865 MHz tone alone, and benches/tones.tcl
 prints the figures. noise runs .noise and .ac with the LO frozen, and
 benches/noise_figure.tcl refers each band to the IF. power, stability, p1db,
-main_phase, lo_buffer and bias complete the set. CI runs signoff/mauve.toml at
-tt, ss_cold and ff_hot, with 8 mismatch samples of twotone at tt, on the
-extracted core, and signoff/mauve_core.toml (kind analog) for the core's DRC,
+main_phase, lo_buffer, bias, if_cm_loop and if_cm_startup complete the set.
+twotone takes the tone power (tone_dbm) and the board's coil (coil_l, coil_q,
+coil_pad) as parameters, so rows hold it with tones of -36 dBm and at the
+board spread's two worst boards. CI runs signoff/mauve.toml at five corners,
+tt, ss_cold, ff_hot, cross_ss (ss, 1.7 V, -40 C, res and cap low) and cross_ff
+(ff, 1.7 V, 85 C, res and cap high), with 8 mismatch samples of twotone at tt,
+on the extracted core, and signoff/mauve_core.toml (kind analog) for the core's DRC,
 LVS, extraction and its one gain row.
 
 Input network and stability

@@ -81,11 +81,12 @@ The IF level window
 -------------------
 
 The load drop must lie within 0.53 to 0.66 V, a window of +-11% about its
-centre, while the poly loads move by about +14% at ss_cold and -12% at ff_hot
-with a current that IREF fixes. The loads (3.73 um, about 285 ohm) are
-centred on the window, which leaves 0.3 mV at each end: 0.6597 V at ss_cold
-and 0.5304 V at ff_hot (extracted). A current that tracks the poly would widen
-the margin, and the crossing corners miss the window (see Corner crossings).
+centre, while the poly loads move by about +14% and -15% between the resistor
+corners with a current that IREF fixes. The drawn core first centred 285 ohm
+loads on the window, which left 0.3 mV at ss_cold and at ff_hot and missed it
+at both passives crossings (0.495 and 0.704 V). The quad now holds the drop
+with a common-mode loop (see The operating range), and the twotone bench
+reads it with AUX_EN high (if_drop_low_v) and low (if_drop_off_v).
 
 The drawn core
 --------------
@@ -191,6 +192,174 @@ ss_cold the lag grows by 11 deg and the high range's e follows it. The high
 range balances at a lower a than the low range because part of its IM3 arises
 after the quad, where the IF swing is 6 dB larger, and the auxiliary path
 cannot cancel it.
+
+The operating range
+-------------------
+
+The drawn core met every row at tt, ss_cold and ff_hot, but its cancellation
+held only near its test point. The sign-off now runs five corners, the two
+added ones crossing the passives against the transistors at 1.7 V: cross_ss
+(ss, -40 C, res and cap low) and cross_ff (ff, 85 C, res and cap high). The
+changes below were made in this order, each on the extracted core unless a
+table says otherwise.
+
+DEG from the tails' need
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+DEG was an absolute poly drop (50 uA through 5.9 kohm under a 5/0.5 diode), so
+at cross_ss it fell to 0.25 V and left the main tails 34 mV above V_dsat. The
+replica now sets it from what the tails need: a 1/0.3 diode over 2.64 kohm,
+which is 40 times the tail resistor at 1/40 of its current. The resistor's drop
+follows the tail resistor's, and the narrow diode's overdrive exceeds the main
+pair's by about the tail's saturation voltage plus 80 mV. The diode was chosen
+from an operating-point sweep of eight geometries at the five corners (main
+transconductor and bias as schematic, SUM held at 0.75 V), which gives the
+tails' V_DS minus V_dsat:
+
+==========  =================  =================
+Corner      Before: DEG, margin  After: DEG, margin
+==========  =================  =================
+tt          0.330 V, 62 mV     0.358 V, 91 mV
+ss_cold     0.323 V, 68 mV     0.335 V, 81 mV
+ff_hot      0.324 V, 49 mV     0.363 V, 89 mV
+cross_ss    0.253 V, 34 mV     0.301 V, 84 mV
+cross_ff    0.394 V, 80 mV     0.393 V, 80 mV
+==========  =================  =================
+
+DEG rises 12 mV at ss_cold, where SUM's headroom is least. The replica has no
+loop, so it needs no start-up of its own beyond the bias's.
+
+The IF level
+~~~~~~~~~~~~
+
+With a current that IREF fixes, the load drop followed the poly: 0.495 V at
+cross_ss and 0.704 V at cross_ff against the 0.53 to 0.66 V window, and 0.512 V
+at ff_hot with AUX_EN low. A common-mode loop in the quad now holds the drop
+at VDD/3 without touching the transconductors' currents. The loads fell to
+255 ohm, so that the quad's current alone drops at most 0.63 V with the
+resistors high. Where they are lower, two degenerated sinks (30/0.5 over
+1.1 kohm) draw extra current from the IF pins, driven by an error amplifier
+that compares 6/7 of the IF common mode with 4/7 of VDD. Both dividers are
+units of one resistor, so the level is a ratio and does not follow the sheet
+resistance. Where the resistors are high the sinks turn off and add no noise.
+The loop crosses over near 10 MHz with about 85 deg of phase margin (schematic
+loop gain at tt, ff_hot and cross_ss). The rows if_loop_ringing_high_on and
+if_loop_ringing_low_off hold the overshoot after a 50 uA common-mode step, and
+if_loop_startup the drop 3 us after the supply, IREF and LO ramp from zero.
+The same start-up run shows the bias starting, since the drop rests on the
+tail currents.
+
+Three attempts failed before the loop worked, each on the schematic:
+standard-threshold PMOS loads of 4/1 needed 1.4 V of V_SG, so the pair fell
+into triode and the drop read 0.458 V at cross_ss; 40/1 loads left a 13 mV
+error at cross_ss; quieter 40/0.5 sinks over 1.35 kohm lost loop gain and left
+12 mV of margin. A resistor from each IF pin to VSS would need under 141 ohm
+of common-mode resistance and cost about 5 dB of gain, and a fixed PMOS bleed
+has 0.5 V of headroom for 1.2 mA and the noise of a 360 ohm resistor.
+
+The auxiliary share's law
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A block run with SUM held at 0.75 V (the main transconductor with its board
+match and coil, the lattice and the auxiliary pair, schematic, tones at
+-26 dBm) splits the auxiliary IM3 from the main's at 855 MHz. With the
+first-cut lattice and pair and the new DEG, the ratio a of the auxiliary to the
+main IM3 was 0.76 (tt), 0.96 (ss_cold), 0.69 (ff_hot), 1.37 (cross_ss) and
+0.49 (cross_ff). Per volt cubed at each pair's own gate, the two IM3s keep a
+ratio within 12% over the five corners; what moves a is the auxiliary gate's
+drive against the main pair's gate-source voltage, (v_GA / v_GS)^3, which runs
+from 4.4 (cross_ff) to 9.5 (cross_ss). The main pair's v_GS over the pin
+voltage falls from 0.44 hot to 0.36 cold, because the input's real part
+follows omega_T, while the loaded lattice's gain rises from 0.695 to 0.787 as
+RC falls.
+
+The sweep over the knobs at the five corners gave:
+
+- Current. Halving the auxiliary current (70 to 35 uA, 14/0.15 pair) scales a
+  by 0.75, and doubling it leaves a within 2%. a follows current below about
+  40 uA only.
+- Lattice gain. Halving the lattice impedance (3.5 kohm arms, twice the MIM)
+  cut the spread of a from 2.8 to 2.4 times, and a quarter of it to 2.1 times,
+  because the auxiliary gates then load the lattice less. An 8/0.15 pair at the
+  half impedance gave 2.0 times.
+- DEG. Raising DEG 46 mV at cross_ss (the bias resistors at their res-high
+  value in an otherwise unchanged run) raised a by 0.10 and turned its phase
+  by -9.5 deg.
+
+The sign, which the plan asked for: from res high to res low at the same
+transistors (ss_cold to cross_ss) the auxiliary IM3 rises about 1.4 times
+against the main's in the block run, the wrong way, because the loaded
+lattice's gain rises as RC falls. In the whole mixer the half-impedance lattice
+cuts this to 1.08 to 1.15 times in a (run 5 below), and the phase turns instead.
+
+Why cross_ss leads the phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole mixer's low-range share at cross_ss is 1.61 at -8.9 deg against
+1.44 at +17.9 deg at ss_cold, which differ only in their passives (an
+intermediate design, half-impedance lattice with an 8/0.15 pair at 35 uA;
+low range only, twotone decks cut to the two low-range runs). Scaling the
+passives of the cross_ss deck one group at a time to their ss_cold values
+splits the 27 deg:
+
+===============================================  ==========  ==========
+Passives set to their ss_cold value at cross_ss  a           e
+===============================================  ==========  ==========
+none                                             1.61        -8.9 deg
+lattice arms                                     1.51        +4.2 deg
+bias resistors (DEG up about 46 mV)              1.72        -18.4 deg
+tail resistors                                   1.43        -6.5 deg
+IF loads and shunt arms                          1.58        -7.9 deg
+main gate-source MIMs                            1.61        -8.8 deg
+gate stoppers                                    1.70        -9.9 deg
+every MIM                                        1.57        +2.0 deg
+every res_high_po                                1.46        +2.9 deg
+everything                                       1.54        +13.8 deg
+===============================================  ==========  ==========
+
+The lattice's own RC (its arms and MIMs) carries most of it: an RC all-pass
+that lags about 87 deg turns about 1 rad for each unit of ln(RC), and R and C
+move together by -27% to +31% between the passive corners. The main path's
+IM3 phase moves little with them. A MIM built of 2 um units does not help,
+because small MIMs spread more than large ones in this kit (a 2 um unit is
+7.5 / 9.2 / 11.2 fF at cap low, typical and high, and a 22 um MIM 866 /
+981 / 1103 fF).
+
+Attempts at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each line is ``signoff sim signoff/mauve.toml twotone --corner
+tt,ss_cold,ff_hot,cross_ss,cross_ff --samples 0`` on the extracted core, tones
+at -26 dBm, giving the locked im3_reduction_db at each corner. The last
+column is the best that one complex trim c of the auxiliary share (amplitude
+by the auxiliary current, phase by the lattice MIM) could give, computed from
+the run's printed a and e of every range and sideband as abs(1 - c a e^(j e)),
+as the worst corner with tt at 12 dB or more.
+
+=============================================  =====  =======  ======  ========  ========  ===================
+Design                                         tt     ss_cold  ff_hot  cross_ss  cross_ff  Best trim, worst
+                                                                                           corner
+=============================================  =====  =======  ======  ========  ========  ===================
+Drawn core as signed off (CI of 6442be3)       15.59  8.88     15.81   -2.76     (12.76)   not computed
+1. DEG replica only                            12.23  7.16     failed  -0.17     11.30     4.3 dB (cross_ss)
+2. Half-impedance lattice, 8/0.15 at 35 uA,    5.93   2.75     10.84   2.11      4.35      5.7 dB (cross_ss)
+   4.6 um MIMs
+3. The same at 25 uA, 5.2 um MIMs              3.75   1.39     6.73    5.92      3.80      5.7 dB (cross_ss)
+4. The same at 20 uA, 4.0 um MIMs              10.37  7.52     11.17   6.67      11.50     5.7 dB (cross_ss)
+5. 4 with the IF common-mode loop              11.81  10.39    14.72   7.16      9.66      6.9 dB (cross_ss)
+6. 5 at 17.6 uA, 3.85 um MIMs                  11.60  12.91    11.68   7.55      9.03      7.0 dB (cross_ss)
+7. 5 at 20 uA, 3.8 um MIMs                     14.06  13.19    13.23   5.90      10.75     6.8 dB (cross_ss)
+8. 5 at 18.8 uA, 3.8 um MIMs, built            12.98  13.65    12.38   6.54      10.01     not computed
+=============================================  =====  =======  ======  ========  ========  ===================
+
+The drawn core's cross_ff figure is from the crossing run with 40 ohm
+stoppers. Run 1 failed at ff_hot on an operating point with IREF far above
+VDD (see the design failures). Runs 6 to 8 trim run 5 by the auxiliary
+reference and the lattice MIM. The computed trim was within about 0.8 dB of
+each run that followed it, and no trim of these designs gives both 12 dB at
+tt and 6 dB at cross_ss with more than about 1 dB to spare, because the
+lattice's phase at cross_ss is about 30 deg from ss_cold's. The built design
+is run 8.
 
 Design failures
 ---------------
@@ -398,6 +567,21 @@ The tails reached VSS only through the substrate
    switch's ring that touched its gate bar and once through the inverter's tap
    overlapping the RANGE_B strap, and LVS found both.
 
+The reference settled far above VDD at ff_hot
+   The first run with the new DEG replica failed at ff_hot: after the twotone
+   bench's second operating point (AUX_EN low) ngspice settled with the
+   cascode reference device off and IREF at 5.8 kV, which only an ideal
+   reference source allows, and the transient stopped on a time step too
+   small. The same state appeared in operating-point sweeps of other replica
+   and mirror sizes. A pfet 1/0.15 from IREF to VDD, with its gate and drain at
+   VDD, is off in operation (IREF near 0.9 V) and clamps the pin about 0.6 V
+   above VDD. There the tail replicas, whose gates sit on IREF, conduct fully
+   and start the PMOS mirror, so the state is gone: operating points started
+   from IREF at 2.4 V with VGM at 0, from both at 0 and from both at 1.8 V land
+   on the same bias at all five corners (schematic, main transconductor and
+   bias), and the start-up bench ramps the supply, IREF and LO from zero to the
+   working IF level at every corner.
+
 Convergence record
 ------------------
 
@@ -491,8 +675,10 @@ more reduction at tt, and were not taken: no other corner was run with them.
 Corner crossings
 ----------------
 
-The locked corners pair slow transistors with high passives and fast
-transistors with low ones. ``make crossings`` runs each block's short bench
+The first locked corners paired slow transistors with high passives and fast
+transistors with low ones. The two passives crossings below, cross_ss and
+cross_ff, are now locked corners of the sign-off, and ``make crossings`` runs
+only sf and fs. The record below is the drawn core's, before the third stage. ``make crossings`` runs each block's short bench
 (lo_buffer, bias, main_phase, power, stability, noise) and the whole mixer's
 twotone once at the corners where the specification's ranges cross the other
 way, outside CI. It writes build/crossings/crossings.toml, which includes

@@ -418,3 +418,181 @@ Figures are from the schematic at tt unless a row says otherwise.
        is held with the path off, where it shows that the bins are
        third-order products and not a numerical floor.
      - make convergence, outside CI; signoff/pending row convergence_record.
+   * - 37
+     - The invariant failed inside the stated operating conditions (review of
+       the drawn core).
+     - At ss, 1.7 V, -40 C with resistors and capacitors low (cross_ss), the
+       extracted core reduced IM3 by -2.76 dB with a low-range IIP3 of
+       -1.22 dBm. DEG fell to 0.253 V and left the main tails about 0.14 V
+       of V_DS.
+     - serious
+     - cross_ss and cross_ff are locked corners. DEG comes from a replica of
+       the tails' need, the lattice runs at half impedance with an 8/0.15
+       auxiliary pair, and the auxiliary share was re-centred at the five
+       corners (design notes, The operating range).
+     - Every row at the five corners; the reduction at cross_ss is 6.54 dB
+       in the design's last five-corner run.
+   * - 38
+     - The cancellation was centred on one tone power.
+     - With tones of -36 dBm the drawn core reduced IM3 by 13.70 dB at tt,
+       6.00 dB at ss_cold and 14.06 dB at ff_hot.
+     - serious
+     - Rows of the project's own at -36 dBm (12 dB at tt, 6 dB at every
+       corner). No trim of the built design centres both tone powers at every
+       corner, because at -36 dBm the auxiliary share is 5 to 15% larger
+       against the main IM3 than at -26 dBm.
+     - Rows im3_reduction_small_typ and im3_reduction_small; the latter stays
+       in signoff/pending with its figures.
+   * - 39
+     - The cancellation hangs on the board's DEG node, which the auxiliary
+       path does not see.
+     - DEG pads of 0.5 pF gave 11.27 dB at tt and 5.81 dB at ss_cold; the
+       coil at +5% gave 13.52 and 7.15 dB.
+     - serious
+     - A stated board tolerance (22 nH +-5%, Q 15 to 30, pads 0.1 to
+       0.5 pF) and rows at its two worst boards at both tone powers. Feeding
+       the auxiliary path from the main pair's gate-source voltage was not
+       built: a passive network gives at most half of v_GS (about 12 mV a
+       tone at tt) against the 45 mV the auxiliary pair's gate takes today, so
+       the pair would need about 50 times its IM3 per volt cubed.
+     - Rows im3_reduction_board_high and im3_reduction_board_low, in
+       signoff/pending with their figures; make board-sweep.
+   * - 40
+     - The IF level hung on the load poly's sheet resistance.
+     - The IF drop read 0.495 V at cross_ss and 0.704 V at cross_ff against
+       0.53 to 0.66 V, and 0.512 V at ff_hot with AUX_EN low.
+     - serious
+     - A common-mode loop in the quad holds the drop at VDD/3 with sinks that
+       add current where the loads are low, without moving the
+       transconductors' currents.
+     - Rows if_level and if_level_aux_off at five corners; if_cm_loop and
+       if_cm_startup with rows if_loop_ringing_high_on,
+       if_loop_ringing_low_off and if_loop_startup.
+   * - 41
+     - The README's main command failed on a fresh clone.
+     - make in a new clone stopped on the missing merged extraction.
+     - serious
+     - make draws and extracts the core before the two-tone run.
+     - make in a fresh clone with an empty HOME.
+   * - 42
+     - The datasheet's minima left out conditions inside its own range.
+     - It gave a minimum reduction of 8.88 dB for 1.7 to 1.9 V and -40 to
+       85 C, while cross_ss gave -2.8 dB.
+     - serious
+     - The datasheet's table comes from the five-corner sign-off run and
+       states the board and LO skew tolerances with their runs.
+     - scripts/datasheet_table.tcl on the sign-off run, with a test of rows
+       set at a parameter.
+   * - 43
+     - The headroom row read SUM against DEG's mean.
+     - DEG carries the RF at tens of mV.
+     - minor
+     - The twotone deck takes each main device's drain over its own source,
+       sample by sample.
+     - Row sum_headroom.
+   * - 44
+     - The model serves only its own bench.
+     - Its modules default to zero and it is checked only at its fit point.
+     - serious
+     - Next stage: a mixer-level model with RANGE and AUX_EN pins and
+       parameter sets per corner, checked at two tone powers. The model bench
+       now treats the IF loop's sinks as their operating currents and leaves
+       its amplifier out, because the loop crosses over near 10 MHz.
+     - The model bench at two powers, in the next stage.
+   * - 45
+     - A current that holds I x R_A moves the share the wrong way at cross_ss
+       (review of the third-stage plan).
+     - cross_ss and ss_cold differ only in their passives, and the lattice's
+       gain, not R_A, moved the share.
+     - serious
+     - No I x R_A rule. The share's law was taken from block sweeps at the
+       five corners (design notes, The auxiliary share's law).
+     - The block sweep in the design notes; im3_reduction at five corners.
+   * - 46
+     - Holding the IF window through the transconductors' current breaks the
+       cancellation (review of the third-stage plan).
+     - IREF scaled to follow the load cost 3.7 dB at cross_ff.
+     - serious
+     - The loop holds the level at the IF side; the sinks add about 0.3 dB of
+       noise figure where they conduct and none where the resistors are high.
+     - if_level in both states; nf_ssb at five corners.
+   * - 47
+     - The lattice's RC spread was left out, and the DEG change turns the
+       phase (review of the third-stage plan).
+     - The lattice's lag runs 69 to 105 deg over the corners.
+     - serious
+     - Measured as its own term: setting the cross_ss passives to their
+       ss_cold values one group at a time gives +13 deg from the lattice arms
+       and +11 deg from the MIMs, -9.5 deg from DEG's rise (design notes, Why
+       cross_ss leads the phase). The share was re-centred after the DEG
+       change.
+     - The sensitivity table in the design notes; im3_reduction at five
+       corners.
+   * - 48
+     - Raising the DEG tank's resonance cannot make the main path insensitive
+       to the board (review of the third-stage plan).
+     - The coil's +-5% and the pads still move the effective coil by about
+       +14% / -12%.
+     - serious
+     - Not changed: the tank was left where the input's real part needs it,
+       and the board rows hold the spread.
+     - Rows im3_reduction_board_high and im3_reduction_board_low.
+   * - 49
+     - Board runs at -26 dBm alone would miss the worse tone level (review of
+       the third-stage plan).
+     - At every corner -36 dBm was worse on the drawn core.
+     - serious
+     - The board rows run at both tone powers, and the stability rows at the
+       same two boards.
+     - Rows im3_reduction_board_high and _low; input_passive_board_high and
+       _low and their lossless rows.
+   * - 50
+     - The main pair may leave saturation at each LO crossing, which SUM above
+       DEG would not show (review of the third stage as built, estimate).
+     - With a crossing at VDD/2, SUM would sit about 0.10 V at ss_cold.
+     - serious as claimed, did not hold
+     - None. The LO buffer's last stage is skewed for a crossing of 1.30 to
+       1.45 V (lo_buffer bench at the corners), and the row holds each main
+       device's drain 0.15 V over its own source sample by sample, above the
+       pair's V_dsat.
+     - Row sum_headroom at five corners.
+   * - 51
+     - The auxiliary pair's IM3 follows temperature more than the main's
+       (review of the third stage as built, EKV estimate of +5.6 dB at -40 C).
+     - Balanced at tt, the estimate gives a ratio of 1.91 at -40 C and no
+       reduction at ss_cold.
+     - serious as claimed, held in part
+     - The runs show a smaller effect: the share rises about 15% from tt to
+       ss_cold (run 8 of the design notes' attempts), and the reduction at
+       ss_cold is 13.65 dB. A strongly degenerated auxiliary pair, which the
+       review proposed, was not tried.
+     - im3_reduction at ss_cold and cross_ss.
+   * - 52
+     - CI's run count was understated (review of the third stage as built).
+     - The review counted an auxiliary-off run per reduction, 76 runs.
+     - moderate as claimed, did not hold
+     - None. One twotone run makes the four transients of both states and
+       ranges, so the sign-off makes 38 twotone runs; CI's time by phase is
+       printed and recorded.
+     - The CI time by phase in the closing note.
+   * - 53
+     - The IREF clamp could hide a dead bias state (review of the third stage
+       as built).
+     - With the reference off, IREF would settle 0.6 V above VDD through the
+       clamp.
+     - moderate as claimed, did not hold
+     - None. The tail replicas' gates sit on IREF, so a high IREF turns them
+       fully on and starts the PMOS mirror; operating points started from
+       three states land on the working bias at five corners.
+     - Operating points in the design notes; row if_loop_startup, whose ramp
+       starts the bias from zero.
+   * - 54
+     - The half-impedance lattice misses its own 2 kohm input budget (review
+       of the third stage as built).
+     - The lattice with the auxiliary pair loads each RF pin with 1.72 to
+       1.92 kohm in magnitude (schematic .ac at 870 MHz, five corners).
+     - minor
+     - As a parallel resistance it is 2.43 to 3.60 kohm, which meets the
+       budget; its capacitance is part of the match that the input rows
+       hold.
+     - Rows input_passive and input_passive_lossless, with their board rows.

@@ -42,13 +42,13 @@ XMNI ENB AUX_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMPI ENB AUX_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * auxiliary tail reference
-* fourteen fingers against ten: 70 uA
-XMP2 PA PG VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=1 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
+* four 9.4 um fingers against ten of 10 um: 18.8 uA, set from the IM3 balance on the extracted core
+XMP2 PA PG VDD VDD sky130_fd_pr__pfet_01v8 w=37.6 l=1 nf=4 ad=5.452 as=8.178 pd=38.86 ps=58.29
 * 20/0.15 switch: its source sits near the PMOS threshold, so it drops 25 to 90 mV,
 * which the mirror can spare
 XMPS VTA ENB PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * copy of one auxiliary input device at VGM, so the replica tail's drain sits where the real one does
-XMAC VTA VGM AS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.42 ps=28.84
+XMAC VTA VGM AS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * same 10/2 as each auxiliary tail, 1:1
 XMA AS VTA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pull the tail gates down when disabled

@@ -15,9 +15,9 @@ set size {
     main_tail_r {w 5.73 l 2.22}
     cm_r        {w 5.73 l 2.22}
     cm_mim      {w 22}
-    lattice_r   {w 0.35 l 6.227}
-    lattice_mim {w 2.8}
-    aux_pair    {w 14 l 0.15 nf 2}
+    lattice_r   {w 0.35 l 3.11}
+    lattice_mim {w 3.8}
+    aux_pair    {w 8 l 0.15 nf 2}
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}
     switch      {w 36 l 0.15 nf 6}

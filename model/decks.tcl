@@ -246,7 +246,8 @@ proc transistor_op {context} {
 proc core_devices {context op} {
     lassign [core_lines $context] ports lines
     set roles {xgm_g_p main xgm_g_n main vtm main_tail ga_p aux ga_n aux vta aux_tail
-        loq_p switch loq_n switch xq_range_b range_switch range range_inverter}
+        loq_p switch loq_n switch xq_range_b range_switch range range_inverter
+        xq_ctl if_sink xq_cms if_amp xq_ref if_amp xq_d1 if_amp}
     set devices {}
     foreach fields $lines {
         set model ""
@@ -311,7 +312,7 @@ proc characterise {context devices op} {
     set swept {}
     foreach device $devices {
         set role [dict get $device role]
-        if {$role eq "range_inverter"} {
+        if {$role in {range_inverter if_amp}} {
             continue
         }
         set vs [dict get $op [dict get $device source]]
@@ -392,6 +393,7 @@ proc characterise {context devices op} {
             dict set device charge_$quantity [set $quantity]
         }
         dict set device gds_op $gds
+        dict set device id_op $id
         # The transconductors and their tails take a full cubic, the switches a surface
         # in v_gs and v_ds only
         if {[dict get $device role] in {main aux main_tail aux_tail}} {
@@ -415,7 +417,7 @@ proc characterise {context devices op} {
         lappend result $device
     }
     foreach device $devices {
-        if {[dict get $device role] eq "range_inverter"} {
+        if {[dict get $device role] in {range_inverter if_amp}} {
             lappend result $device
         }
     }
@@ -445,7 +447,7 @@ proc switch_law {xs ys currents} {
 }
 
 proc device_summary {device} {
-    if {[dict get $device role] eq "range_inverter"} {
+    if {[dict get $device role] in {range_inverter if_amp}} {
         return "static, left out of the model"
     }
     if {[dict exists $device cubic]} {
@@ -596,8 +598,22 @@ proc model_core {context devices scale aux_on name} {
             }
             append line [format " cjd=%.4e cjs=%.4e" [dict get $device charge_capbd] [dict get $device charge_capbs]]
             append models "$line\n"
-        } elseif {$role eq "range_inverter"} {
-            # Hold the inverter's output net, which only wire capacitance still touches
+        } elseif {$role eq "if_sink"} {
+            # The IF common-mode loop crosses over near 10 MHz, so at the tones and the IF
+            # each sink is its operating current with its output conductance and capacitances.
+            set drain [dict get $device drain]
+            set source [dict get $device source]
+            set gds [dict get $device gds_op]
+            append text [format "I%s %s %s dc %.6e\n" $id $drain $source \
+                [expr {[dict get $device id_op] - $gds * [dict get $device vds0]}]]
+            append text [format "R%s %s %s %.6e\n" $id $drain $source [expr {1.0 / $gds}]]
+            append text [format "Cd%s %s vss %.4e\n" $id $drain \
+                [expr {[dict get $device cdb_f] + [dict get $device cgd_f]}]]
+            append text [format "Cs%s %s vss %.4e\n" $id $source \
+                [expr {[dict get $device csb_f] + [dict get $device cgs_f]}]]
+        } elseif {$role in {range_inverter if_amp}} {
+            # Hold the inverter's and the error amplifier's nets, which only wire and
+            # compensation capacitance still touch
             foreach net [list [dict get $device drain] [dict get $device source]] {
                 if {$net ni {vdd vss range}} {
                     dict set held $net 1

@@ -2,17 +2,47 @@
 
 set folder build/board_sweep
 set corners {tt ss_cold ff_hot cross_ss cross_ff}
+if {[info exists ::env(CORNERS)]} {
+    set corners $::env(CORNERS)
+}
+set jobs 6
+if {[info exists ::env(JOBS)]} {
+    set jobs $::env(JOBS)
+}
 set sweep {--at coil_l=20.9n,22n,23.1n --at coil_pad=0.1p,0.5p --at coil_q=15,30 --at tone_dbm=-36}
 
 require_tools
 file delete -force $folder
 file mkdir $folder
 
+# Write the configuration without the rows that set board parts or tones of their own,
+# so that the sweep's values alone set every run
+set channel [open $config r]
+set text [read $channel]
+close $channel
+set blocks [split [string map [list "\n\[\[" \x01] $text] \x01]
+set kept [list [lindex $blocks 0]]
+foreach block [lrange $blocks 1 end] {
+    if {[string match "spec\]\]*" $block] && [regexp -line {^at\s*=} $block]} {
+        continue
+    }
+    lappend kept $block
+}
+set sweep_config $folder/sweep.toml
+set channel [open $sweep_config w]
+puts $channel "# written by scripts/board_sweep.tcl from $config, without its rows that set their own board or tones"
+puts -nonewline $channel [join $kept "\n\[\["]
+close $channel
+if {[run signoff validate $sweep_config]} {
+    say "error: signoff does not accept $sweep_config"
+    exit 1
+}
+
 # Run every board of the tolerance box at each corner, one corner at a time
 set results {}
 foreach corner $corners {
     say "sweeping the boards at $corner"
-    lassign [capture signoff sim $config twotone --corner $corner --samples 0 -j 6 {*}$sweep \
+    lassign [capture signoff sim $sweep_config twotone --corner $corner --samples 0 -j $jobs {*}$sweep \
         --out $folder/$corner] status text
     foreach line [split $text \n] {
         if {[regexp {^twotone (\S+) (coil_l=\S+ )?(coil_pad=\S+) (coil_q=\S+) (tone_dbm=\S+): (.*)$} \

@@ -24,6 +24,9 @@ set rows {
     iip3_low                "Input IP3, low range"              "865 and 875 MHz, -26 dBm per tone"   dBm  extracted 1
     im3_reduction           "IM3 reduction, AUX_EN 1 against 0" "worse sideband and range"            dB   extracted 2
     im3_reduction_mismatch  "IM3 reduction, mismatch"           "8 seeds at tt"                       dB   extracted 2
+    im3_reduction_small     "IM3 reduction, small signal"       "-36 dBm per tone"                    dB   extracted 2
+    im3_reduction_board_high "IM3 reduction, board spread"      "23.1 nH, Q 15, 0.5 pF; -26 and -36 dBm" dB extracted 2
+    im3_reduction_board_low "IM3 reduction, board spread"       "20.9 nH, Q 30, 0.1 pF; -26 and -36 dBm" dB extracted 2
     gain_loss               "Gain loss from the auxiliary path" "worse range, tt"                     dB   extracted 2
     nf_ssb                  "SSB noise figure, estimate"        "high range, 85 C, .noise, LO frozen" dB   extracted 2
     power                   "Supply power"                      "tt, LO running"                      mW   extracted 2
@@ -31,6 +34,7 @@ set rows {
     input_passive           "Least input resistance"            "through the board match, 10 MHz to 10 GHz" ohm extracted 2
     input_passive_lossless  "Least input resistance, lossless board" "every board part at Q 1000"     ohm  extracted 2
     if_level                "VDD minus IF common mode"          "AUX_EN 1, low range"                 V    extracted 4
+    if_level_aux_off        "VDD minus IF common mode"          "AUX_EN 0, high range"                V    extracted 4
     if_range_cm_step        "IF common mode, low minus high range" ""                                 V    extracted 6
     sum_headroom            "Least SUM above DEG at LO edges"   ""                                    V    extracted 3
     p1db_delta              "Input P1dB, path on against off"   "magnitude"                           dB   extracted 2
@@ -74,12 +78,17 @@ foreach {row figure conditions unit view digits} $rows {
     set list [lsort -real [dict get $values $row]]
     set low [format %.${digits}f [lindex $list 0]]
     set high [format %.${digits}f [lindex $list end]]
-    set typical ""
+    # Give a typical value only where one run stands alone at tt
+    set typicals {}
     foreach line [lrange $lines 1 end] {
         lassign [split $line ,] name where value
-        if {$name eq $row && [regexp {^tt( temp=\S+)?$} $where]} {
-            set typical [format %.${digits}f $value]
+        if {$name eq $row && [regexp {^tt( \S+=\S+)*$} $where]} {
+            lappend typicals [format %.${digits}f $value]
         }
+    }
+    set typical ""
+    if {[llength $typicals] == 1} {
+        set typical [lindex $typicals 0]
     }
     if {[llength $list] == 1} {
         set low ""

@@ -6,9 +6,18 @@ variable script scripts/datasheet_table.tcl
 proc values_text {gain_order} {
     set lines {row,where,value,unit,netlist}
     foreach row {function_range iip3_low im3_reduction nf_ssb aux_share input_passive
-            input_passive_lossless if_level if_range_cm_step sum_headroom p1db_delta im3_reduction_band} {
+            input_passive_lossless if_level if_level_aux_off if_range_cm_step sum_headroom p1db_delta
+            im3_reduction_band} {
         foreach corner {tt ss_cold ff_hot} value {2.0 1.0 3.0} {
             lappend lines "$row,$corner,$value,dB,schematic"
+        }
+    }
+    foreach corner {tt ss_cold ff_hot} value {7.0 6.5 8.0} {
+        lappend lines "im3_reduction_small,$corner tone_dbm=-36,$value,dB,schematic"
+    }
+    foreach row {im3_reduction_board_high im3_reduction_board_low} {
+        foreach corner {tt tt ss_cold ss_cold} tone {-26 -36 -26 -36} value {9.0 5.0 4.0 7.0} {
+            lappend lines "$row,$corner coil_l=23.1n tone_dbm=$tone,$value,dB,schematic"
         }
     }
     foreach corner {tt ss_cold ff_hot} value $gain_order {
@@ -54,6 +63,17 @@ case "datasheet table: least and largest over the corners, in both orders" {
         set fields [table_line $dir "Conversion gain, high range"]
         expect {[lrange $fields 6 8] eq {10.40 11.00 11.50}} "gain line reads $fields for order $order"
     }
+}
+
+case "datasheet table: a row set at a parameter gives its typical, two runs at tt give none" {
+    variable script
+    set dir [table_case [values_text {11.0 11.5 10.4}]]
+    set result [run_script $script [file join $dir values.csv] test [file join $dir datasheet.rst]]
+    expect {[dict get $result status] == 0} [dict get $result output]
+    set fields [table_line $dir "IM3 reduction, small signal"]
+    expect {[lrange $fields 4 6] eq {6.50 7.00 8.00}} "small-signal line reads $fields"
+    set fields [table_line $dir "IM3 reduction, board spread"]
+    expect {[lrange $fields 10 11] eq {4.00 9.00}} "board line reads $fields"
 }
 
 case "datasheet table: mismatch rows give least and largest, with no typical" {
