@@ -66,6 +66,7 @@ IREF                     50          uA     from VDD into the pin
 LO frequency             1230        MHz    exactly, complementary 0 to VDD pulses at
                                             50% duty, 50 ohm source on each pin
 LO edges                 50          ps     10 to 90%
+LO skew                        10    ps     LO_N against LO_P
 IF band            345         375   MHz
 IF load                  2           kohm   differential, with 0.5 pF from each pin to VSS
 =================  ====  ====  ====  =====  ==============================================
@@ -92,9 +93,23 @@ Degeneration coil    22 nH between DEG_P and DEG_N, Q 20, with a 0.3 pF pad from
 
 The input's real part comes mainly from the degeneration. The source
 capacitance at the DEG pins lowers the coil's self-resonance, which the 22 nH
-value allows for. A board with more pad capacitance than 0.3 pF a side, or a coil of
-another value or Q, therefore moves the input match, the gain and the noise
-figure away from the figures given here.
+value allows for. The board's stated tolerance is:
+
+=====================  =================================
+Part                   Tolerance
+=====================  =================================
+Degeneration coil      22 nH +-5%, Q 15 to 30
+DEG pads               0.1 to 0.5 pF from each end to VSS
+=====================  =================================
+
+Within it the input stays passive, through the stated and through a lossless
+board, at the two boards that bound the degeneration (23.1 nH, Q 15, 0.5 pF
+and 20.9 nH, Q 30, 0.1 pF), at every corner. The IM3 cancellation does not
+hold over the tolerance: the figures table gives the reduction at those two
+boards with tones of -26 and -36 dBm, and it falls to -3.0 dB at cross_ss with
+the larger degeneration. The auxiliary path is driven from the RF pins and
+does not see the board's DEG node, so a board nearer the nominal parts keeps
+more of the cancellation. ``make board-sweep`` runs the whole box.
 
 Range and auxiliary path
 ------------------------
@@ -134,9 +149,12 @@ Every figure names its view, which is one of these:
   fingers merged back into nf, with the LO buffer and the bias as schematic
 
 Every figure also names the run that produced it. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.9 V, 85 C, resistors and capacitors low). Mismatch figures come from 8
-samples at tt.
+27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high), ff_hot
+(ff, 1.9 V, 85 C, resistors and capacitors low), cross_ss (ss, 1.7 V, -40 C,
+resistors and capacitors low) and cross_ff (ff, 1.7 V, 85 C, resistors and
+capacitors high). The last two cross the passives' spread against the
+transistors', which the datasheet's operating range allows. Mismatch figures
+come from 8 samples at tt.
 
 The two-tone figures use tones at 865 and 875 MHz of -26 dBm each, in a 200 ns
 coherent window that starts after 40 ns. The IM3 products then fall at 345 and
@@ -144,6 +162,14 @@ coherent window that starts after 40 ns. The IM3 products then fall at 345 and
 two ranges. The cancellation depth is -20 log10(abs(1 - a e^(j e))), where a is
 the auxiliary IM3 over the main IM3 in magnitude and e the phase error between
 them.
+
+The LO skew tolerance comes from one twotone run at ss_cold with LO_N 10 ps
+late (``signoff sim`` with lo_skew=10p on the extracted core, design commit
+ca4547e): the IM3 reduction reads 14.33 dB against 13.65 dB without skew, the
+low-range IIP3 10.9 dBm against 10.6 dBm, and the least SUM above DEG 0.222 V
+against 0.257 V. The IF common mode is held by an internal loop at VDD/3
+below VDD, or lower where the loads alone drop more, in both ranges and both
+AUX_EN states.
 
 The noise figure is an estimate from .noise with the LO frozen (LO_P high),
 because ngspice has no periodic noise analysis. The bands at the odd LO
@@ -153,8 +179,9 @@ Electrical characteristics
 --------------------------
 
 The figures below are taken at the operating conditions and board parts above.
-Min and max run over the corners tt, ss_cold and ff_hot (and the mismatch
-seeds where the row says so), and typ is the figure at tt. A row held at tt
+Min and max run over the five corners (and the mismatch seeds, the two tone
+powers or the two boards where the row says so), and typ is the figure at tt
+where one run stands alone there. A row held at tt
 alone gives only its typical figure. The view says whether a figure comes from
 the extracted core (with the LO buffer and the bias as schematic) or from the
 model, and the run names the sign-off run that made it.
@@ -164,30 +191,38 @@ model, and the run names the sign-off run that made it.
 ============================================  ============================================  =========  =========  =========  ====  =========  ======
 Figure                                        Conditions                                    Min        Typ        Max        Unit  View       Run
 ============================================  ============================================  =========  =========  =========  ====  =========  ======
-Conversion gain, high range                   -26 dBm per tone, RANGE 1                     10.36      11.02      11.48      dB    extracted  CI, clean clone of 724ef89
-Range step, high minus low                    -26 dBm per tone                              5.83       5.93       5.93       dB    extracted  CI, clean clone of 724ef89
-Input IP3, low range                          865 and 875 MHz, -26 dBm per tone             6.1        11.9       11.9       dBm   extracted  CI, clean clone of 724ef89
-IM3 reduction, AUX_EN 1 against 0             worse sideband and range                      8.88       15.59      15.81      dB    extracted  CI, clean clone of 724ef89
-IM3 reduction, mismatch                       8 seeds at tt                                 13.63                 17.20      dB    extracted  CI, clean clone of 724ef89
-Gain loss from the auxiliary path             worse range, tt                                          0.81                  dB    extracted  CI, clean clone of 724ef89
-SSB noise figure, estimate                    high range, 85 C, .noise, LO frozen           12.00      12.63      13.46      dB    extracted  CI, clean clone of 724ef89
-Supply power                                  tt, LO running                                           10.13                 mW    extracted  CI, clean clone of 724ef89
-Auxiliary share of supply current             AUX_EN 1 against 0                            3.79       3.82       3.82       %     extracted  CI, clean clone of 724ef89
-Least input resistance                        through the board match, 10 MHz to 10 GHz     10.02      10.71      11.12      ohm   extracted  CI, clean clone of 724ef89
-Least input resistance, lossless board        every board part at Q 1000                    1.96       2.72       3.18       ohm   extracted  CI, clean clone of 724ef89
-VDD minus IF common mode                      AUX_EN 1, low range                           0.5304     0.5993     0.6597     V     extracted  CI, clean clone of 724ef89
-IF common mode, low minus high range                                                        -0.000002  0.000001   0.000005   V     extracted  CI, clean clone of 724ef89
-Least SUM above DEG at LO edges                                                             0.258      0.379      0.515      V     extracted  CI, clean clone of 724ef89
-Input P1dB, path on against off               magnitude                                     1.56       1.63       1.83       dB    extracted  CI, clean clone of 724ef89
-Model against transistors, IM3 reduction      worse range against worse range, tt                      0.16                  dB    model      CI, clean clone of 724ef89
-IM3 reduction of the model                    870 MHz, tt                                              15.76                 dB    model      CI, clean clone of 724ef89
-Least IM3 reduction, 840 to 900 MHz           5 MHz grid                                    8.29       13.80      18.09      dB    model      CI, clean clone of 724ef89
+Conversion gain, high range                   -26 dBm per tone, RANGE 1                     9.52       10.52      11.05      dB    extracted  CI, clean clone of ca4547e
+Range step, high minus low                    -26 dBm per tone                              5.14       5.55       5.65       dB    extracted  CI, clean clone of ca4547e
+Input IP3, low range                          865 and 875 MHz, -26 dBm per tone             4.8        18.3       18.3       dBm   extracted  CI, clean clone of ca4547e
+IM3 reduction, AUX_EN 1 against 0             worse sideband and range                      6.54       12.98      13.65      dB    extracted  CI, clean clone of ca4547e
+IM3 reduction, mismatch                       8 seeds at tt                                 11.89                 14.90      dB    extracted  CI, clean clone of ca4547e
+IM3 reduction, small signal                   -36 dBm per tone                              1.58       12.57      14.86      dB    extracted  CI, clean clone of ca4547e
+IM3 reduction, board spread                   23.1 nH, Q 15, 0.5 pF; -26 and -36 dBm        -3.00                 13.87      dB    extracted  CI, clean clone of ca4547e
+IM3 reduction, board spread                   20.9 nH, Q 30, 0.1 pF; -26 and -36 dBm        5.96                  16.06      dB    extracted  CI, clean clone of ca4547e
+Gain loss from the auxiliary path             worse range, tt                                          0.29                  dB    extracted  CI, clean clone of ca4547e
+SSB noise figure, estimate                    high range, 85 C, .noise, LO frozen           11.73      12.53      13.14      dB    extracted  CI, clean clone of ca4547e
+Supply power                                  tt, LO running                                           11.07                 mW    extracted  CI, clean clone of ca4547e
+Auxiliary share of supply current             AUX_EN 1 against 0                            0.37       0.37       1.03       %     extracted  CI, clean clone of ca4547e
+Least input resistance                        through the board match, 10 MHz to 10 GHz     10.09      11.80      11.88      ohm   extracted  CI, clean clone of ca4547e
+Least input resistance, lossless board        every board part at Q 1000                    2.11       3.87       4.02       ohm   extracted  CI, clean clone of ca4547e
+VDD minus IF common mode                      AUX_EN 1, low range                           0.5547     0.5993     0.6197     V     extracted  CI, clean clone of ca4547e
+VDD minus IF common mode                      AUX_EN 0, high range                          0.5536     0.5989     0.6175     V     extracted  CI, clean clone of ca4547e
+IF common mode, low minus high range                                                        -0.000006  -0.000005  -0.000000  V     extracted  CI, clean clone of ca4547e
+Least SUM above DEG at LO edges                                                             0.257      0.360      0.473      V     extracted  CI, clean clone of ca4547e
+Input P1dB, path on against off               magnitude                                     0.65       0.80       1.01       dB    extracted  CI, clean clone of ca4547e
+Model against transistors, IM3 reduction      worse range against worse range, tt                      0.23                  dB    model      CI, clean clone of ca4547e
+IM3 reduction of the model                    870 MHz, tt                                              13.19                 dB    model      CI, clean clone of ca4547e
 ============================================  ============================================  =========  =========  =========  ====  =========  ======
 
 .. end of the figures table
 
-The model also gives these figures at tt, from ``make records`` (see the design
-notes): with the auxiliary path off, an input IP3 of 0.78 dBm in the high range
+The model bench also gives the least IM3 reduction from 840 to 900 MHz on the
+5 MHz grid (stretch target 8 dB): 10.80 dB at tt, 11.10 dB at ss_cold,
+12.65 dB at ff_hot and 6.79 dB at cross_ff; its fit does not converge at
+cross_ss, so no figure is given there (CI, clean clone of ca4547e). The
+records and plots below come from ``make records`` on the drawn core before
+the cancellation was re-centred over five corners (design notes), and were not
+rerun on this design. At tt they gave: with the auxiliary path off, an input IP3 of 0.78 dBm in the high range
 and 2.05 dBm in the low range, taken from the 3:1 region from -40 to -16 dBm.
 With the path on, the residual IM3 does not follow a 3:1 slope, so no IIP3 is
 given from the model. Over the 8 mismatch seeds at tt the model's cancellation

@@ -361,6 +361,98 @@ tt and 6 dB at cross_ss with more than about 1 dB to spare, because the
 lattice's phase at cross_ss is about 30 deg from ss_cold's. The built design
 is run 8.
 
+The residual budget as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The residual abs(1 - a e^(j e)) of the worse range and sideband is
+10^(-reduction/20). The table takes it from the built design's five-corner
+runs (run 8 of the attempts, ``signoff sim signoff/mauve.toml twotone --corner
+tt,ss_cold,ff_hot,cross_ss,cross_ff --samples 0``, extracted core), at both
+tone powers with the nominal board and at the worse of the two boards of the
+rows. The board term is what the worst board adds to the corner term in
+quadrature.
+
+==========  ======================  ======================  ======================  ==========
+Corner      Nominal board, -26 dBm  Nominal board, -36 dBm  Worst board             Board term
+==========  ======================  ======================  ======================  ==========
+tt          0.224 (12.98 dB)        0.235 (12.57 dB)        0.683 (3.32 dB)         0.64
+ss_cold     0.208 (13.65 dB)        0.515 (5.77 dB)         0.901 (0.90 dB)         0.74
+ff_hot      0.240 (12.38 dB)        0.181 (14.86 dB)        0.638 (3.91 dB)         0.59
+cross_ss    0.471 (6.54 dB)         0.834 (1.58 dB)         1.413 (-3.00 dB)        1.14
+cross_ff    0.316 (10.01 dB)        0.247 (12.16 dB)        0.504 (5.96 dB)         0.39
+==========  ======================  ======================  ======================  ==========
+
+Against the budget (0.18 at tt with the nominal board, 0.25 over the corners,
+0.4 over the board, 0.47 in quadrature), the tt term is 0.224 and the corner
+term reaches 0.83 at cross_ss with tones of -36 dBm. The board term is 0.39 to
+1.14, and the worst board is the one with the largest degeneration (23.1 nH,
+Q 15, 0.5 pF pads) at every corner but cross_ff. The board term is the one the
+plan meant to remove by feeding the auxiliary path from the main pair's
+gate-source voltage, which was not built (design review row 39). The locked
+rows hold at every corner because they are judged at -26 dBm with the nominal
+board.
+
+The board sweep
+~~~~~~~~~~~~~~~
+
+``CORNERS=tt make board-sweep`` on the built design (extracted core, commit
+ca4547e, tones of -36 dBm) ran the twelve corners of the tolerance box:
+
+===========  =======  ====  ==========
+Coil         Pads     Q     Reduction
+===========  =======  ====  ==========
+23.1 nH      0.5 pF   15    3.32 dB
+23.1 nH      0.5 pF   30    3.49 dB
+22 nH        0.5 pF   15    6.18 dB
+22 nH        0.5 pF   30    7.04 dB
+20.9 nH      0.5 pF   15    8.33 dB
+20.9 nH      0.1 pF   30    8.68 dB
+20.9 nH      0.1 pF   15    8.90 dB
+20.9 nH      0.5 pF   30    11.11 dB
+22 nH        0.1 pF   15    11.27 dB
+22 nH        0.1 pF   30    11.45 dB
+23.1 nH      0.1 pF   15    13.05 dB
+23.1 nH      0.1 pF   30    14.00 dB
+===========  =======  ====  ==========
+
+The worst board is the largest degeneration (23.1 nH, 0.5 pF pads, Q 15),
+the row im3_reduction_board_high. The next differs from it only in Q, by
+0.17 dB, so the second row takes the other end of the degeneration (20.9 nH,
+0.1 pF, Q 30), which the CI run shows to be the worst board at cross_ff
+(5.96 dB at -26 dBm). The sweep was run at tt only, because the whole box at
+five corners takes 60 twotone runs.
+
+Sign-off figures per corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before is the drawn core as signed off: the CI run of 6442be3 at tt, ss_cold
+and ff_hot; at cross_ss and cross_ff the crossing run with 40 ohm stoppers
+(Corner crossings below), except the reduction and IIP3 at cross_ss, from the
+review's run with the 45 ohm stoppers; the IF drop with AUX_EN low from a
+twotone run of the drawn core at each corner. After is the clean-clone CI run
+of ca4547e. Both extracted, LO buffer and bias schematic.
+
+===============================  ==============  ==============  ==============  ==============  ==============
+Figure, before / after           tt              ss_cold         ff_hot          cross_ss        cross_ff
+===============================  ==============  ==============  ==============  ==============  ==============
+High-range gain (dB)             11.02 / 10.52   11.48 / 11.05   10.36 / 9.58    10.54 / 10.52   9.62 / 9.52
+Range step (dB)                  5.93 / 5.55     5.91 / 5.65     5.83 / 5.26     6.06 / 5.60     5.09 / 5.14
+Low-range IIP3 (dBm)             11.88 / 18.34   6.10 / 10.56    10.54 / 10.53   -1.22 / 4.83    11.16 / 10.21
+IM3 reduction (dB)               15.59 / 12.98   8.88 / 13.65    15.81 / 12.38   -2.76 / 6.54    12.76 / 10.01
+Reduction at -36 dBm (dB)        13.70 / 12.57   6.00 / 5.77     14.06 / 14.86   not run / 1.58  not run / 12.16
+IF drop, AUX_EN high (V)         0.599 / 0.599   0.660 / 0.580   0.530 / 0.620   0.495 / 0.555   0.704 / 0.618
+IF drop, AUX_EN low (V)          0.579 / 0.599   0.638 / 0.575   0.512 / 0.618   0.478 / 0.554   0.681 / 0.612
+SSB NF at 85 C (dB)              12.63 / 12.53   13.46 / 13.14   12.00 / 11.73   13.19 / 12.53   12.43 / 12.50
+Lowest SUM above DEG (V)         0.379 / 0.360   0.258 / 0.257   0.515 / 0.473   0.341 / 0.286   0.242 / 0.282
+Lossless input (ohm)             2.72 / 3.87     3.18 / 4.02     1.96 / 3.47     -0.03 / 2.11    3.91 / 3.83
+===============================  ==============  ==============  ==============  ==============  ==============
+
+Before the change the SUM figure was SUM's minimum over DEG's mean, after it
+is each main device's drain over its own source, sample by sample. The power
+at tt rose from 10.13 to 11.07 mW, mostly the IF sinks and the loop, and the
+auxiliary share fell from 3.8% to 0.37%. The mismatch samples at tt give 11.89
+to 14.90 dB (13.63 to 17.20 before). The gain loss fell from 0.81 to 0.29 dB.
+
 Design failures
 ---------------
 
@@ -584,6 +676,30 @@ The reference settled far above VDD at ff_hot
 
 Convergence record
 ------------------
+
+The record of the built design, ``make convergence`` at tt on commit ca4547e
+(extracted core), each column the IM3 bin level in dBV:
+
+==========  ====  =========  =========  =======  ==========
+Case        Bin   Base dBV   Quiet dBV  Fall dB  Fine move
+==========  ====  =========  =========  =======  ==========
+high_on     345   -95.14     -126.99    31.85    -0.03 dB
+high_on     375   -95.07     -126.14    31.07    -0.14 dB
+high_off    345   -81.87     -112.04    30.17    +0.01 dB
+high_off    375   -82.10     -112.07    29.97    +0.01 dB
+low_on      345   -119.71    -133.54    13.83    +1.92 dB
+low_on      375   -126.08    -131.96    5.88     +2.95 dB
+low_off     345   -89.32     -119.59    30.27    +0.05 dB
+low_off     375   -89.52     -119.39    29.87    +0.04 dB
+==========  ====  =========  =========  =======  ==========
+
+With the path off IM3 falls 29.9 to 30.3 dB for tones 10 dB lower. The high
+range, which sets the reduction, moves at most 0.14 dB with half the step and
+a tenth of reltol, and falls 31.1 to 31.9 dB with the path on. The low range
+cancels 30 to 37 dB at -26 dBm, to -120 and -126 dBV, where its bins move up
+to 2.95 dB in the fine run and fall only 6 to 14 dB; those bins set no figure,
+but the record misses the 0.5 dB aims and stays in signoff/pending. The record
+below is the drawn core's, before the third stage.
 
 ``make convergence`` runs twotone at tt as committed, with both tones 10 dB
 lower, and with the maximum step halved and reltol cut tenfold, and prints how
@@ -939,6 +1055,28 @@ further than the transistors' worse range. The model's low range makes about
 6.5 dB more IM3 from currents at SUM than the transistors do at every corner.
 That part does not scale with the IF swing, so it comes from the summing node's
 side (the switches' common-gate law and the transconductors' drain terms).
+
+The table above is the drawn core's, before the third stage. On the built
+design (model bench in the clean-clone CI run of commit ca4547e), the model
+stands the IF loop's sinks in as their operating currents with their output
+conductance and capacitances, and leaves the loop's amplifier out, because
+the loop crosses over near 10 MHz. It gives:
+
+=========================================  ========  ========  ========  ============  ========
+Figure                                     tt        ss_cold   ff_hot    cross_ss      cross_ff
+=========================================  ========  ========  ========  ============  ========
+Model reduction, worse range               13.19 dB  12.57 dB  14.05 dB  fit failed    7.89 dB
+Transistor reduction (twotone row)         12.98 dB  13.65 dB  12.38 dB  6.54 dB       10.01 dB
+Least band reduction, 840 to 900 MHz       10.80 dB  11.10 dB  12.65 dB  not measured  6.79 dB
+=========================================  ========  ========  ========  ============  ========
+
+agreement_db is 0.23 dB at tt, where the row holds (the transistors' own
+two-tone run in the model bench gives 12.96 dB in the high range and
+30.66 dB in the low range). At cross_ss the fit of the auxiliary path's cubic
+term stops after eight secant steps with the model's auxiliary a3 still 1.48 dB off the
+transistors', so the bench exits with an error and the band figure is missing
+there; the stretch row gates nothing and the case is in signoff/pending. The
+records below were not rerun on the built design.
 
 Model records
 ~~~~~~~~~~~~~

@@ -40,7 +40,6 @@ set rows {
     p1db_delta              "Input P1dB, path on against off"   "magnitude"                           dB   extracted 2
     model_agreement         "Model against transistors, IM3 reduction" "worse range against worse range, tt" dB model 2
     model_reduction_typ     "IM3 reduction of the model"        "870 MHz, tt"                         dB   model     2
-    im3_reduction_band      "Least IM3 reduction, 840 to 900 MHz" "5 MHz grid"                        dB   model     2
 }
 
 # Read the run's values

@@ -54,22 +54,25 @@ proc table_line {dir figure} {
     regexp -all -inline {\S+} [string range $line [string length $figure] end]
 }
 
-case "datasheet table: least and largest over the corners, in both orders" {
+# Write the table from a whole run and return its folder
+proc written_table {gain_order} {
     variable script
+    set dir [table_case [values_text $gain_order]]
+    set result [run_script $script [file join $dir values.csv] test [file join $dir datasheet.rst]]
+    expect {[dict get $result status] == 0} [dict get $result output]
+    return $dir
+}
+
+case "datasheet table: least and largest over the corners, in both orders" {
     foreach order {{11.0 11.5 10.4} {11.0 10.4 11.5}} {
-        set dir [table_case [values_text $order]]
-        set result [run_script $script [file join $dir values.csv] test [file join $dir datasheet.rst]]
-        expect {[dict get $result status] == 0} [dict get $result output]
+        set dir [written_table $order]
         set fields [table_line $dir "Conversion gain, high range"]
         expect {[lrange $fields 6 8] eq {10.40 11.00 11.50}} "gain line reads $fields for order $order"
     }
 }
 
 case "datasheet table: a row set at a parameter gives its typical, two runs at tt give none" {
-    variable script
-    set dir [table_case [values_text {11.0 11.5 10.4}]]
-    set result [run_script $script [file join $dir values.csv] test [file join $dir datasheet.rst]]
-    expect {[dict get $result status] == 0} [dict get $result output]
+    set dir [written_table {11.0 11.5 10.4}]
     set fields [table_line $dir "IM3 reduction, small signal"]
     expect {[lrange $fields 4 6] eq {6.50 7.00 8.00}} "small-signal line reads $fields"
     set fields [table_line $dir "IM3 reduction, board spread"]
@@ -77,10 +80,7 @@ case "datasheet table: a row set at a parameter gives its typical, two runs at t
 }
 
 case "datasheet table: mismatch rows give least and largest, with no typical" {
-    variable script
-    set dir [table_case [values_text {11.0 11.5 10.4}]]
-    set result [run_script $script [file join $dir values.csv] test [file join $dir datasheet.rst]]
-    expect {[dict get $result status] == 0} [dict get $result output]
+    set dir [written_table {11.0 11.5 10.4}]
     set fields [table_line $dir "IM3 reduction, mismatch"]
     expect {[lrange $fields 4 6] eq {12.50 16.00 dB}} "mismatch line reads $fields"
 }

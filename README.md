@@ -31,47 +31,51 @@ with the test that covers each.
 Every whole-mixer figure below comes from the drawn core's extraction (Magic's
 capacitances, fingers merged into nf) with the LO buffer and the bias as
 schematic, from `signoff run signoff/mauve.toml` in the clean-clone CI run of
-commit 724ef89 (run folder build/signoff/mauve), bench named in the last column.
+commit ca4547e (run folder build/signoff/mauve), bench named in the last column.
 The sign-off command writes "met on the schematic" for these rows because the
 LO buffer and the bias have no layout. The noise figure is an estimate from
 .noise with the LO frozen. The model rows come from the Verilog-A model fitted
-in the same run.
+in the same run. Rows marked (own) are the project's own; the rest are the
+specification's.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| High-range conversion gain | at least 8 dB | 11.02 dB | 11.48 dB | 10.36 dB | twotone |
-| Range step (high minus low) | 5 to 7 dB at tt, 4 to 8 dB | 5.93 dB | 5.91 dB | 5.83 dB | twotone |
-| IIP3, low range, -26 dBm per tone | at least 0 dBm | 11.9 dBm | 6.1 dBm | 10.5 dBm | twotone |
-| IM3 reduction, worse sideband and range | at least 12 dB at tt, 6 dB | 15.59 dB | 8.88 dB | 15.81 dB | twotone |
-| IM3 reduction over 8 mismatch samples at tt | at least 6 dB | 13.63 to 17.20 dB | | | twotone |
-| Gain loss from the auxiliary path | at most 1.5 dB at tt | 0.81 dB | | | twotone |
-| SSB noise figure, high range, at 85 C | at most 14 dB | 12.63 dB | 13.46 dB | 12.00 dB | noise |
-| Supply power | at most 24 mW at tt | 10.13 mW | | | power |
-| Auxiliary share of the supply current | at most 20% | 3.8% | 3.8% | 3.8% | power |
-| Least input resistance through the match | at least 0 ohm | 10.7 ohm | 11.1 ohm | 10.0 ohm | stability |
-| The same through a lossless board (Q 1000) | at least 0 ohm | 2.72 ohm | 3.18 ohm | 1.96 ohm | stability |
-| Kick decay, worse mode | | 68.3 dB | 65.0 dB | 70.2 dB | stability |
-| P1dB, path on against off (stretch) | at most 1 dB | 1.63 dB | 1.83 dB | 1.56 dB | p1db |
-| VDD minus the IF common mode, path on | 0.53 to 0.66 V | 0.599 V | 0.6597 V | 0.5304 V | twotone |
-| IF common mode, low minus high range | within 20 mV | under 5 uV | under 5 uV | under 5 uV | twotone |
-| Lowest SUM during LO edges, above DEG | at least 0.15 V | 0.38 V | 0.26 V | 0.52 V | twotone |
-| Model against transistors, IM3 reduction | at most 2 dB at tt | 0.16 dB | | | model |
-| IM3 reduction of the model | at least 12 dB at tt (own row) | 15.76 dB | | | model |
-| Least model reduction, 840 to 900 MHz (stretch) | at least 8 dB | 13.80 dB | 8.29 dB | 18.09 dB | model |
+| Figure | Limit | tt | ss_cold | ff_hot | cross_ss | cross_ff | Bench |
+|---|---|---|---|---|---|---|---|
+| High-range conversion gain | at least 8 dB | 10.52 | 11.05 | 9.58 | 10.52 | 9.52 | twotone |
+| Range step (dB) | 5 to 7 at tt, 4 to 8 | 5.55 | 5.65 | 5.26 | 5.60 | 5.14 | twotone |
+| IIP3, low range, -26 dBm per tone (dBm) | at least 0 | 18.3 | 10.6 | 10.5 | 4.8 | 10.2 | twotone |
+| IM3 reduction (dB) | at least 12 at tt, 6 | 12.98 | 13.65 | 12.38 | 6.54 | 10.01 | twotone |
+| IM3 reduction over 8 mismatch samples at tt (dB) | at least 6 | 11.89 to 14.90 | | | | | twotone |
+| IM3 reduction, -36 dBm per tone (dB, own) | at least 12 at tt, 6 | 12.57 | 5.77 | 14.86 | 1.58 | 12.16 | twotone |
+| IM3 reduction, board 23.1 nH, Q 15, 0.5 pF, -26 / -36 dBm (dB, own) | at least 6 | 8.06 / 3.32 | 7.49 / 0.90 | 8.84 / 3.91 | 2.24 / -3.00 | 13.87 / 8.12 | twotone |
+| IM3 reduction, board 20.9 nH, Q 30, 0.1 pF, -26 / -36 dBm (dB, own) | at least 6 | 7.20 / 8.68 | 10.40 / 16.06 | 6.85 / 9.17 | 10.00 / 6.60 | 5.96 / 6.63 | twotone |
+| Gain loss from the auxiliary path (dB) | at most 1.5 at tt | 0.29 | | | | | twotone |
+| SSB noise figure, high range, at 85 C (dB) | at most 14 | 12.53 | 13.14 | 11.73 | 12.53 | 12.50 | noise |
+| Supply power (mW) | at most 24 at tt | 11.07 | | | | | power |
+| Auxiliary share of the supply current (%) | at most 20 | 0.37 | 1.03 | 0.54 | 0.44 | 1.02 | power |
+| Least input resistance through the match (ohm) | at least 0 | 11.80 | 11.88 | 11.11 | 10.09 | 11.69 | stability |
+| The same through a lossless board (ohm, own) | at least 0 | 3.87 | 4.02 | 3.47 | 2.11 | 3.83 | stability |
+| The same at the two boards, lossless (ohm, own) | at least 0 | 2.90 | 3.36 | 2.40 | 0.84 | 3.66 | stability |
+| P1dB, path on against off (dB, stretch) | at most 1 | 0.80 | 0.92 | 0.72 | 1.01 | 0.65 | p1db |
+| VDD minus the IF common mode, AUX_EN high / low (V, own) | 0.53 to 0.66 | 0.599 / 0.599 | 0.580 / 0.575 | 0.620 / 0.618 | 0.555 / 0.554 | 0.618 / 0.612 | twotone |
+| IF loop overshoot after a step, worse state (%, own) | at most 10 | 0.004 | 0.36 | 0.16 | 0.05 | 0.69 | if_cm_loop |
+| IF drop after a ramp from zero (V, own) | 0.53 to 0.66 | 0.599 | 0.579 | 0.620 | 0.555 | 0.616 | if_cm_startup |
+| Lowest SUM above DEG, sample by sample (V, own) | at least 0.15 | 0.360 | 0.257 | 0.473 | 0.286 | 0.282 | twotone |
+| Model against transistors, IM3 reduction (dB) | at most 2 at tt | 0.23 | | | | | model |
+| IM3 reduction of the model (dB, own) | at least 12 at tt | 13.19 | | | | | model |
+| Least model reduction, 840 to 900 MHz (dB, stretch) | at least 8 | 10.80 | 11.10 | 12.65 | not measured | 6.79 | model |
 
 The drawn core (signoff/mauve_core.toml) passes DRC in both decks and LVS, and
-its own gain row (core_gain_high) gives 11.00 dB at tt, 11.43 dB at ss_cold and
-10.35 dB at ff_hot. Every binding row that runs on transistors is met at every
-corner on the extracted core, and the model agrees with the transistors within
-0.16 dB at tt. Three margins are thin: the IF level has 0.3 mV at ss_cold and at
-ff_hot (mismatch moves it by up to 6 mV at tt, and the row is not run over the
-samples), the noise figure has 0.54 dB at ss_cold, and the reduction at ss_cold
-has 2.9 dB. The stretch row on P1dB is missed, because the auxiliary path raises
-the low-range P1dB. At the crossing corners outside CI (`make crossings`), the
-cancellation fails at ss with low passives and the IF level leaves its window at
-both passives crossings, and signoff/pending lists both with their three
-recorded attempts. The corner, crossing and convergence records and the model's
-fit are in doc/design_notes.rst, and doc/datasheet.rst gives the part's figures.
+its own gain row holds. Every locked row is met at the five corners on the
+extracted core. The thinnest margins are the typical reduction (0.98 dB), the
+reduction at cross_ss (0.54 dB) and the mismatch samples' least (5.9 dB over
+their 6 dB). Three rows of the project's own miss and stand in signoff/pending:
+the small-signal reduction at ss_cold and cross_ss, and the reduction at the
+board spread's two worst boards. The auxiliary path is fed from the RF pins,
+so the board's coil and pads move the main path's IM3 and not the auxiliary
+path's; the design notes ("The operating range") give the block sweep, the
+residual budget term by term and the attempts. The model's fit does not
+converge at cross_ss, so its band figure is missing there, and it misses the
+8 dB stretch at cross_ff.
 
 ## Pins
 
@@ -79,8 +83,8 @@ fit are in doc/design_notes.rst, and doc/datasheet.rst gives the part's figures.
 |---|---|---|---|
 | RF_P, RF_N | in | VGM, set inside | RF input, AC-coupled through the board match |
 | LO_P, LO_N | in | 0 to VDD | LO, 1230 MHz, 50% duty |
-| IF_P, IF_N | out | VDD - 0.53 to 0.66 V with the auxiliary path on, the same in both ranges | IF output, 345 to 375 MHz |
-| DEG_P, DEG_N | inout | 0.32 to 0.35 V | main sources, to the external coil |
+| IF_P, IF_N | out | VDD - VDD/3, held by an internal loop, or lower where the loads alone drop more (drop 0.53 to 0.66 V in both AUX_EN states and both ranges) | IF output, 345 to 375 MHz |
+| DEG_P, DEG_N | inout | 0.30 to 0.39 V | main sources, to the external coil |
 | IREF | in | 50 uA into the pin | bias reference |
 | RANGE | in | CMOS | 1 selects the high range |
 | AUX_EN | in | CMOS | 1 enables the auxiliary path |
@@ -95,7 +99,7 @@ benches/application.sp.
 |---|---|
 | RF source | 50 ohm differential, two antiphase halves of 25 ohm to VSS. A tone of P watts has a differential EMF of sqrt(8 x 50 x P) peak. |
 | Match, per side | 20 pF DC block (Q 100), 21 nH series inductor (Q 30), 0.2 pF shunt capacitor at the RF pin (Q 100) |
-| Degeneration coil | 22 nH between DEG_P and DEG_N, Q 20 at 870 MHz as a series resistance, 0.3 pF pad from each end to VSS |
+| Degeneration coil | 22 nH between DEG_P and DEG_N, Q 20 at 870 MHz as a series resistance, 0.3 pF pad from each end to VSS; tolerance 22 nH +-5%, Q 15 to 30, pads 0.1 to 0.5 pF |
 | LO source | complementary 0 to VDD pulses at exactly 1230 MHz, 50 ps 10 to 90% edges, 50 ohm each |
 | IREF | 50 uA from VDD into the pin |
 | IF load | 2 kohm differential, 0.5 pF from each pin to VSS |
@@ -119,7 +123,8 @@ make test     # layout, extraction, measurement tests, then signoff run on both 
 make layout   # draw the core in batch Magic into build/layout
 make extract  # extract the core and merge its fingers into build/extracted
 make layout-png       # redraw doc/mauve_core_layout.png from the built GDS
-make crossings        # short benches and twotone at the four crossing corners, outside CI
+make crossings        # short benches and twotone at sf and fs, outside CI
+make board-sweep      # twotone at -36 dBm over the board tolerance's twelve corners, outside CI (CORNERS, JOBS)
 make convergence      # two-tone convergence record, outside CI
 make model            # compile model/mauve.va with OpenVAF into build/model
 make records          # model records outside CI (tone power, band, mismatch), then the plots
@@ -140,9 +145,13 @@ transistor inverters), so it has no OpenROAD flow.
 `make convergence` runs the two-tone testbench outside CI with both tones 10 dB
 lower and with the time step halved and reltol cut tenfold, and prints how far
 each IM3 bin moves. Its last record is in doc/design_notes.rst.
-`make crossings` runs each block's short bench and twotone outside CI at the
-four corners where process, supply, temperature and passives cross, and prints
-every figure with its row's limit. Its last table is in doc/design_notes.rst.
+`make crossings` runs each block's short bench and twotone outside CI at sf and
+fs, and prints every figure with its row's limit; the passives' crossings,
+cross_ss and cross_ff, are locked corners of the sign-off itself.
+`make board-sweep` runs twotone with tones of -36 dBm over the twelve corners
+of the board's tolerance box (coil 20.9, 22 and 23.1 nH, pads 0.1 and 0.5 pF,
+Q 15 and 30) at the corners named in CORNERS, and prints every board's
+reduction, worst first.
 
 ## Model
 
@@ -150,8 +159,10 @@ model/mauve.va is the behavioural model of the core in Verilog-A, without
 events: each transconductor side is a full cubic in its own v_gs, v_ds and v_bs
 about its operating point, with its charge derivatives as linear elements, and
 each switching pair draws its current as two common-gate devices and commutates
-it with tanh(v_LO / V_s), each switch conducting with its own V_DS. The core's
-passives are the extraction's own elements. The command bench `model`
+it with tanh(v_LO / V_s), each switch conducting with its own V_DS. The IF
+common-mode loop's sinks are their operating currents with their output
+conductance, and its amplifier is left out, because the loop crosses over near
+10 MHz. The core's passives are the extraction's own elements. The command bench `model`
 (model/model.tcl) fits the model at each corner from runs of the extracted core
 through the sign-off command's header and netlist, checks each path's complex
 a3/a1 at 870 MHz, and compares its two-tone reduction with the transistors'.
@@ -161,8 +172,9 @@ figures.
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its best figure: the
-missed stretch row on P1dB, the two crossing rows that three recorded attempts
-left, and the convergence record's slope with the auxiliary path on, which
-analysis and seven recorded attempts show to be met only by a cancellation
-weaker than the specification's 12 dB at typical (design notes, attempts at
-the path-on slope).
+small-signal reduction at the cold corners and the two boards' reductions,
+which the recorded designs of the design notes show out of reach of an
+auxiliary path fed from the RF pins; the stretch rows on P1dB (0.006 dB over
+at cross_ss) and on the model's band (the fit fails at cross_ss); and the
+convergence record's slope with the auxiliary path on (design notes,
+Convergence record).
