@@ -15,28 +15,8 @@ require_tools
 file delete -force $folder
 file mkdir $folder
 
-# Write the configuration without the rows that set board parts or tones of their own,
-# so that the sweep's values alone set every run
-set channel [open $config r]
-set text [read $channel]
-close $channel
-set blocks [split [string map [list "\n\[\[" \x01] $text] \x01]
-set kept [list [lindex $blocks 0]]
-foreach block [lrange $blocks 1 end] {
-    if {[string match "spec\]\]*" $block] && [regexp -line {^at\s*=} $block]} {
-        continue
-    }
-    lappend kept $block
-}
-set sweep_config $folder/sweep.toml
-set channel [open $sweep_config w]
-puts $channel "# written by scripts/board_sweep.tcl from $config, without its rows that set their own board or tones"
-puts -nonewline $channel [join $kept "\n\[\["]
-close $channel
-if {[run signoff validate $sweep_config]} {
-    say "error: signoff does not accept $sweep_config"
-    exit 1
-}
+# Drop the rows that set board parts or tones of their own, so that the sweep's values alone set every run
+set sweep_config [config_without_parameter_rows $folder/sweep.toml]
 
 # Run every board of the tolerance box at each corner, one corner at a time
 set results {}

@@ -106,12 +106,39 @@ proc table {bench corner text} {
     return 0
 }
 
+# Write the configuration without its rows that set parameters of their own (tones,
+# board parts), so that a run holds the nominal conditions alone, and return its path
+proc config_without_parameter_rows {path} {
+    set channel [open $::config r]
+    set text [read $channel]
+    close $channel
+    set blocks [split [string map [list "\n\[\[" \x01] $text] \x01]
+    set kept [list [lindex $blocks 0]]
+    foreach block [lrange $blocks 1 end] {
+        if {[string match "spec\]\]*" $block] && [regexp -line {^at\s*=} $block]} {
+            continue
+        }
+        lappend kept $block
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# written by scripts/flow.tcl from $::config, without its rows that set their own parameters"
+    puts -nonewline $channel [join $kept "\n\[\["]
+    close $channel
+    if {[run signoff validate $path]} {
+        say "error: signoff does not accept $path"
+        exit 1
+    }
+    return $path
+}
+
 # Draw and extract the core first, because the two-tone run simulates its extraction
 proc main {} {
     require_tools
     layout
     extract
-    lassign [capture signoff sim $::config twotone --corner tt --samples 0] status text
+    set nominal [config_without_parameter_rows build/main/nominal.toml]
+    lassign [capture signoff sim $nominal twotone --corner tt --samples 0] status text
     if {$status || ![table twotone tt $text]} {
         say "error: the two-tone run printed no figures"
         exit 1

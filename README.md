@@ -118,7 +118,7 @@ prints.
 ## Commands
 
 ```
-make          # two-tone testbench at tt, with the results table
+make          # draw and extract the core, then the two-tone testbench at tt with the nominal board and tones, with the results table
 make test     # layout, extraction, measurement tests, then signoff run on both configurations, timed by phase
 make layout   # draw the core in batch Magic into build/layout
 make extract  # extract the core and merge its fingers into build/extracted
