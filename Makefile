@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence crossings board-sweep layout extract layout-png model records records-gather plots clean
+.PHONY: all build test convergence crossings board-sweep trim-sweep trim-map layout extract layout-png model records records-gather plots clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -21,6 +21,12 @@ crossings:
 
 board-sweep:
 	$(TCLSH) scripts/flow.tcl board-sweep
+
+trim-sweep:
+	$(TCLSH) scripts/flow.tcl trim-sweep
+
+trim-map:
+	$(TCLSH) scripts/flow.tcl trim-map
 
 layout:
 	$(TCLSH) scripts/flow.tcl layout

@@ -39,3 +39,17 @@ CLN IF_N VSS 0.5p
 * LO timing
 * 1230 MHz exactly, because a rounded period leaks the tones into the IM3 bins
 .param lo_period={1/1230e6} lo_ramp=62.5p lo_width={0.5/1230e6-62.5p}
+
+* trim pins
+* Static CMOS levels of level_code (TRIM_LEVEL, 4 bits) and phase_code (TRIM_PHASE, 3 bits).
+* The nominal code, level 8 and phase 4, is the untrimmed design that the locked rows judge.
+.param level_code=8 phase_code=4
+.subckt board_trim L0 L1 L2 L3 P0 P1 P2 VSS
+VL0 L0 VSS {vdd*(floor(level_code) - 2*floor(level_code/2))}
+VL1 L1 VSS {vdd*(floor(level_code/2) - 2*floor(level_code/4))}
+VL2 L2 VSS {vdd*(floor(level_code/4) - 2*floor(level_code/8))}
+VL3 L3 VSS {vdd*(floor(level_code/8) - 2*floor(level_code/16))}
+VP0 P0 VSS {vdd*(floor(phase_code) - 2*floor(phase_code/2))}
+VP1 P1 VSS {vdd*(floor(phase_code/2) - 2*floor(phase_code/4))}
+VP2 P2 VSS {vdd*(floor(phase_code/4) - 2*floor(phase_code/8))}
+.ends board_trim

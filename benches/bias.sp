@@ -11,7 +11,8 @@ Iref vdd_bias iref 50u
 * enable high for the first half, low for the second
 Ven aux_en 0 pwl(0 {vdd} {half} {vdd} {half+1n} 0)
 
-Xbias iref aux_en vtm vta vgm vdd_bias 0 mauve_bias
+Xtrim tl0 tl1 tl2 tl3 tp0 tp1 tp2 0 board_trim
+Xbias iref aux_en tl0 tl1 tl2 tl3 vtm vta vgm vdd_bias 0 mauve_bias
 
 * main transconductor, drains held at 1.1 V
 Xmain rf_p rf_n deg_p deg_n sum_p sum_n vgm vtm 0 mauve_gm_main

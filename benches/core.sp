@@ -27,10 +27,11 @@ Vlon lsn 0 pulse({vdd} 0 0 {lo_ramp} {lo_ramp} {lo_width} {lo_period})
 Rlop lsp lo_p 50
 Rlon lsn lo_n 50
 
-* core, LO buffer, bias and board parts
-Xcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range vgm vtm vta vdd 0 mauve_core
+* core, LO buffer, bias and board parts, trim pins at the nominal code
+Xtrim tl0 tl1 tl2 tl3 tp0 tp1 tp2 0 board_trim
+Xcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range tp0 tp1 tp2 vgm vtm vta vdd 0 mauve_core
 Xlo lo_p lo_n loq_p loq_n vdd 0 mauve_lo_buffer
-Xbias iref aux_en vtm vta vgm vdd 0 mauve_bias
+Xbias iref aux_en tl0 tl1 tl2 tl3 vtm vta vgm vdd 0 mauve_bias
 Xcoil deg_p deg_n 0 board_coil
 Xifl if_p if_n 0 board_ifload
 

@@ -23,7 +23,8 @@ Rlop lsp lo_p 50
 Rlon lsn lo_n 50
 
 * mixer and board parts
-Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en vdd 0 mauve
+Xtrim tl0 tl1 tl2 tl3 tp0 tp1 tp2 0 board_trim
+Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en tl0 tl1 tl2 tl3 tp0 tp1 tp2 vdd 0 mauve
 Xcoil deg_p deg_n 0 board_coil
 Xifl if_p if_n 0 board_ifload
 

@@ -5,7 +5,8 @@ Mauve main path phases at the pins
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Vaux aux_en 0 {vdd}
-Xbias iref aux_en vtm vta vgm vdd 0 mauve_bias
+Xtrim tl0 tl1 tl2 tl3 tp0 tp1 tp2 0 board_trim
+Xbias iref aux_en tl0 tl1 tl2 tl3 vtm vta vgm vdd 0 mauve_bias
 
 * summing nodes held at their average level with the quad running
 Vsp sum_p 0 0.75
@@ -26,7 +27,7 @@ Xmp in_p rf_p 0 board_match
 Xmn in_n rf_n 0 board_match
 Xg rf_p rf_n deg_p deg_n sum_p sum_n vgm vtm 0 mauve_gm_main
 Xc deg_p deg_n 0 board_coil
-Xph rf_p rf_n ga_p ga_n 0 mauve_phase
+Xph rf_p rf_n ga_p ga_n tp0 tp1 tp2 vdd 0 mauve_phase
 Xa ga_p ga_n aux_p aux_n vta 0 mauve_gm_aux
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8 method=gear

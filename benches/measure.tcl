@@ -56,6 +56,23 @@ proc parse_options {arguments numeric} {
     return $options
 }
 
+# Nominal trim code, level then phase, as benches/application.sp sets it
+set measure_dir [file dirname [file normalize [info script]]]
+
+proc nominal_code {} {
+    set path [file join $::measure_dir application.sp]
+    if {![file readable $path]} {
+        fail "cannot read benches/application.sp for the nominal trim code"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param level_code=([0-9]+) phase_code=([0-9]+)\s*$} $text -> level phase]} {
+        fail "$path sets no '.param level_code=N phase_code=N' line"
+    }
+    return [list $level $phase]
+}
+
 # Read a whole file of the run folder
 proc read_run_file {dir name} {
     set path [file join $dir $name]

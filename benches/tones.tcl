@@ -22,12 +22,19 @@ proc db {amplitude} {
 }
 
 # Parse the command line
-set options [parse_options $argv {power_dbm -26.0 P gain_only 0 0|1}]
+set options [parse_options $argv {power_dbm -26.0 P gain_only 0 0|1 captures 0 0|1}]
 set dir [dict get $options dir]
 set power_dbm [dict get $options power_dbm]
 set gain_only [expr {[dict get $options gain_only] != 0}]
+set captures [expr {[dict get $options captures] != 0}]
+if {$gain_only && $captures} {
+    fail "-gain_only and -captures exclude each other"
+}
 if {$gain_only} {
     set cases {high_on}
+}
+if {$captures} {
+    set cases {high_on high_off low_on low_off}
 }
 if {![file isdirectory $dir]} {
     fail "run folder $dir does not exist"
@@ -186,6 +193,32 @@ if {$gain_only} {
     exit 0
 }
 
+# Print the complex share of every range and product, from captures without a floor run
+# The share is (on - off) / -off, so a perfect balance reads 1 + j0.
+proc complex_share {range bin} {
+    global phasor
+    lassign $phasor(${range}_off,$bin) off_re off_im
+    lassign $phasor(${range}_on,$bin) on_re on_im
+    set share_re [expr {$on_re - $off_re}]
+    set share_im [expr {$on_im - $off_im}]
+    set norm [expr {$off_re * $off_re + $off_im * $off_im}]
+    if {$norm <= 0} {
+        fail "no IM3 at $bin MHz with the auxiliary path off in the $range range"
+    }
+    list [expr {-($share_re * $off_re + $share_im * $off_im) / $norm}] \
+        [expr {-($share_im * $off_re - $share_re * $off_im) / $norm}]
+}
+
+if {$captures} {
+    foreach range {high low} {
+        foreach bin $products {
+            lassign [complex_share $range $bin] re im
+            puts [format "share %s %d %.6f %.6f" $range $bin $re $im]
+        }
+    }
+    exit 0
+}
+
 # Compute the conversion gains
 set figure(gain_high_db) [gain high_on]
 set figure(gain_low_db) [gain low_on]
@@ -228,13 +261,7 @@ foreach range {high low} {
 # perfect balance reads a 1 with e 0.
 foreach range {high low} {
     foreach bin $products {
-        lassign $phasor(${range}_off,$bin) off_re off_im
-        lassign $phasor(${range}_on,$bin) on_re on_im
-        set share_re [expr {$on_re - $off_re}]
-        set share_im [expr {$on_im - $off_im}]
-        set norm [expr {$off_re * $off_re + $off_im * $off_im}]
-        set ratio_re [expr {-($share_re * $off_re + $share_im * $off_im) / $norm}]
-        set ratio_im [expr {-($share_im * $off_re - $share_re * $off_im) / $norm}]
+        lassign [complex_share $range $bin] ratio_re ratio_im
         puts [format "cancellation %s %d MHz: a %.3f e %.1f deg" $range $bin \
             [expr {hypot($ratio_re, $ratio_im)}] [expr {atan2($ratio_im, $ratio_re) * 180.0 / $pi}]]
     }

@@ -1,5 +1,5 @@
 * Mauve mirror bias
-.subckt mauve_bias IREF AUX_EN VTM VTA VGM VDD VSS
+.subckt mauve_bias IREF AUX_EN TRIM_LEVEL0 TRIM_LEVEL1 TRIM_LEVEL2 TRIM_LEVEL3 VTM VTA VGM VDD VSS
 
 * main tail reference, cascoded so that the replica's drain sits at the DEG level
 * 4/0.15 is the main pair at 1/40, so its source lands where DEG does
@@ -41,9 +41,46 @@ XCG VGM VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XMNI ENB AUX_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPI ENB AUX_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* auxiliary tail reference
-* four 9.4 um fingers against ten of 10 um: 18.8 uA, set from the IM3 balance on the extracted core
-XMP2 PA PG VDD VDD sky130_fd_pr__pfet_01v8 w=37.6 l=1 nf=4 ad=5.452 as=8.178 pd=38.86 ps=58.29
+* auxiliary tail reference and level trim
+* The reference passes three mirror stages, each scaled by its trim bits, so that the codes step
+* the auxiliary current by 14 to 20% from 5.4 to 56 uA at 27 C. The nominal code 8 gives 18.8 uA.
+
+* temperature law
+* The auxiliary IM3 rises about 12% from 27 to -40 C and falls about 17% at 85 C against the
+* main IM3. The reference of the level trim is therefore a Widlar current less a fixed one,
+* about 5 uA at 27 C, nearly proportional to absolute temperature.
+* one PG finger, 5 uA, into the Widlar's diode
+XMW0 WD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 40/0.5 against 320/0.5 over 4.7 kohm: about 10 uA, rising with temperature
+XW1 WD WD VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=45.8 ps=57.25
+XW2 PW WD WS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=366 ps=372
+XRW WS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20
+* one PG finger takes 5 uA of it, which doubles the relative slope of what the PW diode keeps
+XMWC PW PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPW PW PW VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* stage 1: five 10/1 fingers from PW (25 uA at 27 C), plus one finger for bit 0 and two for bit 1
+* Every finger is as wide as the diode's own, because narrow PMOS fingers mirror it 50% high.
+XML1 D1 PW VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=7.25 as=10.15 pd=51.45 ps=72.03
+XML1A DL0 PW VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML1B DL1 PW VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* The switches' sources float up to a threshold over their gates, which the mirror can spare.
+XSL0 D1 LB0 DL0 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSL1 D1 LB1 DL1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eight 5/2 units, long for matching, plus seven more while bit 2 is clear, which cut the
+* gain of stage 2 by 8/15
+XMN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=45.8 ps=57.25
+XMN1A DX2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=2 nf=7 ad=5.8 as=5.8 pd=45.8 ps=45.8
+XSL2 D1 LB2 DX2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* stage 2: eight units into forty 2/1 units
+XMS2 P2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=45.8 ps=57.25
+XMP3 P2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=91.6 ps=93.89
+
+* stage 3: sixteen units into the tail diode, plus forty for bit 3, 18.7 uA at the nominal code
+XMP2 PA P2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=4.93 pd=36.64 ps=38.93
+XMP2A DL3 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=91.6 ps=93.89
+XSL3 PA LB3 DL3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 20/0.15 switch: its source sits near the PMOS threshold, so it drops 25 to 90 mV,
 * which the mirror can spare
 XMPS VTA ENB PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -51,6 +88,18 @@ XMPS VTA ENB PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20
 XMAC VTA VGM AS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * same 10/2 as each auxiliary tail, 1:1
 XMA AS VTA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* trim pin inverters
+* one per bit: each drives its PMOS switch on, or its NMOS switch off, when the bit is set
+XIN0 LB0 TRIM_LEVEL0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP0 LB0 TRIM_LEVEL0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN1 LB1 TRIM_LEVEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP1 LB1 TRIM_LEVEL1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN2 LB2 TRIM_LEVEL2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP2 LB2 TRIM_LEVEL2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN3 LB3 TRIM_LEVEL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP3 LB3 TRIM_LEVEL3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * pull the tail gates down when disabled
 * 1/0.15 discharges the 1.6 pF bypass in a few ns
 XMNS VTA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -16,7 +16,13 @@ set size {
     cm_r        {w 5.73 l 2.22}
     cm_mim      {w 22}
     lattice_r   {w 0.35 l 3.11}
-    lattice_mim {w 3.8}
+    lattice_mim {w 2.8}
+    trim_mim0   {w 2}
+    trim_mim1   {w 2.8}
+    trim_mim2   {w 4}
+    trim_sw0    {w 0.5 l 0.15}
+    trim_sw1    {w 1 l 0.15}
+    trim_sw2    {w 2 l 0.15}
     aux_pair    {w 8 l 0.15 nf 2}
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}
@@ -35,6 +41,8 @@ set size {
     amp_load    {w 40 l 2 nf 4}
     amp_tail_r  {w 0.35 l 6}
     comp_mim    {w 20}
+    trim_inv_n  {w 0.42 l 0.15}
+    trim_inv_p  {w 0.84 l 0.15}
 }
 
 proc size {part key} {
@@ -459,7 +467,7 @@ set via_y [expr {$bar_y1 - 0.37}]
 rect metal1 $bar_x1 [expr {$via_y - 0.16}] [expr {$bar_x1 + 0.32}] $bar_y2
 via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
 rect metal2 [expr {$bar_x1 - 3.0}] [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
-label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 11
+label_port VTM metal2 [expr {$bar_x1 - 2.8}] $via_y 14
 
 # Main pair, ABBA with end dummies, gates up to the G bands
 set fingers [abba_fingers main_pair {G_P DEG_P SUM_P} {G_N DEG_N SUM_N}]
@@ -563,14 +571,32 @@ foreach net {P N} {
 }
 
 # Lattice and auxiliary pair above the main pair, between the spines
-# From the G bands up: two RF feeds, the cross-arm MIMs, the GA node line and the pair. The node
-# line clears the MIMs by 1.34 um because the GA via stacks put unrelated metal3 there (capm.11).
+# From the G bands up: two RF feeds, an RF bar under the row of MIM A, the switch band, the row
+# of MIMs on GA, the GA node line and the pair. Each side has four columns from the axis out: the
+# fixed cross arm, then the segments of bits 2, 1 and 0. The node line clears the fixed MIMs by
+# 1.45 um because the GA via stacks put unrelated metal3 there (capm.11).
 set g_top [lindex [dict get $main gate_bands G_N] 1]
 set feed_y(P) [expr {$g_top + 0.62}]
 set feed_y(N) [expr {$feed_y(P) + 0.7}]
 set lattice_y [expr {$feed_y(N) + 0.4}]
-lassign [extent sky130_fd_pr__cap_mim_m3_1 [mim_params lattice_mim]] lmim_w lmim_h
-set node_y [expr {$lattice_y + $lmim_h + 1.45}]
+
+# Columns of one side: part, trim bit, inner and outer edge
+# The MIMs are turned with the bottom-plate strip down, so a column is the side plus 0.4 um wide.
+# Columns 1.2 um apart keep each plate 1.34 um from the next one's capm (capm.11).
+set lattice_cols {}
+set x 1.1
+set tallest 0.0
+foreach part {lattice_mim trim_mim2 trim_mim1 trim_mim0} bit {"" 2 1 0} {
+    set plate [size $part w]
+    lappend lattice_cols [list $part $bit $x [expr {$x + $plate + 0.4}]]
+    set x [expr {$x + $plate + 1.6}]
+    if {$bit ne ""} { set tallest [expr {max($tallest, $plate + 1.86)}] }
+}
+set fixed_h [expr {[size lattice_mim w] + 1.86}]
+set bar_y [expr {$lattice_y + 0.5}]
+set a_top [expr {$bar_y + $tallest}]
+set b_bottom [expr {$a_top + 2.15}]
+set node_y [expr {$b_bottom + max($fixed_h + 1.45, $tallest + 0.5)}]
 set aux_y [expr {$node_y + 1.3}]
 
 # Auxiliary pair, a VSS dummy between the two gate nets
@@ -593,12 +619,13 @@ foreach bar [dict get $aux bars] {
     rect metal2 [expr {$ga_x($side) - 0.2}] $node_y [expr {$ga_x($side) + 0.2}] $via_y
 }
 
-# VSS shield between the GA nodes, from the ring down between the lattice MIMs
-rect metal1 -0.15 [expr {$node_y - 0.6}] 0.15 $aux_y1
+# VSS shield between the GA nodes, from the ring down between the fixed MIMs
+# Its metal1 goes on down to the switch band's ring, which it ties to VSS.
+rect metal1 -0.15 [expr {$b_bottom + 1.4}] 0.15 $aux_y1
 rect metal2 -0.2 [expr {$node_y - 0.6}] 0.2 $aux_y1
 via via1 -0.13 [expr {$aux_y1 - 0.13}] 0.13 [expr {$aux_y1 + 0.13}]
 stack 0 $node_y metal2 metal4 0.44
-rect metal4 -0.2 [expr {$lattice_y + 0.3}] 0.2 $node_y
+rect metal4 -0.2 [expr {$b_bottom + 1.5}] 0.2 $node_y
 
 # Series arms from each GA node out toward its own spine
 lassign [res_params lattice_r] lat_type lat_p
@@ -611,25 +638,109 @@ foreach net {P N} side {-1 1} {
     stack $ga_x($net) $node_y metal2 metal4 0.44
 
     # RF end from the spine on metal2
+    rect metal3 [expr {$spine($net) - 0.4}] $rf_y($net) [expr {$spine($net) + 0.4}] [expr {$node_y + 0.3}]
     via via1 [expr {$far - 0.13}] [expr {$node_y - 0.13}] [expr {$far + 0.13}] [expr {$node_y + 0.13}]
     via via2 [expr {$spine($net) - 0.2}] [expr {$node_y - 0.2}] [expr {$spine($net) + 0.2}] [expr {$node_y + 0.2}]
     wire metal2 0.4 $spine($net) $node_y $far $node_y
 }
 
-# Cross-arm MIMs under the GA nodes, top plate on GA and the bottom-plate strip outboard
-# Each bottom plate is fed from the far spine on metal2 and entered on metal3 from below, so
-# RF_P rises across the RF_N feed at the one crossing of the lattice.
-set lmim_p [mim_params lattice_mim]
-set lmim(P) [device sky130_fd_pr__cap_mim_m3_1 $lmim_p [expr {-1.1 - $lmim_w}] $lattice_y h]
-set lmim(N) [device sky130_fd_pr__cap_mim_m3_1 $lmim_p 1.1 $lattice_y]
-foreach net {P N} far {N P} {
-    lassign $lmim($net) m1 m2 m3 m4
-    rect metal4 [expr {$ga_x($net) - 0.25}] [expr {$m4 - 1.0}] [expr {$ga_x($net) + 0.25}] $node_y
-    set fx [expr {$net eq "P" ? $m1 + 0.8 : $m3 - 0.8}]
+# Cross-arm MIMs and trim segments, each side the mirror image of the other
+# The GA row has the fixed MIM and every MIM B, bottoms in line at the band, top plates joined by
+# one metal4 bar. The row of MIM A has its tops in line, and its bottom plates stand on an RF bar
+# fed from the far spine, so RF_P rises across the RF_N feed at the one crossing of the lattice.
+# Each switch sits under its MIM B, whose bottom plate it reaches straight up. Its other side goes
+# to a metal3 island at least 1.34 um from every capm, and down on metal4 to the MIM A top plate.
+set ph_y {}
+foreach bit {0 1 2} {
+    dict set ph_y $bit [expr {$b_bottom - 2.45 - 0.6 * $bit}]
+}
+set ph_x {}
+set lattice_edge [lindex $lattice_cols end 3]
+foreach net {P N} far {N P} sign {-1 1} {
+
+    # RF bar and its feed
+    rect metal3 [expr {$sign * 1.1}] $lattice_y [expr {$sign * $lattice_edge}] $bar_y
+    set fx [expr {$sign * 1.4}]
     wire metal2 0.4 $spine($far) $feed_y($far) $fx $feed_y($far)
     via via2 [expr {$spine($far) - 0.2}] [expr {$feed_y($far) - 0.2}] [expr {$spine($far) + 0.2}] [expr {$feed_y($far) + 0.2}]
     via via2 [expr {$fx - 0.2}] [expr {$feed_y($far) - 0.2}] [expr {$fx + 0.2}] [expr {$feed_y($far) + 0.2}]
-    rect metal3 [expr {$fx - 0.25}] [expr {$feed_y($far) - 0.2}] [expr {$fx + 0.25}] [expr {$m2 + 0.5}]
+    rect metal3 [expr {$fx - 0.25}] [expr {$feed_y($far) - 0.2}] [expr {$fx + 0.25}] $bar_y
+
+    foreach column $lattice_cols {
+        lassign $column part bit inner edge
+        set plate [size $part w]
+        set params [list w $plate l $plate]
+        set height [expr {$plate + 1.86}]
+        set x1 [expr {$sign > 0 ? $inner : -$edge}]
+        set x2 [expr {$sign > 0 ? $edge : -$inner}]
+        set cc [expr {($x1 + $x2) / 2.0}]
+        device sky130_fd_pr__cap_mim_m3_1 $params $x1 $b_bottom 90
+
+        # Fixed MIM: GA node down to its top plate, bottom plate down to the RF bar
+        if {$bit eq ""} {
+            set plate_top [expr {$b_bottom + $height}]
+            rect metal4 [expr {$ga_x($net) - 0.25}] [expr {$plate_top - 1.0}] [expr {$ga_x($net) + 0.25}] $node_y
+            rect metal3 [expr {$cc - 0.3}] $lattice_y [expr {$cc + 0.3}] [expr {$b_bottom + 0.3}]
+            continue
+        }
+
+        # MIM A on the RF bar
+        set a_y [expr {$a_top - $height}]
+        device sky130_fd_pr__cap_mim_m3_1 $params $x1 $a_y 90
+        rect metal3 $x1 $lattice_y $x2 [expr {$a_y + 0.3}]
+
+        # Switch, gate contact at the bottom
+        set sw_w [size trim_sw$bit w]
+        set cx [expr {$cc + $sign * 0.42}]
+        set yd [expr {$b_bottom - 1.0}]
+        device $nfet [list w $sw_w l [size trim_sw$bit l] nf 1 guard 0 topc 0 botc 1] [expr {$cx - 0.365}] [expr {$yd - 0.44}]
+        dict lappend ph_x $bit $cx
+
+        # SB up into the MIM B strip
+        set sb_x [expr {$cx + $sign * 0.22}]
+        if {$yd + $sw_w < $b_bottom + 0.5} {
+            rect metal1 [expr {$sb_x - 0.115}] [expr {$yd + $sw_w - 0.05}] [expr {$sb_x + 0.115}] [expr {$b_bottom + 0.5}]
+        }
+        stack [expr {$cx + $sign * 0.25}] [expr {$b_bottom + 0.35}] metal1 metal3 0.3
+
+        # SA over to the island and down to the MIM A top plate
+        set sa_x [expr {$cx - $sign * 0.22}]
+        set island [expr {$cc - $sign * 0.5}]
+        rect metal1 [expr {min($island, $sa_x)}] [expr {$b_bottom - 0.9}] [expr {max($island, $sa_x)}] [expr {$b_bottom - 0.6}]
+        stack $island [expr {$b_bottom - 0.75}] metal1 metal4 0.3
+        rect metal3 [expr {$island - 0.25}] [expr {$b_bottom - 1.0}] [expr {$island + 0.25}] [expr {$b_bottom - 0.5}]
+        rect metal4 [expr {$island - 0.2}] [expr {$a_top - 1.0}] [expr {$island + 0.2}] [expr {$b_bottom - 0.75}]
+
+        # Gate down to its PH line
+        # The via sits low on the gate pad to clear the drain and source strips above it.
+        set gy [expr {$yd - 0.35}]
+        set line_y [dict get $ph_y $bit]
+        via via1 [expr {$cx - 0.13}] [expr {$gy - 0.13}] [expr {$cx + 0.13}] [expr {$gy + 0.13}] x
+        rect metal2 [expr {$cx - 0.2}] $line_y [expr {$cx + 0.2}] $gy
+        via via1 [expr {$cx - 0.13}] [expr {$line_y - 0.13}] [expr {$cx + 0.13}] [expr {$line_y + 0.13}]
+    }
+
+    # GA bar across the top plates
+    set first [lindex $lattice_cols 0 2]
+    rect metal4 [expr {$sign * ($first + 0.395)}] [expr {$b_bottom + 1.9}] \
+        [expr {$sign * ($lattice_edge - 0.395)}] [expr {$b_bottom + 2.4}]
+}
+
+# Switch band ring, tied to the shield on the axis
+set band_edge [expr {$lattice_edge + 0.2}]
+guard_ring [expr {-$band_edge}] [expr {$b_bottom - 1.9}] $band_edge [expr {$b_bottom + 1.4}]
+
+# PH lines below the ring, out past its right end and up on metal2 toward the buffers
+# The lines pass under the MIM A tops, where they couple only to RF. The risers step out toward
+# the spine so that the runs above them never cross.
+foreach bit {0 1 2} {
+    set line_y [dict get $ph_y $bit]
+    set ph_riser($bit) [expr {$spine(N) - 3.0 + 0.8 * $bit}]
+    set ph_run($bit) [expr {$node_y - 2.0 - 0.8 * $bit}]
+    set left [tcl::mathfunc::min {*}[dict get $ph_x $bit]]
+    rect metal1 [expr {$left - 0.2}] [expr {$line_y - 0.15}] [expr {$ph_riser($bit) + 0.2}] [expr {$line_y + 0.15}]
+    via via1 [expr {$ph_riser($bit) - 0.13}] [expr {$line_y - 0.13}] [expr {$ph_riser($bit) + 0.13}] [expr {$line_y + 0.13}]
+    rect metal2 [expr {$ph_riser($bit) - 0.2}] $line_y [expr {$ph_riser($bit) + 0.2}] $ph_run($bit)
 }
 
 # Auxiliary drains out to the SUM risers on metal4, the same length each side
@@ -704,7 +815,7 @@ set via_y [expr {$bar_y2 + 0.37}]
 rect metal1 $bar_x1 $bar_y1 [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.16}]
 via via1 [expr {$bar_x1 + 0.03}] [expr {$via_y - 0.13}] [expr {$bar_x1 + 0.29}] [expr {$via_y + 0.13}]
 rect metal2 $core_x1 [expr {$via_y - 0.2}] [expr {$bar_x1 + 0.32}] [expr {$via_y + 0.2}]
-label_port VTA metal2 [expr {$core_x1 + 0.5}] $via_y 12
+label_port VTA metal2 [expr {$core_x1 + 0.5}] $via_y 15
 
 # Top of the main transconductor and the auxiliary group, where the quad starts
 select top cell
@@ -731,7 +842,7 @@ foreach net {P N} {
     set vgm_x($net) $px
 }
 rect metal2 [expr {$vgm_x(P) - 0.25}] -0.4 [expr {$vgm_x(N) + 0.25}] 0.4
-label_port VGM metal2 [expr {$vgm_x(P)}] 0.0 10
+label_port VGM metal2 [expr {$vgm_x(P)}] 0.0 13
 label_port RF_P metal3 $spine(P) [expr {[lindex $mim(P) 3] + 1.6}] 1
 label_port RF_N metal3 $spine(N) [expr {[lindex $mim(N) 3] + 1.6}] 2
 
@@ -785,7 +896,7 @@ foreach net {P N} side {-1 1} {
 foreach x [list $vss_x1 [expr {$vss_x2 - 0.5}]] {
     rect metal1 $x [expr {$y_res + 0.1}] [expr {$x + 0.5}] $tail_y1
 }
-label_port VSS metal1 [expr {$vss_x1 + 0.25}] [expr {$y_res + 3.0}] 14
+label_port VSS metal1 [expr {$vss_x1 + 0.25}] [expr {$y_res + 3.0}] 17
 
 # Switching quad and loads
 set quad_y0 [expr {$aux_top + 3.0}]
@@ -926,7 +1037,7 @@ foreach index {0 5} {
     via via1 [expr {$px - 1.0}] [expr {$by - 0.5}] [expr {$px + 1.0}] [expr {$by + 0.5}]
     rect metal2 [expr {$px - 1.0}] $by [expr {$px + 1.0}] $rail_y2
 }
-label_port VDD metal2 [expr {$core_x1 + 0.5}] [expr {($rail_y1 + $rail_y2) / 2.0}] 13
+label_port VDD metal2 [expr {$core_x1 + 0.5}] [expr {($rail_y1 + $rail_y2) / 2.0}] 16
 
 # Drains up to the IF bars, and the IF pins
 set if_y [expr {$quad_y2 + 1.0}]
@@ -1217,6 +1328,88 @@ foreach net {D1 CTL} x [list [expr {$amp_bx1 + 2.5}] [expr {$amp_bx1 + 5.5}]] {
 
 # Right sink's tap on the inverter's VSS line
 rect metal5 0.8 [expr {$vss_y - 0.8}] [expr {$sink_tap(N) + 0.8}] [expr {$vss_y + 0.8}]
+
+# Phase trim buffers under the VDD rail, right of the right sink
+# One column per inverter, NMOS below and PMOS above with the gates joined between the rows. Each
+# bit takes two columns, TRIM_PHASE<k> to PHB<k> and PHB<k> to PH<k>, the drains on the right.
+set pfet sky130_fd_pr__pfet_01v8
+set buf_n [list w [size trim_inv_n w] l [size trim_inv_n l] nf 1 guard 1 topc 1 botc 0 \
+    viagl 0 viagb 100 viagt 0 viagr 0]
+set buf_p [list w [size trim_inv_p w] l [size trim_inv_p l] nf 1 guard 1 topc 0 botc 1 \
+    viagl 0 viagt 100 viagb 0 viagr 0]
+lassign [extent $nfet $buf_n] buf_w buf_nh
+lassign [extent $pfet $buf_p] buf_w buf_ph
+set buf_x0 [expr {$sink_x + $sink_w + 1.7 + $sr_w / 2.0 + 2.4}]
+set buf_pitch [expr {$buf_w + 0.8}]
+set buf_py [expr {$rail_y1 - 0.6 - $buf_ph}]
+set buf_ny [expr {$buf_py - 2.3 - $buf_nh}]
+set buf_drain {}
+
+# The guarded cells have their pads at fixed heights above the lower edge: the NMOS gate at
+# 1.435 um and drain at 0.95 um, the PMOS gate at 0.78 um and drain at 1.52 um. Ring bars lie
+# 0.265 um inside the cell.
+for {set column 0} {$column < 6} {incr column} {
+    set bit [expr {$column / 2}]
+    set x [expr {$buf_x0 + $column * $buf_pitch}]
+    lassign [device $nfet $buf_n $x $buf_ny] bn1 bn2 bn3 bn4
+    lassign [device $pfet $buf_p $x $buf_py] bp1 bp2 bp3 bp4
+    set cx [expr {($bn1 + $bn3) / 2.0}]
+    if {$column == 0} { set buf_x1 $bn1 }
+
+    # Gates joined across the gap
+    rect metal1 [expr {$cx - 0.15}] [expr {$bn2 + 1.435}] [expr {$cx + 0.15}] [expr {$bp2 + 0.78}]
+
+    # Sources down to the NMOS ring's bottom bar and up to the PMOS ring's top bar
+    rect metal1 [expr {$cx - 0.335}] [expr {$bn2 + 0.3}] [expr {$cx - 0.105}] [expr {$bn2 + 1.0}]
+    rect metal1 [expr {$cx - 0.335}] [expr {$bp2 + 1.3}] [expr {$cx - 0.105}] [expr {$bp4 - 0.3}]
+
+    # Drains joined on metal2
+    set dx [expr {$cx + 0.22}]
+    foreach dy [list [expr {$bn2 + 0.95}] [expr {$bp2 + 1.52}]] {
+        via via1 [expr {$dx - 0.13}] [expr {$dy - 0.13}] [expr {$dx + 0.13}] [expr {$dy + 0.13}]
+    }
+    rect metal2 [expr {$dx - 0.2}] [expr {$bn2 + 0.76}] [expr {$dx + 0.2}] [expr {$bp2 + 1.71}]
+    lappend buf_drain $dx
+
+    # PMOS ring up to the rail
+    set ty [expr {$bp4 - 0.265}]
+    via via1 [expr {$cx - 0.6}] [expr {$ty - 0.13}] [expr {$cx - 0.1}] [expr {$ty + 0.13}]
+    rect metal2 [expr {$cx - 0.63}] $ty [expr {$cx - 0.07}] $rail_y1
+
+    # Input: TRIM_PHASE<k> out to the right edge on metal3, or PHB<k> from the left column
+    set tab_x [expr {$cx - 0.6}]
+    if {$column % 2 == 0} {
+        set tab_y [expr {$bn4 + 0.4 + 0.75 * $bit}]
+        stack $tab_x $tab_y metal1 metal3 0.3
+        rect metal3 [expr {$tab_x - 0.2}] [expr {$tab_y - 0.2}] $core_x2 [expr {$tab_y + 0.2}]
+        label_port TRIM_PHASE$bit metal3 [expr {$core_x2 - 0.5}] $tab_y [expr {10 + $bit}]
+    } else {
+        set tab_y [expr {$bn4 + 1.15}]
+        via via1 [expr {$tab_x - 0.13}] [expr {$tab_y - 0.13}] [expr {$tab_x + 0.13}] [expr {$tab_y + 0.13}]
+        rect metal2 [expr {[lindex $buf_drain end-1] - 0.2}] [expr {$tab_y - 0.2}] [expr {$tab_x + 0.13}] [expr {$tab_y + 0.2}]
+
+        # Output PH<k> down to the lattice's riser
+        wire metal2 0.4 $ph_riser($bit) $ph_run($bit) $dx [expr {$bn2 + 0.95}]
+    }
+    rect metal1 [expr {$tab_x - 0.15}] [expr {$tab_y - 0.15}] $cx [expr {$tab_y + 0.15}]
+}
+set buf_x2 $bn3
+
+# One n-well over the PMOS row
+rect nwell $buf_x1 $bp2 $buf_x2 $bp4
+
+# VDD rail out over the row
+if {$rail_x2 < $buf_x2 + 0.5} {
+    rect metal2 $rail_x2 $rail_y1 [expr {$buf_x2 + 0.5}] $rail_y2
+}
+
+# NMOS rings to the VSS line on metal5, left of the row
+set vss_bar [expr {$bn2 + 0.265}]
+set drop_x [expr {$buf_x0 - 0.9}]
+rect metal1 [expr {$drop_x - 0.3}] [expr {$vss_bar - 0.115}] [expr {$buf_x2 - 0.265}] [expr {$vss_bar + 0.115}]
+stack $drop_x $vss_bar metal1 metal5 0.5
+rect metal5 [expr {$drop_x - 0.8}] $vss_bar [expr {$drop_x + 0.8}] $vss_y
+rect metal5 $sink_tap(N) [expr {$vss_y - 0.8}] [expr {$drop_x + 0.8}] [expr {$vss_y + 0.8}]
 
 # Top of the loop, where the shunt arrays start
 select top cell

@@ -151,9 +151,14 @@ proc mixer_sources {tones} {
     return $text
 }
 
-# Reference and enable of the transistor mixer
+# Trim pins at the nominal code, which application.sp sets
+proc trim_sources {} {
+    return "Xtrim tl0 tl1 tl2 tl3 tp0 tp1 tp2 0 board_trim\n"
+}
+
+# Reference, enable and trim pins of the transistor mixer
 proc bias_sources {} {
-    return "Iref vdd iref 50u\nVaux aux_en 0 {vdd}\n"
+    return "Iref vdd iref 50u\nVaux aux_en 0 {vdd}\n[trim_sources]"
 }
 
 proc lo_sources {} {
@@ -167,7 +172,8 @@ proc lo_sources {} {
 proc mixer_node {net} {
     set net [string tolower $net]
     set ports {rf_p rf_p rf_n rf_n deg_p deg_p deg_n deg_n loq_p xdut.loq_p loq_n xdut.loq_n
-        if_p if_p if_n if_n range range vgm xdut.vgm vtm xdut.vtm vta xdut.vta vdd vdd vss 0}
+        if_p if_p if_n if_n range range trim_phase0 tp0 trim_phase1 tp1 trim_phase2 tp2
+        vgm xdut.vgm vtm xdut.vtm vta xdut.vta vdd vdd vss 0}
     if {[dict exists $ports $net]} {
         return [dict get $ports $net]
     }
@@ -219,7 +225,7 @@ proc transistor_op {context} {
 
     set text [transistor_preamble $context "Mauve operating point"]
     append text [mixer_sources {}] [bias_sources] [lo_sources]
-    append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en vdd 0 mauve\n"
+    append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en tl0 tl1 tl2 tl3 tp0 tp1 tp2 vdd 0 mauve\n"
     append text ".options reltol=1e-4 method=gear\n.control\nset num_threads=1\ntran 5p 40n 0 5p\n"
     set stop [expr {20e-9 + 24.0 / 1230e6}]
     set index 0
@@ -247,7 +253,10 @@ proc core_devices {context op} {
     lassign [core_lines $context] ports lines
     set roles {xgm_g_p main xgm_g_n main vtm main_tail ga_p aux ga_n aux vta aux_tail
         loq_p switch loq_n switch xq_range_b range_switch range range_inverter
-        xq_ctl if_sink xq_cms if_amp xq_ref if_amp xq_d1 if_amp}
+        xq_ctl if_sink xq_cms if_amp xq_ref if_amp xq_d1 if_amp
+        xph_ph0 phase_switch xph_ph1 phase_switch xph_ph2 phase_switch
+        trim_phase0 trim_inverter trim_phase1 trim_inverter trim_phase2 trim_inverter
+        xph_phb0 trim_inverter xph_phb1 trim_inverter xph_phb2 trim_inverter}
     set devices {}
     foreach fields $lines {
         set model ""
@@ -298,6 +307,9 @@ proc read_sweep {path count} {
     return $columns
 }
 
+# Roles of the transistors that only hold static levels, which the model leaves out
+set static_roles {range_inverter if_amp trim_inverter}
+
 # The operating-point quantities that characterise echoes for each device: the charge
 # derivatives that the model's charge matrix takes, and the small-signal conductances
 set device_charges {cgg cgs cgd cdg cdd cds csg csd css cgso cgdo cgbo capbd capbs}
@@ -312,7 +324,7 @@ proc characterise {context devices op} {
     set swept {}
     foreach device $devices {
         set role [dict get $device role]
-        if {$role in {range_inverter if_amp}} {
+        if {$role in $::static_roles} {
             continue
         }
         set vs [dict get $op [dict get $device source]]
@@ -322,7 +334,7 @@ proc characterise {context devices op} {
         # Switches conduct with the gate at VDD, range switches with no V_DS
         if {$role eq "switch"} {
             set vg $vdd
-        } elseif {$role eq "range_switch"} {
+        } elseif {$role in {range_switch phase_switch}} {
             set vg $vdd
             set vd $vs
         }
@@ -417,7 +429,7 @@ proc characterise {context devices op} {
         lappend result $device
     }
     foreach device $devices {
-        if {[dict get $device role] in {range_inverter if_amp}} {
+        if {[dict get $device role] in $::static_roles} {
             lappend result $device
         }
     }
@@ -447,7 +459,7 @@ proc switch_law {xs ys currents} {
 }
 
 proc device_summary {device} {
-    if {[dict get $device role] in {range_inverter if_amp}} {
+    if {[dict get $device role] in $::static_roles} {
         return "static, left out of the model"
     }
     if {[dict exists $device cubic]} {
@@ -520,8 +532,8 @@ proc transistor_paths {context op} {
     set preamble ".include [dict get $context header]\n.include [dict get $context netlist]\n"
     append preamble ".include [file join [dict get $context root] ip mauve_bias.sp]\n"
     append preamble ".include [file join [dict get $context root] benches application.sp]\n"
-    set lines "Xcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range vgm vtm vta vdd 0 mauve_core\n"
-    append lines "Xbias iref aux_en vtm vta vgm vdd 0 mauve_bias\n[bias_sources]"
+    set lines "Xcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range tp0 tp1 tp2 vgm vtm vta vdd 0 mauve_core\n"
+    append lines "Xbias iref aux_en tl0 tl1 tl2 tl3 vtm vta vgm vdd 0 mauve_bias\n[bias_sources]"
     set control(pre) ""
     set control(states) {off on}
     set control(off) "alter vaux dc = 0\n"
@@ -611,7 +623,7 @@ proc model_core {context devices scale aux_on name} {
                 [expr {[dict get $device cdb_f] + [dict get $device cgd_f]}]]
             append text [format "Cs%s %s vss %.4e\n" $id $source \
                 [expr {[dict get $device csb_f] + [dict get $device cgs_f]}]]
-        } elseif {$role in {range_inverter if_amp}} {
+        } elseif {$role in $::static_roles} {
             # Hold the inverter's and the error amplifier's nets, which only wire and
             # compensation capacitance still touch
             foreach net [list [dict get $device drain] [dict get $device source]] {
@@ -619,10 +631,18 @@ proc model_core {context devices scale aux_on name} {
                     dict set held $net 1
                 }
             }
-        } elseif {$role eq "range_switch"} {
-            append text "N$id [dict get $device drain] [dict get $device source] range vss range_$id\n"
-            append models [format ".model range_%s mauve_range_switch gon=%.6e vth=%.4f cdb=%.4e csb=%.4e\n" \
-                $id [dict get $device gds_op] [expr {$vdd / 2.0}] \
+        } elseif {$role in {range_switch phase_switch}} {
+            # A range switch conducts with RANGE low, a phase segment's with its trim pin high
+            if {$role eq "range_switch"} {
+                set control range
+                set high 0
+            } else {
+                set control trim_phase[string index [dict get $device gate] end]
+                set high 1
+            }
+            append text "N$id [dict get $device drain] [dict get $device source] $control vss range_$id\n"
+            append models [format ".model range_%s mauve_range_switch gon=%.6e vth=%.4f active_high=%d cdb=%.4e csb=%.4e\n" \
+                $id [dict get $device gds_op] [expr {$vdd / 2.0}] $high \
                 [expr {[dict get $device cdb_f] + [dict get $device cgd_f]}] \
                 [expr {[dict get $device csb_f] + [dict get $device cgs_f]}]]
         }
@@ -671,7 +691,7 @@ proc model_paths {context op devices scale {states {off on}}} {
     set preamble [model_preamble $context]
     foreach state $states {
         set core [model_core $context $devices $scale [expr {$state eq "on"}] mauve_core_model]
-        set lines "$core\nXcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range vgm vtm vta vdd 0 mauve_core_model\n"
+        set lines "$core\nXcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range tp0 tp1 tp2 vgm vtm vta vdd 0 mauve_core_model\n[trim_sources]"
         append lines [format "Vgm vgm 0 %.6f\nVtm vtm 0 %.6f\nVta vta 0 %.6f\n" [dict get $op vgm] [dict get $op vtm] [dict get $op vta]]
         set control(pre) "pre_osdi [dict get $context osdi]\n"
         set control(states) $state
@@ -764,7 +784,7 @@ proc path_injection {paths} {
 proc transistor_quad {context op injection} {
     set text [transistor_preamble $context "Mauve transistor quad with currents at SUM"]
     append text [mixer_sources {}] [bias_sources] [lo_sources]
-    append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en vdd 0 mauve\n"
+    append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en tl0 tl1 tl2 tl3 tp0 tp1 tp2 vdd 0 mauve\n"
     append text [string map {%SUM_P% xdut.xcore.sum_p %SUM_N% xdut.xcore.sum_n} [quad_lines $injection]]
     append text ".options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n.control\nset num_threads=1\n"
     set decks {}
@@ -800,7 +820,7 @@ proc print_quad {label quad} {
 proc model_mixer {context op core} {
     set text [model_preamble $context]
     append text $core
-    append text "Xcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range vgm vtm vta vdd 0 mauve_core_model\n"
+    append text "Xcore rf_p rf_n deg_p deg_n loq_p loq_n if_p if_n range tp0 tp1 tp2 vgm vtm vta vdd 0 mauve_core_model\n[trim_sources]"
     append text [format "Vgm vgm 0 %.6f\nVtm vtm 0 %.6f\nVta vta 0 %.6f\n" [dict get $op vgm] [dict get $op vtm] [dict get $op vta]]
     append text "Vloqp loq_p 0 pulse(0 {vdd} 0 30p 30p {0.5/1230e6-30p} {lo_period})\n"
     append text "Vloqn loq_n 0 pulse({vdd} 0 0 30p 30p {0.5/1230e6-30p} {lo_period})\n"
@@ -887,7 +907,7 @@ proc transistor_twotone {context {power_dbm -26.0}} {
     set tones [tone_list 870e6 $power_dbm]
     set text [transistor_preamble $context "Mauve transistor two-tone"]
     append text [mixer_sources $tones] [bias_sources] [lo_sources]
-    append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en vdd 0 mauve\n"
+    append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en tl0 tl1 tl2 tl3 tp0 tp1 tp2 vdd 0 mauve\n"
     append text ".options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n.control\nset num_threads=1\n"
     set decks [list tr_tone_off "${text}alter vaux dc = 0\n[range_runs tr_tone_off 870e6].endc\n.end\n" \
         tr_tone_on "$text[range_runs tr_tone_on 870e6].endc\n.end\n"]

@@ -176,18 +176,20 @@ module mauve_quad_pair(da, db, s, ga, gb, b);
 endmodule
 
 // Range switch
-// A static NMOS switch, on when RANGE is low, as its on-conductance
+// A static NMOS switch as its on-conductance, on when RANGE is low or, with active_high,
+// when a phase trim pin is high
 module mauve_range_switch(d, s, ctl, b);
     inout d, s, ctl, b;
     electrical d, s, ctl, b;
     parameter real gon = 1e-3 from (0:inf);
     parameter real vth = 0.9;
+    parameter integer active_high = 0 from [0:1];
     parameter real cdb = 0 from [0:inf);
     parameter real csb = 0 from [0:inf);
     real on;
 
     analog begin
-        on = 0.5 * (1 - tanh((V(ctl, b) - vth) / 0.1));
+        on = 0.5 * (1 + (2 * active_high - 1) * tanh((V(ctl, b) - vth) / 0.1));
         I(d, s) <+ (gon * on + 1e-9) * V(d, s);
         I(d, b) <+ cdb * ddt(V(d, b));
         I(s, b) <+ csb * ddt(V(s, b));

@@ -300,8 +300,11 @@ switch -- [lindex $argv 0] {
     convergence { build; source [file join $root scripts convergence.tcl] }
     crossings { build; source [file join $root scripts crossings.tcl] }
     board-sweep { build; source [file join $root scripts board_sweep.tcl] }
+    trim-sweep { build; source [file join $root scripts trim_sweep.tcl] }
+    trim-map { source [file join $root scripts trim_map.tcl] }
+    trim-map-gather { set gather_only 1; source [file join $root scripts trim_map.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence|crossings|board-sweep|layout|extract|layout-png|model|records|records-gather|plots"
+        say "usage: flow.tcl build|main|test|convergence|crossings|board-sweep|trim-sweep|trim-map|trim-map-gather|layout|extract|layout-png|model|records|records-gather|plots"
         exit 2
     }
 }

@@ -176,6 +176,32 @@ case "tones: cancellation split, a 1.25 with e -10 deg" {
         "expected a 1.250 e -10.0 deg\n$output"
 }
 
+case "tones: captures print the share as a complex number, a 0.8 with e +10 deg" {
+    set dir [scratch_dir]
+    write_cancellation $dir 0.8 10.0
+    file delete [file join $dir if_floor.txt]
+    set result [run_script $script -dir $dir -captures 1]
+    expect {[dict get $result status] == 0} "exit status [dict get $result status]\n[dict get $result output]"
+    set output [dict get $result output]
+    expect {![regexp -line {^\S+ = } $output]} "captures printed a judged figure\n$output"
+    expect {[regexp -all -line {^share (high|low) (345|375) \S+ \S+$} $output] == 4} \
+        "expected four share lines\n$output"
+    regexp -line {^share high 345 (\S+) (\S+)$} $output -> re im
+    expect {abs($re - 0.8 * cos(10.0 * $pi / 180.0)) < 0.002 && abs($im - 0.8 * sin(10.0 * $pi / 180.0)) < 0.002} \
+        "share high 345 reads $re + j$im, expected 0.788 + j0.139"
+}
+
+case "tones: captures without an auxiliary-off run fail" {
+    set dir [scratch_dir]
+    write_cancellation $dir 0.8 10.0
+    file delete [file join $dir if_low_off.txt]
+    expect_failure [run_script $script -dir $dir -captures 1] {cannot read .*if_low_off.txt}
+}
+
+case "tones: -captures with -gain_only fails" {
+    expect_failure [run_script $script -dir [reference_dir] -captures 1 -gain_only 1] {exclude each other}
+}
+
 case "tones: -power_dbm -20 moves the gains and IIP3 by 6 dB" {
     set result [run_script $script -dir [reference_dir] -power_dbm -20]
     expect_figures $result {
