@@ -20,40 +20,40 @@ XCN OUT_P IN_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * series with an NMOS between their inner nodes, which sit at VSS. A resistor to VSS would have
 * to be far above the MIMs' reactance (20 kohm per 2 um MIM at 870 MHz), or an open segment
 * would still load GA with most of its MIM. Without one, only junction leakage (femtoamperes)
-* sets the inner nodes, and the VGM ramp at power-up leaves them charged for seconds. So a long
-* NMOS keeper on the segment's own bit holds SA, and through the on switch SB, at VSS. 0.42/20
-* is 190 kohm at tt (107 to 344 kohm over the corners), ten times the 2 um MIM's reactance, so it
-* moves the smallest unit's lag by about 3 deg; an off segment's keeper is off and its inner
-* nodes float, as the switch's off state allows.
+* sets the inner nodes, and the VGM ramp at power-up leaves them charged for seconds. So a
+* res_xhigh_po keeper holds each SA at VSS, and through an on switch SB too. 0.35/28 is about
+* 160 kohm, eight times the 2 um MIM's reactance, so by estimate it turns the smallest unit's
+* current by about 4 deg. A long NMOS keeper of that resistance was tried first: its 70 fF of
+* channel on SA cut the share by 24% and turned it 4 deg.
 * One unit is about 4.6 fF, 7 deg of lag.
 XSP0A SA_P0 IN_P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XSP0B OUT_N SB_P0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWP0 SA_P0 PH0 SB_P0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKP0 SA_P0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP0 SA_P0 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
 XSN0A SA_N0 IN_N sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XSN0B OUT_P SB_N0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XWN0 SA_N0 PH0 SB_N0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XKN0 SA_N0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKN0 SA_N0 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
 
 * two units
 XSP1A SA_P1 IN_P sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XSP1B OUT_N SB_P1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XWP1 SA_P1 PH1 SB_P1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKP1 SA_P1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP1 SA_P1 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
 XSN1A SA_N1 IN_N sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XSN1B OUT_P SB_N1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 XWN1 SA_N1 PH1 SB_N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKN1 SA_N1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKN1 SA_N1 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
 
 * four units
 XSP2A SA_P2 IN_P sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XSP2B OUT_N SB_P2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XWP2 SA_P2 PH2 SB_P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKP2 SA_P2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP2 SA_P2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
 XSN2A SA_N2 IN_N sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XSN2B OUT_P SB_N2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XWN2 SA_N2 PH2 SB_N2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKN2 SA_N2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKN2 SA_N2 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=28
 
 * trim pin buffers
 * two minimum inverters per bit, so that a set bit turns its segments on
