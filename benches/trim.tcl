@@ -222,31 +222,51 @@ proc tone_runs {folder tones temperature floor} {
     return $text
 }
 
-# Run one deck in the run folder and check that it ran cleanly
-proc run_deck {dir name text outputs} {
-    set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-    puts "running $name"
-    flush stdout
-    set status [catch {exec ngspice -b $deck >& $log} result]
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
-    foreach line $lines {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            fail "$name: ngspice reported '[string trim $line]' (see $log)"
+# Run decks side by side in the run folder and check that each ran cleanly
+# Each item is a name, the deck's text and the outputs it must write. Every ngspice run
+# keeps one thread, and the bench waits for all of them.
+proc run_decks {dir decks} {
+    set pending {}
+    foreach {name text outputs} $decks {
+        set deck [file join $dir $name.sp]
+        set log [file join $dir $name.log]
+        set rc [file join $dir $name.rc]
+        file delete $rc
+        set channel [open $deck w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "running $name"
+        flush stdout
+        exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $rc &
+        lappend pending $name
+    }
+    while {[llength $pending] > 0} {
+        after 1000
+        set pending [lmap name $pending {
+            expr {[file exists [file join $dir $name.rc]] ? [continue] : $name}
+        }]
+    }
+    foreach {name text outputs} $decks {
+        set log [file join $dir $name.log]
+        set channel [open [file join $dir $name.rc] r]
+        set status [string trim [read $channel]]
+        close $channel
+        set channel [open $log r]
+        set lines [split [read $channel] \n]
+        close $channel
+        foreach line $lines {
+            if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+                fail "$name: ngspice reported '[string trim $line]' (see $log)"
+            }
         }
-    }
-    if {$status} {
-        fail "$name: ngspice failed: $result (see $log)"
-    }
-    foreach output $outputs {
-        set path [file join $dir $output]
-        if {![file exists $path] || [file size $path] == 0} {
-            fail "$name: ngspice wrote no $output (see $log)"
+        if {$status ne "0"} {
+            fail "$name: ngspice exited with '$status' (see $log)"
+        }
+        foreach output $outputs {
+            set path [file join $dir $output]
+            if {![file exists $path] || [file size $path] == 0} {
+                fail "$name: ngspice wrote no $output (see $log)"
+            }
         }
     }
 }
@@ -296,20 +316,20 @@ proc main {} {
     puts "corner $env(SIGNOFF_CORNER), board [expr {$board eq {} ? {nominal} : $board}]"
 
     # Capture at 27 C and 1.8 V with the nominal code, as a production test does
-    set control ""
-    set outputs {}
+    lassign $nominal_code level phase
+    set parameters [concat $board [list vdd 1.8 level_code $level phase_code $phase]]
+    set decks {}
     foreach tones $tone_powers {
         set folder [folder_name capture $tones]
         file mkdir [file join $dir $folder]
-        append control [tone_runs $folder $tones 27 0]
+        set outputs {}
         foreach case {high_on high_off low_on low_off} {
             lappend outputs $folder/if_$case.txt
         }
+        lappend decks $folder [mixer_deck "Mauve trim capture at 27 C and 1.8 V, $tones dBm" \
+            $header $netlist $parameters [tone_runs $folder $tones 27 0]] $outputs
     }
-    lassign $nominal_code level phase
-    set parameters [concat $board [list vdd 1.8 level_code $level phase_code $phase]]
-    run_deck $dir capture [mixer_deck "Mauve trim captures at 27 C and 1.8 V" \
-        $header $netlist $parameters $control] $outputs
+    run_decks $dir $decks
 
     # Read the complex share of each range and product at both tone powers
     set shares {}
@@ -329,19 +349,19 @@ proc main {} {
         $level $phase $residual [expr {-20.0 * log10($residual)}]]
 
     # Judge both tone powers at the corner's own temperature and supply with that code
-    set control ""
-    set outputs {}
+    set parameters [concat $board [list level_code $level phase_code $phase]]
+    set decks {}
     foreach tones $tone_powers {
         set folder [folder_name judge $tones]
         file mkdir [file join $dir $folder]
-        append control [tone_runs $folder $tones "" 1]
+        set outputs {}
         foreach case {high_on high_off low_on low_off floor} {
             lappend outputs $folder/if_$case.txt
         }
+        lappend decks $folder [mixer_deck "Mauve trimmed two-tone at the corner, $tones dBm" \
+            $header $netlist $parameters [tone_runs $folder $tones "" 1]] $outputs
     }
-    set parameters [concat $board [list level_code $level phase_code $phase]]
-    run_deck $dir judge [mixer_deck "Mauve trimmed two-tone at the corner" \
-        $header $netlist $parameters $control] $outputs
+    run_decks $dir $decks
 
     # Print the trimmed figures of each tone power and the worse reduction
     set worst Inf

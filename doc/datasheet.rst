@@ -48,6 +48,10 @@ DEG_P, DEG_N  inout   set inside by the bias            main transconductor sour
 IREF          in      current into the pin              bias reference
 RANGE         in      CMOS, static                      1 selects the high range, 0 the low range
 AUX_EN        in      CMOS, static                      1 enables the auxiliary path
+TRIM_LEVEL*   in      CMOS, static                      IP3 trim level code, TRIM_LEVEL0 (least
+                                                        significant) to TRIM_LEVEL3
+TRIM_PHASE*   in      CMOS, static                      IP3 trim phase code, TRIM_PHASE0 (least
+                                                        significant) to TRIM_PHASE2
 VDD           supply                                    positive supply
 VSS           supply                                    ground
 ============  ======  ================================  ============================================
@@ -105,11 +109,9 @@ DEG pads               0.1 to 0.5 pF from each end to VSS
 Within it the input stays passive, through the stated and through a lossless
 board, at the two boards that bound the degeneration (23.1 nH, Q 15, 0.5 pF
 and 20.9 nH, Q 30, 0.1 pF), at every corner. The IM3 cancellation does not
-hold over the tolerance: the figures table gives the reduction at those two
-boards with tones of -26 and -36 dBm, and it falls to -3.0 dB at cross_ss with
-the larger degeneration. The auxiliary path is driven from the RF pins and
-does not see the board's DEG node, so a board nearer the nominal parts keeps
-more of the cancellation. ``make board-sweep`` runs the whole box.
+hold over the tolerance without a trim: the auxiliary path is driven from the
+RF pins and does not see the board's DEG node, so you set the IP3 trim on your
+board (see IP3 trim below).
 
 Range and auxiliary path
 ------------------------
@@ -137,6 +139,39 @@ In normal operation you hold AUX_EN high. With AUX_EN low, the bias pulls VTA to
 VSS and the auxiliary tails carry no current, so the IM3 cancellation is lost.
 The path-off state is used to measure the IM3 reduction (the IM3 with the path
 off over the IM3 with it on) and the gain loss from the auxiliary path.
+
+IP3 trim
+--------
+
+The IM3 cancellation depends on your board's degeneration and on the signal
+level, so the part has a static IP3 trim. TRIM_LEVEL (4 bits) scales the
+auxiliary path's current, and with it the amplitude of its IM3, and
+TRIM_PHASE (3 bits) switches capacitance into the lattice, which turns the
+phase of its IM3. Both are static CMOS levels decoded by inverters inside the
+part. The nominal code is level 8 and phase 4 (TRIM_LEVEL3 high, TRIM_PHASE2
+high, every other trim pin low). Every figure in the table below that does not
+say trimmed is taken at the nominal code.
+
+You set the code once, in production test, at 27 C and 1.8 V on your board:
+
+#. Drive the two tones and the LO from one reference, so that the IF capture
+   is coherent, and hold the nominal code.
+#. For each range (RANGE high and low) and each tone power (-26 and -36 dBm
+   per tone), capture the IF with AUX_EN low and with AUX_EN high, and take
+   the complex IM3 bins at both sidebands (345 and 375 MHz for tones at 865
+   and 875 MHz with the 1230 MHz LO). The share of each range, sideband and
+   power is s = (IM3_off - IM3_on) / IM3_off, eight values in all.
+#. For every code, multiply each share by the code's level and phase
+   multipliers from the trim map below (tt column) and take the worst
+   residual abs(1 - m s). Set the code whose worst residual is least.
+
+The code then stays fixed over the operating conditions. The trim bench
+(benches/trim.tcl) runs exactly this procedure on the extracted core and
+judges the chosen code at each corner's own temperature and supply.
+
+.. trim map: transcribed from doc/records/trim_map.txt
+
+.. end of the trim map
 
 Figures and views
 -----------------

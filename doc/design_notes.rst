@@ -216,15 +216,15 @@ from an operating-point sweep of eight geometries at the five corners (main
 transconductor and bias as schematic, SUM held at 0.75 V), which gives the
 tails' V_DS minus V_dsat:
 
-==========  =================  =================
+==========  ===================  ===================
 Corner      Before: DEG, margin  After: DEG, margin
-==========  =================  =================
-tt          0.330 V, 62 mV     0.358 V, 91 mV
-ss_cold     0.323 V, 68 mV     0.335 V, 81 mV
-ff_hot      0.324 V, 49 mV     0.363 V, 89 mV
-cross_ss    0.253 V, 34 mV     0.301 V, 84 mV
-cross_ff    0.394 V, 80 mV     0.393 V, 80 mV
-==========  =================  =================
+==========  ===================  ===================
+tt          0.330 V, 62 mV       0.358 V, 91 mV
+ss_cold     0.323 V, 68 mV       0.335 V, 81 mV
+ff_hot      0.324 V, 49 mV       0.363 V, 89 mV
+cross_ss    0.253 V, 34 mV       0.301 V, 84 mV
+cross_ff    0.394 V, 80 mV       0.393 V, 80 mV
+==========  ===================  ===================
 
 DEG rises 12 mV at ss_cold, where SUM's headroom is least. The replica has no
 loop, so it needs no start-up of its own beyond the bias's.
@@ -453,6 +453,167 @@ at tt rose from 10.13 to 11.07 mW, mostly the IF sinks and the loop, and the
 auxiliary share fell from 3.8% to 0.37%. The mismatch samples at tt give 11.89
 to 14.90 dB (13.63 to 17.20 before). The gain loss fell from 0.81 to 0.29 dB.
 
+The IP3 trim
+------------
+
+The cancellation cannot hold over the user's board and signal level with one
+fixed share: over the 38 cases of the CI run of e42a6e8 the share a ran from
+0.509 to 2.234 and e from -27 to +19 deg. The part therefore has a static IP3
+trim, set once on the user's board at 27 C and 1.8 V. The nominal code,
+level 8 and phase 4, is the untrimmed design, and every locked row is judged
+at it.
+
+Temperature drift
+~~~~~~~~~~~~~~~~~
+
+A trim made at 27 C and 1.8 V holds only as far as the share drifts to the
+corner's temperature and supply at the same process and passives. The share
+bench runs the block (main transconductor with its board, the lattice and the
+auxiliary pair, SUM held at 0.75 V, schematic) at each corner and again at
+27 C and 1.8 V in the same run, at -26 and -36 dBm, and prints the residual
+that a perfect trim at 27 C leaves at the corner. Before the temperature law,
+the twotone bench on the extracted core of e42a6e8 left 0.21 at cross_ss and
+0.27 at ss_cold in the high range, where the auxiliary IM3 rose 1.12 to 1.21
+times against the main's from 27 C to -40 C. With the law, ``make trim-map``
+(block runs of commit e776ed9, doc/records/trim_share.txt) gives:
+
+==========  ====================  ====================  ========  ===========
+Corner      Share at the corner   Share at 27 C, 1.8 V  Residual  -36 / -26
+            (-26 dBm)             (-26 dBm)                       dBm ratio
+==========  ====================  ====================  ========  ===========
+tt          0.573 at 8.4 deg      0.573 at 8.4 deg      0         1.224
+ss_cold     0.501 at -0.9 deg     0.538 at -3.3 deg     0.080     1.307
+ff_hot      0.590 at 20.4 deg     0.650 at 22.5 deg     0.148     1.163
+cross_ss    0.801 at 27.0 deg     0.829 at 22.9 deg     0.089     1.372
+cross_ff    0.385 at -5.5 deg     0.428 at -3.2 deg     0.150     1.134
+==========  ====================  ====================  ========  ===========
+
+The residual is the larger of the two products and two tone powers. The block
+share is smaller than the whole mixer's, because SUM is held, so only the
+ratios carry over.
+
+Temperature law
+~~~~~~~~~~~~~~~
+
+The auxiliary IM3 against the main's rose about 12% from 27 to -40 C and fell
+about 17% at 85 C. The level trim's reference is therefore a Widlar current
+(40/0.5 against 320/0.5 over 4.7 kohm of res_high_po) less one fixed 5 uA
+mirror finger, which doubles its relative slope: 3.6, 5.0 and 6.0 uA at -40,
+27 and 85 C at tt (operating points of the bias). It replaces the fixed 5 uA
+that fed the level stages, so the auxiliary current falls when cold, where its
+IM3 per unit current rises.
+
+The auxiliary law toward cubic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the path off, IM3 falls 29.9 to 30.3 dB for tones 10 dB lower, so the
+share's tone-power term comes from the auxiliary pair. The share bench at the
+five corners (same block, schematic) measured the ratio of the share at
+-36 dBm to that at -26 dBm for each variant:
+
+=================================  =====  =======  ======  ========  ========  ==============
+Variant                            tt     ss_cold  ff_hot  cross_ss  cross_ff  a at tt
+=================================  =====  =======  ======  ========  ========  ==============
+8/0.15 pair, 18.8 uA, R_A 100 ohm  1.224  1.307    1.163   1.372     1.134     0.573 at 8 deg
+R_A 200 ohm                        1.206  1.289    1.149   1.344     1.124     0.543 at 9 deg
+16/0.15 pair                       1.185  1.244    1.154   1.341     1.111     0.430 at -1 deg
+level code 12, 34 uA               1.151  1.229    1.106   1.247     1.095     0.784 at 13 deg
+=================================  =====  =======  ======  ========  ========  ==============
+
+More current moves the law toward cubic most, by 0.05 to 0.13; a wider pair
+or more R_A gain only 0.01 to 0.06. A wider pair also spreads a further over
+the corners (0.28 to 0.68 against 0.385 to 0.80), so the 8/0.15 pair stays.
+The level trim itself raises the current where the share is low, which is
+where the power term is largest, so the part keeps the nominal 18.8 uA and the
+power term stays in the residual budget. Higher current with less drive at
+the nominal code would need the lattice attenuated and the cancellation
+re-centred on a new extraction, which was not done.
+
+Trim hardware
+~~~~~~~~~~~~~
+
+TRIM_LEVEL0 to 3 and TRIM_PHASE0 to 2 are static CMOS pins, each decoded by
+transistor inverters, with no logic. The level trim scales the Widlar
+reference through three mirror stages: bits 0 and 1 add one and two PMOS
+fingers to stage 1, bit 2 removes a second diode from the stage 1 load, and
+bit 3 adds 40 fingers to the 16 of stage 3. The auxiliary tail current then
+runs from 5.4 to 56 uA at 27 C, 18.7 uA at code 8.
+
+The phase trim switches capacitance into each lattice cross arm beside a
+2.45 um fixed MIM. The arms carry VGM, so each segment is two MIMs in series
+with an NMOS switch between their inner nodes, which sit at VSS and give the
+switch the whole supply as gate drive. Bits 0, 1 and 2 switch pairs of 2, 2.8
+and 4 um MIMs. A res_xhigh_po keeper of about 160 kohm holds each RF-side
+inner node at VSS. The nominal phase code 4 has the 4 um segment on.
+
+The map
+~~~~~~~
+
+``make trim-map`` runs every level code at phase 4 and every phase code at
+level 8 as block runs at the five corners, and writes the multiplier of the
+share against the nominal code to doc/records/trim_map.txt. At tt:
+
+=====  =================  =====  ==================
+Level  Multiplier         Phase  Multiplier
+=====  =================  =====  ==================
+0      0.350 at -5.0 deg  0      1.145 at +29.8 deg
+2      0.477 at -5.2 deg  1      1.080 at +21.1 deg
+4      0.618 at -4.3 deg  2      1.047 at +13.7 deg
+6      0.807 at -2.3 deg  3      1.009 at +6.2 deg
+8      1                  4      1
+10     1.207 at +2.4 deg  5      0.979 at -6.2 deg
+12     1.369 at +4.3 deg  6      0.974 at -11.4 deg
+14     1.498 at +6.1 deg  7      0.964 at -16.5 deg
+15     1.524 at +6.6 deg
+=====  =================  =====  ==================
+
+The two trims act apart: at the four corners of the code square the measured
+multiplier is within 2.7% and 2.8 deg of the product of the two, at every
+corner. Over the
+corners the top level reaches 1.32 (ff_hot) to 1.82 (ss_cold) times and the
+phase code 0 leads by 23 to 35 deg. The level top falls short of the 1.95
+times that was aimed for, because the 8/0.15 pair leaves weak inversion above
+about 23 uA. The phase steps shrink toward code 7, because each added unit
+is a smaller part of the arm.
+
+Procedure and its bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The procedure uses a coherent capture: the tones and the LO come from one
+reference, and for each range the IF is captured with AUX_EN low and high, at
+-26 and at -36 dBm, at 27 C and 1.8 V with the nominal code. The complex ratio
+of the two IM3 bins at 345 and 375 MHz gives the share of each range and
+product, eight in all. The code is the one whose worst predicted residual
+abs(1 - m s) over the eight shares is least, where m is the product of the
+level's and the phase's multiplier from the tt map.
+
+The trim bench (benches/trim.tcl, a command bench on the extracted core) does
+this at the corner's process and passives at 27 C and 1.8 V, prints the code,
+and then runs both tone powers at the corner's own temperature and supply with
+that code. It reads only the captures that the procedure names and the map.
+
+Residual budget
+~~~~~~~~~~~~~~~
+
+The budget for a trimmed part, worst case, term by term:
+
+==================  ========  =====================================================
+Term                Residual  Source
+==================  ========  =====================================================
+Code steps          0.08      half a step of 10 to 18% in level and of 6 deg in
+                              phase, from the map
+Tone power          0.15      half the spread of the -36 / -26 dBm ratio, 1.13 to
+                              1.37 in block runs, with the code between the two
+Ranges              0.12      the high and low ranges differ by 0.82 to 0.98 in a
+Temperature         0.15      the block runs' drift residual, 0.08 to 0.15
+In quadrature       0.26      11.7 dB, against 0.32 for the 10 dB rows
+==================  ========  =====================================================
+
+Trimmed figures
+~~~~~~~~~~~~~~~
+
+@@TRIMMED@@
+
 Design failures
 ---------------
 
@@ -673,6 +834,22 @@ The reference settled far above VDD at ff_hot
    on the same bias at all five corners (schematic, main transconductor and
    bias), and the start-up bench ramps the supply, IREF and LO from zero to the
    working IF level at every corner.
+
+Bias resistors on the phase segments loaded GA
+   The first phase segments held their inner nodes at VSS through 20 kohm
+   res_high_po resistors, as the range shunt does. At 870 MHz a 2 um MIM is
+   about 20 kohm, so an open segment still passed most of its current to GA
+   through the resistor, and the share at tt fell from 0.684 to 0.459 in a block
+   run. The resistors were removed, and each SA node now has a keeper far above
+   the MIMs' reactance.
+
+A long NMOS keeper put its channel on the segment
+   The first keeper was a 0.42/20 NMOS from SA to VSS with its gate on the
+   segment's bit, about 190 kohm at tt. Its gate area puts about 70 fF of
+   inverted channel on SA, which shunts the segment's midpoint, and the share
+   bench at tt read 0.438 at 12.5 deg against 0.574 at 8.1 deg without keepers.
+   A 0.35/28 res_xhigh_po of about 160 kohm reads 0.573 at 8.4 deg and is the
+   keeper now.
 
 Convergence record
 ------------------

@@ -596,3 +596,146 @@ Figures are from the schematic at tt unless a row says otherwise.
        budget; its capacitance is part of the match that the input rows
        hold.
      - Rows input_passive and input_passive_lossless, with their board rows.
+   * - 55
+     - The trim's range was sized from part of the spread, and 3 bits could
+       not hold it (review of the operating range).
+     - The CI run of e42a6e8 gave a from 0.509 (cross_ff, 20.9 nH, Q 30,
+       0.1 pF board, -26 dBm, high range) to 2.234 (cross_ss, 23.1 nH, Q 15,
+       0.5 pF board, -36 dBm) and e from -27.0 to +19.1 deg, against a
+       planned trim of 0.72 to 1.90 and -22 to +13 deg.
+     - serious
+     - A 4-bit level trim in the auxiliary reference and a 3-bit phase trim
+       in the lattice's cross arms, with a named nominal code (level 8,
+       phase 4). As built the level spans 0.35 to 1.52 times the nominal
+       code's auxiliary IM3 and the phase +30 to -16 deg at tt, short of the
+       planned 1.95 times at the top (design notes, The IP3 trim).
+     - Rows trim_reduction_board_high and trim_reduction_board_low; the map
+       in doc/records/trim_map.txt; signoff/pending row trim_level_reach.
+   * - 56
+     - A switch on the lattice gets no gate drive (review of the operating
+       range).
+     - The arms carry VGM, 1.150 to 1.244 V, to GA, so an NMOS there gets
+       about 0.5 V of V_GS and a PMOS sits with its well above its source.
+     - serious
+     - Each phase segment is two MIMs in series with an NMOS between their
+       inner nodes, which sit at VSS and see the whole supply on the gate.
+       The segments' parasitics belong to the nominal code: the fixed arm MIM
+       went from 2.8 to 2.45 um when the nominal code took the 4-unit
+       segment.
+     - Rows im3_reduction_typ and im3_reduction at the nominal code; the
+       phase codes of the trim map.
+   * - 57
+     - A trim at one tone power fails the other (review of the operating
+       range).
+     - The share grows 1.14 to 1.36 times from -26 to -36 dBm with the
+       nominal board, so a code centred at -26 dBm leaves about 0.34 at
+       -36 dBm at ss_cold.
+     - serious
+     - The procedure captures both tone powers and both ranges and sets the
+       one code whose worst residual over all eight shares is least; each
+       trim run judges both powers with that code. No RANGE-dependent level
+       step was built, so the code takes the worse range.
+     - Rows trim_reduction and trim_reduction_typ; tests/test_trim.tcl
+       (the worst share decides, in both orders).
+   * - 58
+     - Two magnitude readings do not give the share (review of the operating
+       range).
+     - At tt, high range, 375 MHz, an IM3 ratio of 0.224 fits 0.83 at
+       +9 deg, 1.20 at +5 deg and 0.83 at -9 deg.
+     - serious
+     - The procedure states a coherent capture: tones and LO from one
+       reference, and the complex ratio of the AUX_EN-low and AUX_EN-high
+       IM3 bins. The trim bench reads only those captures, at 27 C and
+       1.8 V, and the map.
+     - The trim bench (benches/trim.tcl) and tests/test_tones.tcl's capture
+       cases.
+   * - 59
+     - The CI budget does not hold with every trimmed case in CI (review of
+       the operating range).
+     - Thirty trimmed cases of about 11 transients each add about 280 CPU
+       minutes.
+     - serious
+     - One trim run per corner and board; CI holds the nominal board at five
+       corners and each worst board at its worst corner. The untrimmed
+       -36 dBm and board rows left CI for make board-sweep. A trim run's two
+       tone powers run side by side.
+     - The CI time by phase in the closing record; signoff/pending rows
+       untrimmed_small_signal, untrimmed_board_high and untrimmed_board_low.
+   * - 60
+     - The share's tone-power term comes from the auxiliary path (review of
+       the operating range).
+     - With the path off, IM3 falls 29.9 to 30.3 dB for tones 10 dB lower,
+       while the share rises 1.14 to 1.48 times at -36 dBm.
+     - serious
+     - Swept in block runs at five corners (design notes, The auxiliary law
+       toward cubic). No knob within the gain-loss and share budgets moved
+       the tone-power ratio enough to pay for its cost in the nominal spread,
+       so the 8/0.15 pair at 18.8 uA stays and the power term stays in the
+       residual budget.
+     - The share bench's power_ratio at five corners (doc/records/
+       trim_share.txt); rows trim_reduction at both tone powers.
+   * - 61
+     - A trim at 27 C does not hold to the cold corners (review of the
+       operating range).
+     - A perfect 27 C trim left 0.21 at cross_ss and 0.27 at ss_cold in the
+       high range (twotone on the extracted core of e42a6e8).
+     - serious
+     - The level trim's reference is a Widlar current less a fixed one,
+       about 5 uA at 27 C and nearly proportional to absolute temperature.
+       The block runs' drift residual is now 0.08 to 0.15 (doc/records/
+       trim_share.txt).
+     - The share bench's drift_residual; rows trim_reduction at ss_cold and
+       cross_ss.
+   * - 62
+     - The phase segments' inner nodes had no DC path (review of the trim
+       plan as built).
+     - Between two MIMs and an NMOS channel only junction leakage, of
+       femtoamperes, sets SA and SB, so the VGM ramp at power-up leaves them
+       charged for seconds and the on switches' gate drive uncertain.
+     - serious
+     - A res_xhigh_po keeper (0.35/28 um, about 160 kohm) from each SA to
+       VSS. A long NMOS keeper of the same resistance, tried first, put 70 fF
+       of channel on SA and cut the share by 24% (design notes, Design
+       failures).
+     - LVS of the drawn core; the share bench at the nominal code. A
+       start-up transient was not added, because ngspice's gmin ties every
+       node to ground and a floating node would settle in it regardless.
+   * - 63
+     - The level trim reaches 1.51 times, short of the 1.96 that the
+       low-degeneration board at cross_ff asks for (review of the trim plan
+       as built).
+     - a = 0.509 at cross_ff with the 20.9 nH, Q 30, 0.1 pF board leaves at
+       least 0.23 at the top code.
+     - moderate
+     - Not changed: a 16/0.15 pair that reaches further moved the untrimmed
+       share at cross_ss the wrong way in a block run, and 0.23 still gives
+       12.8 dB. The phase code range was centred by taking the 4-unit segment
+       as nominal.
+     - Row trim_reduction_board_low at cross_ff; signoff/pending row
+       trim_level_reach.
+   * - 64
+     - The gain and the gain loss were not judged at the trimmed code
+       (review of the trim plan as built).
+     - A top level code raises the auxiliary current three times, which
+       costs fundamental.
+     - moderate
+     - The trim bench prints the high-range gain and the gain loss at the
+       trimmed code; rows trim_gain_high (8 dB, five corners) and
+       trim_gain_loss (1.5 dB at tt).
+     - Rows trim_gain_high and trim_gain_loss.
+   * - 65
+     - CI time with the trim hardware (review of the trim plan as built).
+     - The trim hardware adds about 40 transistors to the mixer's 80 or so
+       in a transient, and a trim run makes 18 transients in series.
+     - moderate
+     - The trim bench runs its two tone powers side by side, so its longest
+       path is nine transients.
+     - The CI time by phase in the closing record.
+   * - 66
+     - The plan kept im3_reduction_small_typ in CI and also moved the -36 dBm
+       rows out of it (review of the trim plan as built).
+     - Read: the two statements disagree for the -36 dBm row at tt.
+     - minor
+     - im3_reduction_small_typ stays in CI at the nominal code; the
+       five-corner -36 dBm row left it.
+     - Row im3_reduction_small_typ.

@@ -11,7 +11,7 @@ XRN IN_N OUT_N VSS sky130_fd_pr__res_high_po w=0.35 l=3.11
 * cross arms, fixed part
 * The top plate comes first and sits on GA, so the bottom plate's substrate capacitance loads
 * the RF pin. The phase trim adds up to seven 4.6 fF units beside it, four at the nominal code
-* (phase 4); 2.45 um keeps the nominal arm at the single 2.8 um MIM plus three units it replaced.
+* (phase 4), so the fixed MIM is 2.45 um, where a 2.8 um one with three units on had the arm.
 XCP OUT_N IN_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 XCN OUT_P IN_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 

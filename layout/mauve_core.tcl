@@ -16,13 +16,14 @@ set size {
     cm_r        {w 5.73 l 2.22}
     cm_mim      {w 22}
     lattice_r   {w 0.35 l 3.11}
-    lattice_mim {w 2.8}
+    lattice_mim {w 2.45}
     trim_mim0   {w 2}
     trim_mim1   {w 2.8}
     trim_mim2   {w 4}
     trim_sw0    {w 0.5 l 0.15}
     trim_sw1    {w 1 l 0.15}
     trim_sw2    {w 2 l 0.15}
+    keeper      {w 0.35 l 28}
     aux_pair    {w 8 l 0.15 nf 2}
     aux_r       {w 5.73 l 2.22}
     aux_tail    {w 10 l 2 nf 1}
@@ -382,10 +383,10 @@ proc res_pad_center {bbox end} {
     list $xc [expr {($p1 + $p2) / 2.0}]
 }
 
-proc res_params {part} {
+proc res_params {part {kind high}} {
     set w [size $part w]
     set name [string map {. p} [format %.2f $w]]
-    list sky130_fd_pr__res_high_po_$name [list w $w l [size $part l] guard 0]
+    list sky130_fd_pr__res_${kind}_po_$name [list w $w l [size $part l] guard 0]
 }
 
 proc mim_params {part} {
@@ -706,6 +707,7 @@ foreach net {P N} far {N P} sign {-1 1} {
         # SA over to the island and down to the MIM A top plate
         set sa_x [expr {$cx - $sign * 0.22}]
         set island [expr {$cc - $sign * 0.5}]
+        dict set sa_island $net $bit $island
         rect metal1 [expr {min($island, $sa_x)}] [expr {$b_bottom - 0.9}] [expr {max($island, $sa_x)}] [expr {$b_bottom - 0.6}]
         stack $island [expr {$b_bottom - 0.75}] metal1 metal4 0.3
         rect metal3 [expr {$island - 0.25}] [expr {$b_bottom - 1.0}] [expr {$island + 0.25}] [expr {$b_bottom - 0.5}]
@@ -742,6 +744,48 @@ foreach bit {0 1 2} {
     via via1 [expr {$ph_riser($bit) - 0.13}] [expr {$line_y - 0.13}] [expr {$ph_riser($bit) + 0.13}] [expr {$line_y + 0.13}]
     rect metal2 [expr {$ph_riser($bit) - 0.2}] $line_y [expr {$ph_riser($bit) + 0.2}] $ph_run($bit)
 }
+
+# Keepers under the PH lines, one res_xhigh_po row per segment side
+# Every row is centred on the axis with its SA end on its own side and its VSS end on the other,
+# so each P row is the mirror image of the N row below it. SA runs in on metal1 to its island's
+# column and rises on metal2. The VSS ends rise on metal2 to the switch band's ring.
+lassign [res_params keeper xhigh] keep_type keep_p
+lassign [extent $keep_type $keep_p] keep_h keep_len
+
+# Inner edge of the end pads, and the VSS riser's column
+set pad_in [expr {$keep_len / 2.0 - 2.135}]
+set vss_x [expr {$pad_in + 0.45}]
+set keep_y [expr {[dict get $ph_y 2] - 0.46}]
+set vss_low {}
+foreach bit {2 1 0} {
+    foreach net {P N} sign {-1 1} {
+        device $keep_type $keep_p [expr {-$keep_len / 2.0}] [expr {$keep_y - $keep_h / 2.0}] 90
+
+        # SA end to the island
+        set island [dict get $sa_island $net $bit]
+        rect metal1 [expr {$island - $sign * 0.17}] [expr {$keep_y - 0.15}] [expr {$sign * $pad_in}] [expr {$keep_y + 0.15}]
+        via via1 [expr {$island - 0.13}] [expr {$keep_y - 0.13}] [expr {$island + 0.13}] [expr {$keep_y + 0.13}] x
+        rect metal2 [expr {$island - 0.2}] $keep_y [expr {$island + 0.2}] [expr {$b_bottom - 0.75}]
+
+        # VSS end
+        set vx [expr {-$sign * $vss_x}]
+        via via1 [expr {$vx - 0.13}] [expr {$keep_y - 0.13}] [expr {$vx + 0.13}] [expr {$keep_y + 0.13}] x
+        dict set vss_low $vx $keep_y
+        set keep_y [expr {$keep_y - 0.83}]
+    }
+}
+dict for {vx low} $vss_low {
+    rect metal2 [expr {$vx - 0.2}] $low [expr {$vx + 0.2}] [expr {$b_bottom - 1.9}]
+    via via1 [expr {$vx - 0.13}] [expr {$b_bottom - 2.03}] [expr {$vx + 0.13}] [expr {$b_bottom - 1.77}] x
+}
+
+# Switch band's ring down to the VSS trunk
+# Tie the ring to the trunk here, because the shield only takes it to the auxiliary ring, which
+# meets VSS through the substrate, and the keepers' VSS ends now hang on the ring.
+set tie_y [expr {[dict get $ph_y 2] - 2.5}]
+stack 0 $tie_y metal2 metal5 0.5
+rect metal2 -0.2 $tie_y 0.2 [expr {$b_bottom - 1.9}]
+via via1 -0.13 [expr {$b_bottom - 2.03}] 0.13 [expr {$b_bottom - 1.77}] x
 
 # Auxiliary drains out to the SUM risers on metal4, the same length each side
 foreach net {P N} {

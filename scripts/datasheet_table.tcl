@@ -24,9 +24,13 @@ set rows {
     iip3_low                "Input IP3, low range"              "865 and 875 MHz, -26 dBm per tone"   dBm  extracted 1
     im3_reduction           "IM3 reduction, AUX_EN 1 against 0" "worse sideband and range"            dB   extracted 2
     im3_reduction_mismatch  "IM3 reduction, mismatch"           "8 seeds at tt"                       dB   extracted 2
-    im3_reduction_small     "IM3 reduction, small signal"       "-36 dBm per tone"                    dB   extracted 2
-    im3_reduction_board_high "IM3 reduction, board spread"      "23.1 nH, Q 15, 0.5 pF; -26 and -36 dBm" dB extracted 2
-    im3_reduction_board_low "IM3 reduction, board spread"       "20.9 nH, Q 30, 0.1 pF; -26 and -36 dBm" dB extracted 2
+    im3_reduction_small_typ "IM3 reduction, small signal"       "-36 dBm per tone"                    dB   extracted 2
+    trim_reduction_typ      "Trimmed IM3 reduction"             "-26 dBm per tone, nominal board, tt" dB   extracted 2
+    trim_reduction          "Trimmed IM3 reduction, both powers" "worse of -26 and -36 dBm, nominal board" dB extracted 2
+    trim_reduction_board_high "Trimmed IM3 reduction, board spread" "23.1 nH, Q 15, 0.5 pF at cross_ss, both powers" dB extracted 2
+    trim_reduction_board_low "Trimmed IM3 reduction, board spread" "20.9 nH, Q 30, 0.1 pF at cross_ff, both powers" dB extracted 2
+    trim_gain_high          "Conversion gain, high range, trimmed" "-26 and -36 dBm, nominal board"   dB   extracted 2
+    trim_gain_loss          "Gain loss, trimmed"                "worse range and tone power, tt"      dB   extracted 2
     gain_loss               "Gain loss from the auxiliary path" "worse range, tt"                     dB   extracted 2
     nf_ssb                  "SSB noise figure, estimate"        "high range, 85 C, .noise, LO frozen" dB   extracted 2
     power                   "Supply power"                      "tt, LO running"                      mW   extracted 2
