@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence crossings board-sweep trim-sweep trim-map layout extract layout-png model records records-gather plots clean
+.PHONY: all build test convergence crossings board-sweep trim-sweep trim-map trim-power layout extract layout-png model records records-gather plots clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -27,6 +27,9 @@ trim-sweep:
 
 trim-map:
 	$(TCLSH) scripts/flow.tcl trim-map
+
+trim-power:
+	$(TCLSH) scripts/flow.tcl trim-power
 
 layout:
 	$(TCLSH) scripts/flow.tcl layout

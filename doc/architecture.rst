@@ -47,6 +47,8 @@ DEG_P, DEG_N  inout   0.30 to 0.39 V              main sources, to the external 
 IREF          in      50 uA into the pin          bias reference
 RANGE         in      CMOS                        1 selects the high range
 AUX_EN        in      CMOS                        1 enables the auxiliary path
+TRIM_LEVEL*   in      CMOS, 4 bits, static        IP3 trim, auxiliary current
+TRIM_PHASE*   in      CMOS, 3 bits, static        IP3 trim, lattice lag
 VDD, VSS      supply  1.7 to 1.9 V
 ============  ======  ==========================  ==========================================
 
@@ -60,9 +62,10 @@ mauve_gm_main    NMOS pair 160/0.15 behind 45 ohm gate stoppers, 1 pF           
                  gate-source MIM, 20 kohm gate bias from VGM, split tails
                  400/0.5 over 66 ohm poly, common-mode damping at the gates
                  (1 pF MIMs to a midpoint, 99 ohm to VSS)
-mauve_phase      lattice: 3.5 kohm res_high_po series arms, 3.8 um MIM cross    lag set on the
-                 arms, aux gate DC through the series arms                      extracted core
-mauve_gm_aux     NMOS pair 8/0.15, R_A 100 ohm between the sources, split       20 uA per side
+mauve_phase      lattice: 3.5 kohm res_high_po series arms, 2.45 um MIM cross   lag set on the
+                 arms with three switched MIM segments each (phase trim),       extracted core
+                 aux gate DC through the series arms
+mauve_gm_aux     NMOS pair 8/0.15, R_A 100 ohm between the sources, split       30 uA per side
                  tails 10/2 gated by VTA, drains crossed onto SUM
 mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 255 ohm res_high_po       load drop VDD/3
                  loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      or the loads' own
@@ -72,13 +75,17 @@ mauve_lo_buffer  two inverters per phase, last stage 54/18 for a crossing       
                  near 1.4 V                                                     40 ps at ss_cold
 mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    0.2 mA
                  the VGM replica (1/0.3 over 40 times the tail resistor) and
-                 the aux tail replica, AUX_EN inverter, IREF clamp
+                 the aux tail replica, AUX_EN inverter, IREF clamp, level
+                 trim of three mirror stages from a Widlar reference
 ===============  =============================================================  ====================
 
 The auxiliary current is set from the IM3 balance, not from a share of the main
-current. An 8/0.15 pair at 20 uA per side sits near weak inversion, where its
-IM3 per unit fundamental is largest, so the fundamental ratio r stays near
-0.035 and the gain loss near 0.3 dB. Its gate capacitance is the largest load
+current. An 8/0.15 pair at 30 uA per side at the nominal trim code sits near
+weak inversion, where its IM3 per unit fundamental is largest, so the gain
+loss stays near 0.4 dB. The IP3 trim scales that current from 8.7 to 90 uA
+and switches the lattice's cross-arm capacitance, so that the cancellation can
+be centred for the user's board and signal level (design notes, The IP3
+trim). Its gate capacitance is the largest load
 on the lattice, and the lattice's gain moves with RC in proportion to that
 load, so the pair is small and the lattice runs at half the first cut's
 impedance. A pair at 0.3 to 0.4 mA per side with 1 kohm between its sources

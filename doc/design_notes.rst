@@ -524,8 +524,9 @@ More current moves the law toward cubic most, by 0.05 to 0.13; a wider pair
 or more R_A gain only 0.01 to 0.06. A wider pair also spreads a further over
 the corners (0.28 to 0.68 against 0.385 to 0.80), so the 8/0.15 pair stays.
 The level trim itself raises the current where the share is low, which is
-where the power term is largest, so the part keeps the nominal 18.8 uA and the
-power term stays in the residual budget. Higher current with less drive at
+where the power term is largest. The sweep was run at the 18.8 uA of the
+design before the re-centring below, which then raised the nominal current to
+30 uA for the amplitude, and the power term stays in the residual budget. Higher current with less drive at
 the nominal code would need the lattice attenuated and the cancellation
 re-centred on a new extraction, which was not done.
 
@@ -536,8 +537,8 @@ TRIM_LEVEL0 to 3 and TRIM_PHASE0 to 2 are static CMOS pins, each decoded by
 transistor inverters, with no logic. The level trim scales the Widlar
 reference through three mirror stages: bits 0 and 1 add one and two PMOS
 fingers to stage 1, bit 2 removes a second diode from the stage 1 load, and
-bit 3 adds 40 fingers to the 16 of stage 3. The auxiliary tail current then
-runs from 5.4 to 56 uA at 27 C, 18.7 uA at code 8.
+bit 3 adds 64 fingers to the 26 of stage 3. The auxiliary tail current then
+runs from 8.7 to 90 uA at 27 C, 30 uA at code 8.
 
 The phase trim switches capacitance into each lattice cross arm beside a
 2.45 um fixed MIM. The arms carry VGM, so each segment is two MIMs in series
@@ -545,6 +546,32 @@ with an NMOS switch between their inner nodes, which sit at VSS and give the
 switch the whole supply as gate drive. Bits 0, 1 and 2 switch pairs of 2, 2.8
 and 4 um MIMs. A res_xhigh_po keeper of about 160 kohm holds each RF-side
 inner node at VSS. The nominal phase code 4 has the 4 um segment on.
+
+Re-centring on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the phase segments drawn, the nominal code at 18.8 uA gave 7.80 dB at tt
+on the extracted core (a 0.61 at +8 to +11 deg in the high range) and 9.75 dB
+at cross_ss, against 12.98 and 6.54 dB for the design without the trim, whose
+tt share was 0.83 at +9 deg (``signoff sim`` twotone on the extraction of the
+layout that commit 112f783 holds, with its bias at 18.8 uA). The block runs had shown no such fall, so it comes from the
+drawn segments' capacitance on GA, which cuts the auxiliary drive by about
+10%. Two level codes were run on the same extraction to re-centre it:
+
+==========  ==============  ==============  ===================
+Level code  tt, -26 dBm     tt, -36 dBm     cross_ss, -26 dBm
+==========  ==============  ==============  ===================
+8           7.80 dB         9.67 dB         9.75 dB
+11          13.36 dB        14.69 dB        6.12 dB
+12          16.06 dB        12.88 dB        4.64 dB
+==========  ==============  ==============  ===================
+
+The phase at tt (+5 to +8 deg in the high range) and at cross_ss (-17 to
+-21 deg) lies on opposite sides, so no phase code helps both, and no current
+holds 12.98 dB at tt together with 6.54 dB at cross_ss. The bias now gives at
+code 8 the current that code 11 gave (stage 3 from 56 to 90 units, 30 uA), so
+the nominal code stays in the middle of the code range. It keeps more margin
+at tt than before and less at cross_ss (0.12 dB instead of 0.54 dB).
 
 The map
 ~~~~~~~

@@ -117,3 +117,9 @@ foreach corner $corners {
 }
 close $channel
 say "wrote $share_record"
+
+# Put the map into the datasheet
+if {[run tclsh scripts/trim_table.tcl $map_record doc/datasheet.rst]} {
+    say "error: the datasheet's trim map could not be written"
+    exit 1
+}

@@ -60,11 +60,11 @@ case "share: the larger tone-power ratio is kept, either way" {
 
 case "share: map multipliers against the nominal code" {
     set dir [scratch_dir]
-    write_case [file join $dir map_8_3.txt] 0.7 5.0
-    write_case [file join $dir map_0_3.txt] 0.35 2.0
-    write_case [file join $dir map_8_5.txt] 0.7 -9.0
+    write_case [file join $dir map_8_4.txt] 0.7 5.0
+    write_case [file join $dir map_0_4.txt] 0.35 2.0
+    write_case [file join $dir map_8_6.txt] 0.7 -9.0
     set result [run_script $script -dir $dir -map 1]
-    expect_figures $result {map_a_8_3 1.0 map_e_8_3 0.0 map_a_0_3 0.5 map_e_0_3 -3.0 map_a_8_5 1.0 map_e_8_5 -14.0} 0.003
+    expect_figures $result {map_a_8_4 1.0 map_e_8_4 0.0 map_a_0_4 0.5 map_e_0_4 -3.0 map_a_8_6 1.0 map_e_8_6 -14.0} 0.003
 }
 
 # Missing and garbled inputs

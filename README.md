@@ -88,6 +88,7 @@ converge at cross_ss, so its band figure is missing there, and it misses the
 | IREF | in | 50 uA into the pin | bias reference |
 | RANGE | in | CMOS | 1 selects the high range |
 | AUX_EN | in | CMOS | 1 enables the auxiliary path |
+| TRIM_LEVEL0 to 3, TRIM_PHASE0 to 2 | in | CMOS, static | IP3 trim of the auxiliary path, set once on the user's board; the nominal code is level 8, phase 4 (doc/datasheet.rst, IP3 trim) |
 | VDD, VSS | supply | 1.7 to 1.9 V | |
 
 ## Board parts
@@ -124,7 +125,9 @@ make layout   # draw the core in batch Magic into build/layout
 make extract  # extract the core and merge its fingers into build/extracted
 make layout-png       # redraw doc/mauve_core_layout.png from the built GDS
 make crossings        # short benches and twotone at sf and fs, outside CI
-make board-sweep      # twotone at -36 dBm over the board tolerance's twelve corners, outside CI (CORNERS, JOBS)
+make board-sweep      # untrimmed twotone at -36 dBm over the board tolerance's twelve corners, outside CI (CORNERS, JOBS)
+make trim-map         # block runs of every trim code and of the share at five corners into doc/records
+make trim-sweep       # the trim bench over the board tolerance box at five corners, outside CI
 make convergence      # two-tone convergence record, outside CI
 make model            # compile model/mauve.va with OpenVAF into build/model
 make records          # model records outside CI (tone power, band, mismatch), then the plots
