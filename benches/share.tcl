@@ -18,21 +18,8 @@ proc read_case {path} {
     set text [read $channel]
     close $channel
     set rows {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 6} {
-            fail "$path line $line_number: expected six columns, got [llength $fields]"
-        }
-        foreach field $fields {
-            if {![is_number $field] || ![finite $field]} {
-                fail "$path line $line_number: '$field' is not a finite number"
-            }
-        }
+    foreach row [read_number_table $path $text 6 "six columns"] {
+        set fields [lindex $row 1]
         lassign $fields time main - aux - pin
         if {$time >= $window_start - 1e-13 && $time < $window_start + $window_length - 1e-13} {
             lappend rows [list $time $main $aux $pin]

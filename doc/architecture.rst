@@ -65,7 +65,7 @@ mauve_gm_main    NMOS pair 160/0.15 behind 45 ohm gate stoppers, 1 pF           
 mauve_phase      lattice: 3.5 kohm res_high_po series arms, 2.45 um MIM cross   lag set on the
                  arms with three switched MIM segments each (phase trim),       extracted core
                  aux gate DC through the series arms
-mauve_gm_aux     NMOS pair 8/0.15, R_A 100 ohm between the sources, split       30 uA per side
+mauve_gm_aux     NMOS pair 8/0.15, R_A 100 ohm between the sources, split       29 uA per side
                  tails 10/2 gated by VTA, drains crossed onto SUM
 mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 255 ohm res_high_po       load drop VDD/3
                  loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      or the loads' own
@@ -80,9 +80,9 @@ mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    
 ===============  =============================================================  ====================
 
 The auxiliary current is set from the IM3 balance, not from a share of the main
-current. An 8/0.15 pair at 30 uA per side at the nominal trim code sits near
+current. An 8/0.15 pair at 29 uA per side at the nominal trim code sits near
 weak inversion, where its IM3 per unit fundamental is largest, so the gain
-loss stays near 0.4 dB. The IP3 trim scales that current from 8.7 to 90 uA
+loss stays near 0.4 dB. The IP3 trim scales that current from 8.4 to 87 uA
 and switches the lattice's cross-arm capacitance, so that the cancellation can
 be centred for the user's board and signal level (design notes, The IP3
 trim). Its gate capacitance is the largest load

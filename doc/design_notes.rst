@@ -475,17 +475,19 @@ that a perfect trim at 27 C leaves at the corner. Before the temperature law,
 the twotone bench on the extracted core of e42a6e8 left 0.21 at cross_ss and
 0.27 at ss_cold in the high range, where the auxiliary IM3 rose 1.12 to 1.21
 times against the main's from 27 C to -40 C. With the law, ``make trim-map``
-(block runs of commit e776ed9, doc/records/trim_share.txt) gives:
+(block runs of commit 112f783, at a nominal 30 uA, 3% above today's 29.4 uA,
+doc/records/trim_share.txt)
+gives:
 
 ==========  ====================  ====================  ========  ===========
 Corner      Share at the corner   Share at 27 C, 1.8 V  Residual  -36 / -26
             (-26 dBm)             (-26 dBm)                       dBm ratio
 ==========  ====================  ====================  ========  ===========
-tt          0.573 at 8.4 deg      0.573 at 8.4 deg      0         1.224
-ss_cold     0.501 at -0.9 deg     0.538 at -3.3 deg     0.080     1.307
-ff_hot      0.590 at 20.4 deg     0.650 at 22.5 deg     0.148     1.163
-cross_ss    0.801 at 27.0 deg     0.829 at 22.9 deg     0.089     1.372
-cross_ff    0.385 at -5.5 deg     0.428 at -3.2 deg     0.150     1.134
+tt          0.741 at 11.8 deg     0.741 at 11.8 deg     0         1.169
+ss_cold     0.692 at 2.4 deg      0.712 at 0.5 deg      0.049     1.250
+ff_hot      0.723 at 23.0 deg     0.809 at 25.2 deg     0.149     1.119
+cross_ss    1.051 at 29.9 deg     1.038 at 25.9 deg     0.126     1.278
+cross_ff    0.497 at -1.9 deg     0.556 at 0.3 deg      0.143     1.105
 ==========  ====================  ====================  ========  ===========
 
 The residual is the larger of the two products and two tone powers. The block
@@ -526,7 +528,7 @@ the corners (0.28 to 0.68 against 0.385 to 0.80), so the 8/0.15 pair stays.
 The level trim itself raises the current where the share is low, which is
 where the power term is largest. The sweep was run at the 18.8 uA of the
 design before the re-centring below, which then raised the nominal current to
-30 uA for the amplitude, and the power term stays in the residual budget. Higher current with less drive at
+29.4 uA for the amplitude, and the power term stays in the residual budget. Higher current with less drive at
 the nominal code would need the lattice attenuated and the cancellation
 re-centred on a new extraction, which was not done.
 
@@ -537,8 +539,8 @@ TRIM_LEVEL0 to 3 and TRIM_PHASE0 to 2 are static CMOS pins, each decoded by
 transistor inverters, with no logic. The level trim scales the Widlar
 reference through three mirror stages: bits 0 and 1 add one and two PMOS
 fingers to stage 1, bit 2 removes a second diode from the stage 1 load, and
-bit 3 adds 64 fingers to the 26 of stage 3. The auxiliary tail current then
-runs from 8.7 to 90 uA at 27 C, 30 uA at code 8.
+bit 3 adds 62 fingers to the 25 of stage 3. The auxiliary tail current then
+runs from 8.4 to 87 uA at 27 C, 29.4 uA at code 8.
 
 The phase trim switches capacitance into each lattice cross arm beside a
 2.45 um fixed MIM. The arms carry VGM, so each segment is two MIMs in series
@@ -569,7 +571,8 @@ Level code  tt, -26 dBm     tt, -36 dBm     cross_ss, -26 dBm
 The phase at tt (+5 to +8 deg in the high range) and at cross_ss (-17 to
 -21 deg) lies on opposite sides, so no phase code helps both, and no current
 holds 12.98 dB at tt together with 6.54 dB at cross_ss. The bias now gives at
-code 8 the current that code 11 gave (stage 3 from 56 to 90 units, 30 uA), so
+code 8 about the current that code 11 gave (stage 3 from 56 to 87 units,
+29.4 uA), so
 the nominal code stays in the middle of the code range. It keeps more margin
 at tt than before and less at cross_ss (0.12 dB instead of 0.54 dB).
 
@@ -578,30 +581,36 @@ The map
 
 ``make trim-map`` runs every level code at phase 4 and every phase code at
 level 8 as block runs at the five corners, and writes the multiplier of the
-share against the nominal code to doc/records/trim_map.txt. At tt:
+share against the nominal code to doc/records/trim_map.txt (block runs of
+commit 112f783). At tt:
 
 =====  =================  =====  ==================
 Level  Multiplier         Phase  Multiplier
 =====  =================  =====  ==================
-0      0.350 at -5.0 deg  0      1.145 at +29.8 deg
-2      0.477 at -5.2 deg  1      1.080 at +21.1 deg
-4      0.618 at -4.3 deg  2      1.047 at +13.7 deg
-6      0.807 at -2.3 deg  3      1.009 at +6.2 deg
+0      0.426 at -8.3 deg  0      1.155 at +29.5 deg
+2      0.563 at -6.6 deg  1      1.087 at +20.8 deg
+4      0.700 at -4.6 deg  2      1.051 at +13.5 deg
+6      0.863 at -2.1 deg  3      1.010 at +6.2 deg
 8      1                  4      1
-10     1.207 at +2.4 deg  5      0.979 at -6.2 deg
-12     1.369 at +4.3 deg  6      0.974 at -11.4 deg
-14     1.498 at +6.1 deg  7      0.964 at -16.5 deg
-15     1.524 at +6.6 deg
+10     1.122 at +1.9 deg  5      0.977 at -6.2 deg
+12     1.180 at +3.3 deg  6      0.971 at -11.3 deg
+13     1.184 at +3.9 deg  7      0.959 at -16.4 deg
+15     1.128 at +4.5 deg
 =====  =================  =====  ==================
 
 The two trims act apart: at the four corners of the code square the measured
-multiplier is within 2.7% and 2.8 deg of the product of the two, at every
-corner. Over the
-corners the top level reaches 1.32 (ff_hot) to 1.82 (ss_cold) times and the
-phase code 0 leads by 23 to 35 deg. The level top falls short of the 1.95
-times that was aimed for, because the 8/0.15 pair leaves weak inversion above
-about 23 uA. The phase steps shrink toward code 7, because each added unit
-is a smaller part of the arm.
+multiplier is within 3.2% and 2.1 deg of the product of the two, at every
+corner. The phase code 0 leads by 23 to 34 deg over the corners and code 7
+lags by 14 to 17 deg; the steps shrink toward code 7, because each added unit
+is a smaller part of the arm. The level trim reaches down to 0.38 to 0.49
+times, but up only to 1.18 times at tt (1.42 at ss_cold, 0.95 at ff_hot): at
+the 29.4 uA that the re-centring set, the 8/0.15 pair leaves weak inversion, and
+above about 50 uA its auxiliary IM3 falls again. The procedure searches every
+code, so the fall does no harm beyond the lost reach. Before the re-centring,
+at 18.8 uA, the same map reached 1.52 times at tt; a 16/0.15 pair, which stays
+in weak inversion to a higher current, spread the untrimmed share further over
+the corners in the sweep above. These three designs are the attempts at the
+upward reach that the plan asked for (about 1.95 times).
 
 Procedure and its bench
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -627,14 +636,19 @@ The budget for a trimmed part, worst case, term by term:
 ==================  ========  =====================================================
 Term                Residual  Source
 ==================  ========  =====================================================
-Code steps          0.08      half a step of 10 to 18% in level and of 6 deg in
+Code steps          0.08      half a step of 5 to 16% in level and of 6 deg in
                               phase, from the map
-Tone power          0.15      half the spread of the -36 / -26 dBm ratio, 1.13 to
-                              1.37 in block runs, with the code between the two
+Tone power          0.13      half the spread of the -36 / -26 dBm ratio, 1.10 to
+                              1.28 in block runs, with the code between the two
 Ranges              0.12      the high and low ranges differ by 0.82 to 0.98 in a
-Temperature         0.15      the block runs' drift residual, 0.08 to 0.15
-In quadrature       0.26      11.7 dB, against 0.32 for the 10 dB rows
+Temperature         0.15      the block runs' drift residual, 0.05 to 0.15
+In quadrature       0.25      12.2 dB, against 0.32 for the 10 dB rows
 ==================  ========  =====================================================
+
+The budget holds only where the level trim can reach the share. It cannot
+raise the auxiliary IM3 more than 1.18 times at tt, or at all at ff_hot, so a
+board or corner whose untrimmed share lies below about 0.85 keeps the
+shortfall as a further term.
 
 Trimmed figures
 ~~~~~~~~~~~~~~~

@@ -441,8 +441,10 @@ Figures are from the schematic at tt unless a row says otherwise.
        corner). No trim of the built design centres both tone powers at every
        corner, because at -36 dBm the auxiliary share is 5 to 15% larger
        against the main IM3 than at -26 dBm.
-     - Rows im3_reduction_small_typ and im3_reduction_small; the latter stays
-       in signoff/pending with its figures.
+     - Row im3_reduction_small_typ; the five-corner -36 dBm figures left CI
+       for make board-sweep and stand in signoff/pending
+       (untrimmed_small_signal). The IP3 trim (rows 55 to 61) takes the
+       tone power into its code.
    * - 39
      - The cancellation hangs on the board's DEG node, which the auxiliary
        path does not see.
@@ -455,8 +457,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        built: a passive network gives at most half of v_GS (about 12 mV a
        tone at tt) against the 45 mV the auxiliary pair's gate takes today, so
        the pair would need about 50 times its IM3 per volt cubed.
-     - Rows im3_reduction_board_high and im3_reduction_board_low, in
-       signoff/pending with their figures; make board-sweep.
+     - make board-sweep, with the untrimmed figures in signoff/pending
+       (untrimmed_board_high, untrimmed_board_low); the trimmed rows
+       trim_reduction_board_high and trim_reduction_board_low.
    * - 40
      - The IF level hung on the load poly's sheet resistance.
      - The IF drop read 0.495 V at cross_ss and 0.704 V at cross_ff against
@@ -606,9 +609,11 @@ Figures are from the schematic at tt unless a row says otherwise.
      - serious
      - A 4-bit level trim in the auxiliary reference and a 3-bit phase trim
        in the lattice's cross arms, with a named nominal code (level 8,
-       phase 4). As built the level spans 0.35 to 1.52 times the nominal
-       code's auxiliary IM3 and the phase +30 to -16 deg at tt, short of the
-       planned 1.95 times at the top (design notes, The IP3 trim).
+       phase 4). As built the level spans 0.43 to 1.18 times the nominal
+       code's auxiliary IM3 and the phase +29 to -16 deg at tt, far short of
+       the planned 1.95 times at the top, because the re-centring on the
+       extraction raised the nominal current to 29.4 uA, near the 8/0.15 pair's
+       knee (design notes, The IP3 trim).
      - Rows trim_reduction_board_high and trim_reduction_board_low; the map
        in doc/records/trim_map.txt; signoff/pending row trim_level_reach.
    * - 56
@@ -707,10 +712,11 @@ Figures are from the schematic at tt unless a row says otherwise.
      - a = 0.509 at cross_ff with the 20.9 nH, Q 30, 0.1 pF board leaves at
        least 0.23 at the top code.
      - moderate
-     - Not changed: a 16/0.15 pair that reaches further moved the untrimmed
-       share at cross_ss the wrong way in a block run, and 0.23 still gives
-       12.8 dB. The phase code range was centred by taking the 4-unit segment
-       as nominal.
+     - Not fixed. A 16/0.15 pair that reaches further spread the untrimmed
+       share over the corners in the block sweep, and the re-centring on the
+       extraction then took the nominal current to 29.4 uA, where the top code
+       reaches only 1.18 times at tt. The phase code range was centred by
+       taking the 4-unit segment as nominal.
      - Row trim_reduction_board_low at cross_ff; signoff/pending row
        trim_level_reach.
    * - 64

@@ -43,7 +43,7 @@ XMPI ENB AUX_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * auxiliary tail reference and level trim
 * The reference passes three mirror stages, each scaled by its trim bits, so that the codes step
-* the auxiliary current by 14 to 20% from 8.7 to 90 uA at 27 C. The nominal code 8 gives 30 uA.
+* the auxiliary current by 14 to 20% from 8.4 to 87 uA at 27 C. The nominal code 8 gives 29.4 uA.
 
 * temperature law
 * The auxiliary IM3 rises about 12% from 27 to -40 C and falls about 17% at 85 C against the
@@ -77,11 +77,11 @@ XSL2 D1 LB2 DX2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMS2 P2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=45.8 ps=57.25
 XMP3 P2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=91.6 ps=93.89
 
-* stage 3: 26 units into the tail diode, plus 64 for bit 3, 30 uA at the nominal code
-* The unit count sets the nominal share on the extracted core (1.6 times the 18.8 uA that the
-* core without the phase segments took).
-XMP2 PA P2 VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=1 nf=26 ad=7.54 as=7.83 pd=59.54 ps=61.83
-XMP2A DL3 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=64 ad=18.56 as=18.85 pd=146.56 ps=148.85
+* stage 3: 25 units into the tail diode, plus 62 for bit 3, 29.4 uA at the nominal code
+* The unit count sets the nominal share on the extracted core, about 1.56 times the 18.8 uA that
+* the core without the phase segments took. 90 units left cross_ss 0.02 dB under its 6 dB.
+XMP2 PA P2 VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.25 as=7.54 pd=57.25 ps=59.54
+XMP2A DL3 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=124 l=1 nf=62 ad=17.98 as=18.27 pd=141.98 ps=144.27
 XSL3 PA LB3 DL3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 20/0.15 switch: its source sits near the PMOS threshold, so it drops 25 to 90 mV,
 * which the mirror can spare

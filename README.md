@@ -174,10 +174,14 @@ figures.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet, with its best figure: the
-small-signal reduction at the cold corners and the two boards' reductions,
-which the recorded designs of the design notes show out of reach of an
-auxiliary path fed from the RF pins; the stretch rows on P1dB (0.006 dB over
-at cross_ss) and on the model's band (the fit fails at cross_ss); and the
-convergence record's slope with the auxiliary path on (design notes,
-Convergence record).
+signoff/pending lists every row that is not met yet, with its best figure.
+The trimmed rows that miss do so where the level trim cannot raise the
+auxiliary IM3 far enough: at the nominal 29.4 uA, which the re-centring on the
+extraction set, the 8/0.15 pair is near its knee and the top level code gives
+only 1.18 times the nominal code's auxiliary IM3 at tt. The untrimmed
+small-signal and board figures left CI for `make board-sweep` and stand in the
+list with their last figures, from before the trim hardware. `make trim-sweep`
+has not been run on this design. The LO buffer and the bias are not drawn yet,
+so their locked limit files have no configuration. The stretch rows on P1dB
+and on the model's band, and the convergence record's slope with the
+auxiliary path on, stay open as before (design notes, Convergence record).
