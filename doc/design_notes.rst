@@ -570,11 +570,16 @@ Level code  tt, -26 dBm     tt, -36 dBm     cross_ss, -26 dBm
 
 The phase at tt (+5 to +8 deg in the high range) and at cross_ss (-17 to
 -21 deg) lies on opposite sides, so no phase code helps both, and no current
-holds 12.98 dB at tt together with 6.54 dB at cross_ss. The bias now gives at
-code 8 about the current that code 11 gave (stage 3 from 56 to 87 units,
-29.4 uA), so
-the nominal code stays in the middle of the code range. It keeps more margin
-at tt than before and less at cross_ss (0.12 dB instead of 0.54 dB).
+holds 12.98 dB at tt together with 6.54 dB at cross_ss. The bias was first
+given at code 8 the current that code 11 gave (stage 3 from 56 to 90 units,
+30.4 uA). A clean-clone CI run of that design (commit a9fada1, stopped after
+its twotone runs) read 13.60 dB at tt, 10.05 at ss_cold, 12.27 at ff_hot,
+9.75 at cross_ff and 5.98 dB at cross_ss, 0.02 dB under the locked 6 dB. Stage
+3 now has 87 units (29.4 uA): ``signoff sim`` twotone on the same extraction
+(commit 0e46b4a) reads 13.08 dB at tt, 14.56 dB at tt with -36 dBm tones and
+6.31 dB at cross_ss. The margin at tt is 0.1 dB above the design without the
+trim and the margin at cross_ss 0.23 dB below it. The nominal code stays in
+the middle of the code range.
 
 The map
 ~~~~~~~

@@ -4,10 +4,12 @@ Mauve is a double-balanced downconversion mixer IP for an 870 MHz receiver on
 SKY130 at 1.8 V. A main transconductor with inductive degeneration and a small
 auxiliary transconductor both feed one NMOS switching quad. The auxiliary path
 makes IM3 of equal amplitude and opposite phase to the main path's, so IM3
-cancels at the quad's input while about 0.8 dB of gain is lost. The technique is
+cancels at the quad's input while about 0.4 dB of gain is lost. The technique is
 the IM3 cancellation of "A +10-dBm IIP3 SiGe Mixer With IM3 Cancellation
 Technique" (Otaka et al., IEEE Journal of Solid-State Circuits, 2004, Sections
-III and IV), built here in CMOS with an RC lattice as the phase shifter.
+III and IV), built here in CMOS with an RC lattice as the phase shifter. A
+static IP3 trim, four bits of auxiliary current and three of lattice lag, lets
+you centre the cancellation on your board and signal level in production test.
 
 ```
  RF_P/RF_N --[match]--+----------> gm_main -----+-> SUM_P/SUM_N --> quad --> loads --> IF_P/IF_N
