@@ -658,7 +658,36 @@ shortfall as a further term.
 Trimmed figures
 ~~~~~~~~~~~~~~~
 
-@@TRIMMED@@
+The clean-clone run of commit 0e46b4a ran the trim bench at the five corners
+with the nominal board (extracted core, LO buffer and bias schematic). Each
+run captured at 27 C and 1.8 V with the corner's process and passives, set the
+code from the tt map and judged both tone powers at the corner's own
+temperature and supply:
+
+==========  ======================  =====  =========  ==============  ==========
+Corner      Share at 27 C, high     Code   Predicted  Trimmed -26 /   Untrimmed
+            range 375 MHz, -26 dBm                    -36 dBm         -26 dBm
+==========  ======================  =====  =========  ==============  ==========
+tt          0.818 at +8.1 deg       9, 4   13.77 dB   16.07 / 13.39   13.08
+ss_cold     0.734 at +19.7 deg      11, 7  13.61 dB   7.12 / 8.55     9.67
+ff_hot      1.024 at -6.6 deg       5, 2   15.00 dB   9.37 / 8.35     12.62
+cross_ss    1.210 at -9.3 deg       4, 1   15.62 dB   5.10 / 2.97     6.31
+cross_ff    0.641 at +14.8 deg      13, 7  11.11 dB   10.32 / 9.59    9.40
+==========  ======================  =====  =========  ==============  ==========
+
+The trimmed gain is 9.06 to 10.85 dB and the trimmed gain loss 0.46 dB at tt.
+At tt the trim meets its 15 dB row at -26 dBm. Elsewhere the measured
+reduction falls far short of the prediction, and at ss_cold, ff_hot and
+cross_ss below the untrimmed figure. Two causes show in the numbers. The map
+is taken from block runs with SUM held at 0.75 V, while in the whole mixer the
+quad and the IF load add IM3 after the summing node and the share's phase and
+amplitude respond to a code differently (at cross_ss the share at 27 C was
+1.21 at -9 deg, and code 4,1 should have taken it to about 0.9 at +7 deg).
+And the drift from 27 C to the corner is larger on the extracted mixer than in
+the block runs (the untrimmed share at cross_ss turns from -9 deg at 27 C to
+-17 deg at -40 C). A map measured on the whole extracted mixer at 27 C, and a
+temperature law taken from the same, are the next steps. The runs with the two
+worst boards had not finished when the run was stopped.
 
 Design failures
 ---------------

@@ -735,8 +735,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        in a transient, and a trim run makes 18 transients in series.
      - moderate
      - The trim bench runs its two tone powers side by side, so its longest
-       path is nine transients.
-     - The CI time by phase in the closing record.
+       path is nine transients. That is not enough: a transient costs about
+       115 s against 41 to 64 s before, and CI runs well past 45 minutes.
+     - signoff/pending row ci_time.
    * - 66
      - The plan kept im3_reduction_small_typ in CI and also moved the -36 dBm
        rows out of it (review of the trim plan as built).
@@ -745,3 +746,15 @@ Figures are from the schematic at tt unless a row says otherwise.
      - im3_reduction_small_typ stays in CI at the nominal code; the
        five-corner -36 dBm row left it.
      - Row im3_reduction_small_typ.
+   * - 67
+     - The trim map from block runs does not predict the whole mixer (found
+       in the clean-clone run of 0e46b4a).
+     - At cross_ss the procedure set code 4,1 for a predicted 15.62 dB and
+       the corner read 5.10 dB at -26 dBm and 2.97 dB at -36 dBm, against
+       6.31 dB at the nominal code; ss_cold and ff_hot also fell below the
+       nominal code.
+     - serious
+     - Not fixed yet. The map is to be measured on the whole extracted mixer
+       at 27 C, and the temperature law checked on the same.
+     - signoff/pending row mauve:spec:trim_reduction; design notes, Trimmed
+       figures.

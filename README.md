@@ -32,52 +32,51 @@ with the test that covers each.
 
 Every whole-mixer figure below comes from the drawn core's extraction (Magic's
 capacitances, fingers merged into nf) with the LO buffer and the bias as
-schematic, from `signoff run signoff/mauve.toml` in the clean-clone CI run of
-commit ca4547e (run folder build/signoff/mauve), bench named in the last column.
+schematic, at the nominal trim code (level 8, phase 4) unless the row says
+trimmed. They are from `signoff run signoff/mauve.toml` in the clean-clone run
+of commit 0e46b4a with an empty HOME (run folder build/signoff/mauve), bench
+named in the last column. That run was stopped before its end (see Open
+items), so its model rows and faults are not given here; the model and fault
+figures of the last complete run (commit ca4547e) are in doc/datasheet.rst.
 The sign-off command writes "met on the schematic" for these rows because the
 LO buffer and the bias have no layout. The noise figure is an estimate from
-.noise with the LO frozen. The model rows come from the Verilog-A model fitted
-in the same run. Rows marked (own) are the project's own; the rest are the
-specification's.
+.noise with the LO frozen. Rows marked (own) are the project's own; the rest
+are the specification's.
 
 | Figure | Limit | tt | ss_cold | ff_hot | cross_ss | cross_ff | Bench |
 |---|---|---|---|---|---|---|---|
-| High-range conversion gain | at least 8 dB | 10.52 | 11.05 | 9.58 | 10.52 | 9.52 | twotone |
-| Range step (dB) | 5 to 7 at tt, 4 to 8 | 5.55 | 5.65 | 5.26 | 5.60 | 5.14 | twotone |
-| IIP3, low range, -26 dBm per tone (dBm) | at least 0 | 18.3 | 10.6 | 10.5 | 4.8 | 10.2 | twotone |
-| IM3 reduction (dB) | at least 12 at tt, 6 | 12.98 | 13.65 | 12.38 | 6.54 | 10.01 | twotone |
-| IM3 reduction over 8 mismatch samples at tt (dB) | at least 6 | 11.89 to 14.90 | | | | | twotone |
-| IM3 reduction, -36 dBm per tone (dB, own) | at least 12 at tt, 6 | 12.57 | 5.77 | 14.86 | 1.58 | 12.16 | twotone |
-| IM3 reduction, board 23.1 nH, Q 15, 0.5 pF, -26 / -36 dBm (dB, own) | at least 6 | 8.06 / 3.32 | 7.49 / 0.90 | 8.84 / 3.91 | 2.24 / -3.00 | 13.87 / 8.12 | twotone |
-| IM3 reduction, board 20.9 nH, Q 30, 0.1 pF, -26 / -36 dBm (dB, own) | at least 6 | 7.20 / 8.68 | 10.40 / 16.06 | 6.85 / 9.17 | 10.00 / 6.60 | 5.96 / 6.63 | twotone |
-| Gain loss from the auxiliary path (dB) | at most 1.5 at tt | 0.29 | | | | | twotone |
-| SSB noise figure, high range, at 85 C (dB) | at most 14 | 12.53 | 13.14 | 11.73 | 12.53 | 12.50 | noise |
-| Supply power (mW) | at most 24 at tt | 11.07 | | | | | power |
-| Auxiliary share of the supply current (%) | at most 20 | 0.37 | 1.03 | 0.54 | 0.44 | 1.02 | power |
-| Least input resistance through the match (ohm) | at least 0 | 11.80 | 11.88 | 11.11 | 10.09 | 11.69 | stability |
-| The same through a lossless board (ohm, own) | at least 0 | 3.87 | 4.02 | 3.47 | 2.11 | 3.83 | stability |
-| The same at the two boards, lossless (ohm, own) | at least 0 | 2.90 | 3.36 | 2.40 | 0.84 | 3.66 | stability |
-| P1dB, path on against off (dB, stretch) | at most 1 | 0.80 | 0.92 | 0.72 | 1.01 | 0.65 | p1db |
-| VDD minus the IF common mode, AUX_EN high / low (V, own) | 0.53 to 0.66 | 0.599 / 0.599 | 0.580 / 0.575 | 0.620 / 0.618 | 0.555 / 0.554 | 0.618 / 0.612 | twotone |
-| IF loop overshoot after a step, worse state (%, own) | at most 10 | 0.004 | 0.36 | 0.16 | 0.05 | 0.69 | if_cm_loop |
-| IF drop after a ramp from zero (V, own) | 0.53 to 0.66 | 0.599 | 0.579 | 0.620 | 0.555 | 0.616 | if_cm_startup |
-| Lowest SUM above DEG, sample by sample (V, own) | at least 0.15 | 0.360 | 0.257 | 0.473 | 0.286 | 0.282 | twotone |
-| Model against transistors, IM3 reduction (dB) | at most 2 at tt | 0.23 | | | | | model |
-| IM3 reduction of the model (dB, own) | at least 12 at tt | 13.19 | | | | | model |
-| Least model reduction, 840 to 900 MHz (dB, stretch) | at least 8 | 10.80 | 11.10 | 12.65 | not measured | 6.79 | model |
+| High-range conversion gain | at least 8 dB | 10.43 | 11.09 | 9.36 | 10.42 | 9.44 | twotone |
+| Range step (dB) | 5 to 7 at tt, 4 to 8 | 5.55 | 5.65 | 5.26 | 5.60 | 5.12 | twotone |
+| IIP3, low range, -26 dBm per tone (dBm) | at least 0 | 15.5 | 9.3 | 9.8 | 4.7 | 9.6 | twotone |
+| IM3 reduction (dB) | at least 12 at tt, 6 | 13.08 | 9.67 | 12.62 | 6.31 | 9.40 | twotone |
+| IM3 reduction over 8 mismatch samples at tt (dB) | at least 6 | 11.71 to 14.71 | | | | | twotone |
+| IM3 reduction, -36 dBm per tone (dB, own) | at least 12 at tt | 14.56 | | | | | twotone |
+| Trimmed IM3 reduction, -26 dBm, nominal board (dB, own) | at least 15 at tt | 16.07 | | | | | trim |
+| Trimmed IM3 reduction, worse of -26 and -36 dBm, nominal board (dB, own) | at least 10 | 13.39 | 7.12 | 8.35 | 2.97 | 9.59 | trim |
+| Code set by the trim procedure, level, phase | | 9, 4 | 11, 7 | 5, 2 | 4, 1 | 13, 7 | trim |
+| High-range gain with the trimmed code (dB, own) | at least 8 | 10.37 | 10.85 | 9.64 | 10.81 | 9.06 | trim |
+| Gain loss with the trimmed code (dB, own) | at most 1.5 at tt | 0.46 | | | | | trim |
+| Gain loss from the auxiliary path (dB) | at most 1.5 at tt | 0.37 | | | | | twotone |
+| SSB noise figure, high range, at 85 C (dB) | at most 14 | 12.72 | 13.24 | 12.04 | 12.84 | 12.60 | noise |
+| Supply power (mW) | at most 24 at tt | 11.19 | | | | | power |
+| Auxiliary share of the supply current (%) | at most 20 | 0.55 | 0.99 | 1.12 | 0.62 | 1.53 | power |
+| Least input resistance through the match (ohm) | at least 0 | 11.35 | 11.77 | 10.73 | 9.80 | 11.59 | stability |
+| The same through a lossless board (ohm, own) | at least 0 | 3.57 | 3.91 | 3.18 | 1.83 | 3.73 | stability |
+| VDD minus the IF common mode, AUX_EN high / low (V, own) | 0.53 to 0.66 | 0.600 / 0.599 | 0.580 / 0.575 | 0.622 / 0.618 | 0.555 / 0.554 | 0.621 / 0.612 | twotone |
+| IF loop overshoot after a step, worse state (%, own) | at most 10 | 0 | 0.34 | 0.16 | 0.05 | 0.74 | if_cm_loop |
+| IF drop after a ramp from zero (V, own) | 0.53 to 0.66 | 0.599 | 0.578 | 0.622 | 0.555 | 0.619 | if_cm_startup |
+| Lowest SUM above DEG, sample by sample (V, own) | at least 0.15 | 0.359 | 0.257 | 0.471 | 0.285 | 0.281 | twotone |
 
-The drawn core (signoff/mauve_core.toml) passes DRC in both decks and LVS, and
-its own gain row holds. Every locked row is met at the five corners on the
-extracted core. The thinnest margins are the typical reduction (0.98 dB), the
-reduction at cross_ss (0.54 dB) and the mismatch samples' least (5.9 dB over
-their 6 dB). Three rows of the project's own miss and stand in signoff/pending:
-the small-signal reduction at ss_cold and cross_ss, and the reduction at the
-board spread's two worst boards. The auxiliary path is fed from the RF pins,
-so the board's coil and pads move the main path's IM3 and not the auxiliary
-path's; the design notes ("The operating range") give the block sweep, the
-residual budget term by term and the attempts. The model's fit does not
-converge at cross_ss, so its band figure is missing there, and it misses the
-8 dB stretch at cross_ff.
+The drawn core (signoff/mauve_core.toml) passes DRC in both decks and LVS, its
+own gain row holds, and its planted layout fault is caught (SIGNOFF PASS in the
+same run). Every locked row that the run reached is met at the five corners at
+the nominal code. The thinnest margins are the reduction at cross_ss (0.31 dB)
+and the typical reduction (1.08 dB). The trim procedure meets its typical row
+at tt, but at the other four corners its code leaves less reduction than the
+map predicts, and at three of them less than the nominal code; these rows stand
+in signoff/pending. The design notes ("The IP3 trim") give the drift with
+temperature, the map, the attempts, the residual budget term by term and the
+trimmed figures.
 
 ## Pins
 
@@ -177,13 +176,21 @@ figures.
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its best figure.
-The trimmed rows that miss do so where the level trim cannot raise the
-auxiliary IM3 far enough: at the nominal 29.4 uA, which the re-centring on the
-extraction set, the 8/0.15 pair is near its knee and the top level code gives
-only 1.18 times the nominal code's auxiliary IM3 at tt. The untrimmed
+The trimmed reduction misses at ss_cold, ff_hot, cross_ss and cross_ff: the
+procedure's map comes from block runs with SUM held, and on the extracted
+mixer the codes move the share otherwise than it predicts, while the share
+drifts further from 27 C to the cold corners than the block runs showed.
+Upward, the level trim also reaches only 1.18 times the nominal code's
+auxiliary IM3 at tt, because the nominal 29.4 uA that the re-centring set is
+near the 8/0.15 pair's knee. The untrimmed
 small-signal and board figures left CI for `make board-sweep` and stand in the
 list with their last figures, from before the trim hardware. `make trim-sweep`
 has not been run on this design. The LO buffer and the bias are not drawn yet,
-so their locked limit files have no configuration. The stretch rows on P1dB
+so their locked limit files have no configuration. With the trim hardware a
+transient costs about twice what it did, so CI runs well past its 45-minute
+aim: the clean-clone run of 0e46b4a was still in its trim runs after about
+75 minutes of mixer rows, and its model bench hit the 40-minute time-out at
+three corners, which is now 90 minutes. The plot of the reduction against tone
+power (`make trim-power`) has not been made. The stretch rows on P1dB
 and on the model's band, and the convergence record's slope with the
 auxiliary path on, stay open as before (design notes, Convergence record).
