@@ -54,8 +54,10 @@ proc read_trim_map {path corner} {
         if {[dict exists $map $kind $code]} {
             fail "$path line $line_number: $kind code $code of $corner appears twice"
         }
+        # The map is taken at RF, and the LO above the RF turns every IF phase the other way, so
+        # the IF shares take its conjugate.
         set radians [expr {$e * acos(-1.0) / 180.0}]
-        dict set map $kind $code [list [expr {$a * cos($radians)}] [expr {$a * sin($radians)}]]
+        dict set map $kind $code [list [expr {$a * cos($radians)}] [expr {-$a * sin($radians)}]]
     }
     foreach {kind count} [list level $level_codes phase $phase_codes] {
         for {set code 0} {$code < $count} {incr code} {

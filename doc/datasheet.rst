@@ -161,9 +161,11 @@ You set the code once, in production test, at 27 C and 1.8 V on your board:
    the complex IM3 bins at both sidebands (345 and 375 MHz for tones at 865
    and 875 MHz with the 1230 MHz LO). The share of each range, sideband and
    power is s = (IM3_off - IM3_on) / IM3_off, eight values in all.
-#. For every code, multiply each share by the code's level and phase
-   multipliers from the trim map below (tt column) and take the worst
-   residual abs(1 - m s). Set the code whose worst residual is least.
+#. For every code, multiply each share by the complex conjugate of the
+   product of the code's level and phase multipliers from the trim map below
+   (tt column), and take the worst residual abs(1 - m s). The map is taken at
+   RF, and the LO above the RF inverts the IF spectrum, hence the conjugate.
+   Set the code whose worst residual is least.
 
 The code then stays fixed over the operating conditions. The trim bench
 (benches/trim.tcl) runs exactly this procedure on the extracted core and

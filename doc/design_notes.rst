@@ -678,16 +678,19 @@ cross_ff    0.641 at +14.8 deg      13, 7  11.11 dB   10.32 / 9.59    9.40
 The trimmed gain is 9.06 to 10.85 dB and the trimmed gain loss 0.46 dB at tt.
 At tt the trim meets its 15 dB row at -26 dBm. Elsewhere the measured
 reduction falls far short of the prediction, and at ss_cold, ff_hot and
-cross_ss below the untrimmed figure. Two causes show in the numbers. The map
-is taken from block runs with SUM held at 0.75 V, while in the whole mixer the
-quad and the IF load add IM3 after the summing node and the share's phase and
-amplitude respond to a code differently (at cross_ss the share at 27 C was
-1.21 at -9 deg, and code 4,1 should have taken it to about 0.9 at +7 deg).
-And the drift from 27 C to the corner is larger on the extracted mixer than in
-the block runs (the untrimmed share at cross_ss turns from -9 deg at 27 C to
--17 deg at -40 C). A map measured on the whole extracted mixer at 27 C, and a
-temperature law taken from the same, are the next steps. The runs with the two
-worst boards had not finished when the run was stopped.
+cross_ss below the untrimmed figure. The trimmed shares show why: every phase
+code turned the IF share the other way from the map (at cross_ss code 4,1,
++16 deg in the map, took the share from 1.21 at -9 deg at 27 C to 0.87 at
+-29 deg at the corner; at ss_cold code 11,7, -13 deg in the map, took it from
++20 to +26 deg), while the amplitudes followed the map. The map is taken at
+RF, and the LO above the RF inverts the IF spectrum, so an IF phase is the
+negative of the RF phase, and the procedure must use the map's conjugate.
+The trim bench now does (benches/trim.tcl, with a test case whose answer
+flips with the sign), but the run above was made before the fix and the
+trimmed rows were not run again. The untrimmed share at cross_ss also turns
+from -9 deg at 27 C to -17 deg at -40 C, more than the block runs showed, so
+the temperature term may exceed its 0.15. The runs with the two worst boards
+had not finished when the run was stopped.
 
 Design failures
 ---------------

@@ -747,14 +747,15 @@ Figures are from the schematic at tt unless a row says otherwise.
        five-corner -36 dBm row left it.
      - Row im3_reduction_small_typ.
    * - 67
-     - The trim map from block runs does not predict the whole mixer (found
-       in the clean-clone run of 0e46b4a).
+     - The trim procedure turned the IF share the wrong way (found in the
+       clean-clone run of 0e46b4a).
      - At cross_ss the procedure set code 4,1 for a predicted 15.62 dB and
        the corner read 5.10 dB at -26 dBm and 2.97 dB at -36 dBm, against
        6.31 dB at the nominal code; ss_cold and ff_hot also fell below the
        nominal code.
      - serious
-     - Not fixed yet. The map is to be measured on the whole extracted mixer
-       at 27 C, and the temperature law checked on the same.
-     - signoff/pending row mauve:spec:trim_reduction; design notes, Trimmed
-       figures.
+     - The map is taken at RF and the LO above the RF inverts the IF phase,
+       so the procedure now applies the map's conjugate. The trimmed rows
+       were not run again after the fix.
+     - tests/test_trim.tcl (a share at -14 deg needs phase code 6, at
+       +14 deg code 2); signoff/pending row mauve:spec:trim_reduction.

@@ -29,10 +29,11 @@ proc choose {map shares} {
 
 # Known answers
 case "trim: shares that one code cancels exactly" {
-    # Level 5 multiplies by 0.45 x 1.104^5 = 0.7380 and phase 2 turns by +14 deg.
+    # Level 5 multiplies by 0.45 x 1.104^5 = 0.7380, and phase 6, -14 deg at RF, turns an IF
+    # share by +14 deg.
     set a [expr {1.0 / (0.45 * pow(1.104, 5))}]
     set result [choose $map [write_shares [lrepeat 8 $a -14.0]]]
-    expect_figures $result {level_code 5 phase_code 2 predicted_residual 0.0} 0.002
+    expect_figures $result {level_code 5 phase_code 6 predicted_residual 0.0} 0.002
 }
 
 case "trim: a share of half needs the top level, not the nominal one" {
@@ -44,7 +45,7 @@ case "trim: a share of half needs the top level, not the nominal one" {
 
 case "trim: a share leading by 14 deg turns the other way" {
     set result [choose $map [write_shares [lrepeat 8 1.0 14.0]]]
-    expect_figures $result {level_code 8 phase_code 6} 0
+    expect_figures $result {level_code 8 phase_code 2} 0
 }
 
 case "trim: the worst share decides, larger one first" {
