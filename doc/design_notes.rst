@@ -686,8 +686,11 @@ code turned the IF share the other way from the map (at cross_ss code 4,1,
 RF, and the LO above the RF inverts the IF spectrum, so an IF phase is the
 negative of the RF phase, and the procedure must use the map's conjugate.
 The trim bench now does (benches/trim.tcl, with a test case whose answer
-flips with the sign), but the run above was made before the fix and the
-trimmed rows were not run again. The untrimmed share at cross_ss also turns
+flips with the sign). After the fix, ``signoff sim`` of the trim bench at
+cross_ss (commit 491b810, extracted core) set code 5,6 and read 14.18 dB at
+-26 dBm and 9.89 dB at -36 dBm with the nominal board (2.97 dB before), and
+with the 23.1 nH, Q 15, 0.5 pF board set code 2,6 and read 10.25 / 10.53 dB.
+The other corners were not run again. The untrimmed share at cross_ss also turns
 from -9 deg at 27 C to -17 deg at -40 C, more than the block runs showed, so
 the temperature term may exceed its 0.15. The runs with the two worst boards
 had not finished when the run was stopped.
