@@ -52,8 +52,11 @@ foreach aux 1 0
   else
     alter vaux dc = 0
   end
+  set reference = "none"
+  set past = 0
 
-  foreach pdbm -30 -24 -20 -16 -14 -12 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2
+  * Stop at the first point 1 dB under the -30 dBm gain, which is all the crossing needs.
+  foreach pdbm -30 -16 -14 -12 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2
     * set the tone, half the EMF per side in antiphase
     let p = $pdbm
     let amp = sqrt(400*10^((p-30)/10))/2
@@ -87,6 +90,12 @@ foreach aux 1 0
     end
     let gain = 20*log10(aif/$tamp)
     echo "$aux $pdbm $&gain" >> p1db.txt
+    if $pdbm = -30
+      set reference = "$&gain"
+    else
+      let compressed = gain le ($reference - 1.0)
+      set past = "$&compressed"
+    end
     echo "point aux $aux, $pdbm dBm: IF $&aif V, gain $&gain dB"
 
     * track the lowest summing node
@@ -104,6 +113,9 @@ foreach aux 1 0
       set first = 0
     end
     destroy all
+    if $past = 1
+      break
+    end
   end
 end
 

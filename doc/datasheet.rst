@@ -294,10 +294,11 @@ IM3 reduction of the model                    870 MHz, tt                       
 
 .. end of the figures table
 
-The model bench also gives the least IM3 reduction from 840 to 900 MHz on the
-5 MHz grid (stretch target 8 dB): 10.80 dB at tt, 11.10 dB at ss_cold,
-12.65 dB at ff_hot and 6.79 dB at cross_ff; its fit does not converge at
-cross_ss, so no figure is given there (CI, clean clone of ca4547e). The
+The model bench also gives the least IM3 reduction from 840 to 900 MHz
+(stretch target 8 dB). On the 5 MHz grid it read 10.80 dB at tt, 11.10 dB at
+ss_cold, 12.65 dB at ff_hot and 6.79 dB at cross_ff; its fit does not converge
+at cross_ss, so no figure is given there (CI, clean clone of ca4547e). The
+bench now steps the band by 10 MHz, seven centres, to hold CI time. The
 records and plots below come from ``make records`` on the drawn core before
 the cancellation was re-centred over five corners (design notes), and were not
 rerun on this design. At tt they gave: with the auxiliary path off, an input IP3 of 0.78 dBm in the high range

@@ -828,21 +828,22 @@ proc model_mixer {context op core} {
     return $text
 }
 
-proc model_quad {context op devices scale injection} {
+proc model_quad {context op devices scale injection {ranges {high low}}} {
     set core [model_core $context $devices $scale 1 mauve_core_model]
     set text "Mauve model quad with currents at SUM\n[model_mixer $context $op $core]"
     append text [mixer_sources {}]
     append text [string map {%SUM_P% xcore.sum_p %SUM_N% xcore.sum_n} [quad_lines $injection]]
     append text ".options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n.control\n"
     append text "pre_osdi [dict get $context osdi]\nset num_threads=1\n"
-    append text [range_runs model_quad 870e6] ".endc\n.end\n"
-    range_phasors [run_deck $context model_quad $text] model_quad
+    append text [range_runs model_quad 870e6 $ranges] ".endc\n.end\n"
+    range_phasors [run_deck $context model_quad $text] model_quad $ranges
 }
 
 # Difference in dB between the model's quad IM3 and the target
+# The fit reads the high range alone, so each step runs only that range.
 proc quad_error {context op devices scale injection target value} {
     dict set scale quad $value
-    set quad [model_quad $context $op $devices $scale $injection]
+    set quad [model_quad $context $op $devices $scale $injection high]
     set error [expr {20.0 * log10([quad_im3 $quad high] / $target)}]
     puts [format "fit step: switch edge %.4f of the overdrive, high-range IM3 %.4g against %.4g 1/V2, %.3f dB" $value [quad_im3 $quad high] $target $error]
     return $error
@@ -904,17 +905,31 @@ proc model_band {context op devices scale centres} {
 
 # Two-tone test of the transistors at 870 MHz, the same four runs
 proc transistor_twotone {context {power_dbm -26.0}} {
+    transistor_twotone_finish $context [transistor_twotone_start $context $power_dbm]
+}
+
+# Start the transistor two-tone decks and return their pipes
+# They need nothing from the fits, so the bench starts them first and collects them last.
+proc transistor_twotone_start {context {power_dbm -26.0}} {
     set tones [tone_list 870e6 $power_dbm]
     set text [transistor_preamble $context "Mauve transistor two-tone"]
     append text [mixer_sources $tones] [bias_sources] [lo_sources]
     append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en tl0 tl1 tl2 tl3 tp0 tp1 tp2 vdd 0 mauve\n"
     append text ".options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n.control\nset num_threads=1\n"
-    set decks [list tr_tone_off "${text}alter vaux dc = 0\n[range_runs tr_tone_off 870e6].endc\n.end\n" \
-        tr_tone_on "$text[range_runs tr_tone_on 870e6].endc\n.end\n"]
-    set logs [run_decks $context $decks]
+    set pipes {}
+    foreach {name deck} [list tr_tone_off "${text}alter vaux dc = 0\n[range_runs tr_tone_off 870e6].endc\n.end\n" \
+        tr_tone_on "$text[range_runs tr_tone_on 870e6].endc\n.end\n"] {
+        lappend pipes $name [start_deck $context $name $deck]
+    }
+    return $pipes
+}
+
+proc transistor_twotone_finish {context pipes} {
     set result [dict create]
-    foreach state {off on} {
-        set phasors [range_phasors [dict get $logs tr_tone_$state] tr_tone_$state]
+    foreach {name pipe} $pipes {
+        set log [finish_deck $context $name $pipe]
+        set state [string range $name [string length tr_tone_] end]
+        set phasors [range_phasors $log $name]
         foreach range {high low} {
             dict set result $range $state [dict get $phasors $range]
         }

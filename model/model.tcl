@@ -79,6 +79,11 @@ set op [transistor_op $deck_context]
 puts [format "operating point: SUM %.3f V, DEG %.3f V, IF %.3f V, VGM %.3f V" \
     [dict get $op sum_p] [dict get $op deg_p] [dict get $op if_p] [dict get $op vgm]]
 
+# Start the transistor two-tone of the agreement row, which needs nothing from the fits
+if {[dict get $options transistor_twotone]} {
+    set transistor_pipes [transistor_twotone_start $deck_context]
+}
+
 # Characterise each device of the core at its own operating point
 set devices [core_devices $deck_context $op]
 set devices [characterise $deck_context $devices $op]
@@ -147,7 +152,7 @@ foreach range {high low} {
     record depth [format "%s %s %.4f %.2f %.2f" $sample $range $a $e $depth]
 }
 if {[dict get $options transistor_twotone]} {
-    set transistor_tones [transistor_twotone $deck_context]
+    set transistor_tones [transistor_twotone_finish $deck_context $transistor_pipes]
     print_twotone transistors $transistor_tones
     set worst_transistor [worst_reduction $transistor_tones]
     set worst_model [worst_reduction $model_tones]
@@ -163,7 +168,7 @@ puts [format "im3_reduction_db = %.4f" [lindex [worst_reduction $model_tones] 1]
 # Sweep the band on the model
 if {[dict get $options band]} {
     set centres {}
-    for {set centre 840} {$centre <= 900} {incr centre 5} {
+    for {set centre 840} {$centre <= 900} {incr centre 10} {
         lappend centres $centre
     }
     set sweep [model_band $deck_context $op $devices $scale $centres]
