@@ -73,11 +73,10 @@ proc nominal_code {} {
     return [list $level $phase]
 }
 
-# Read a whole file of the run folder
-proc read_run_file {dir name} {
-    set path [file join $dir $name]
+# Read a whole file, naming it in the failure
+proc read_text_file {path {what ""}} {
     if {![file readable $path]} {
-        fail "cannot read $path"
+        fail "cannot read [expr {$what eq "" ? "" : "$what "}]$path"
     }
     set channel [open $path r]
     set text [read $channel]
@@ -85,9 +84,14 @@ proc read_run_file {dir name} {
     return $text
 }
 
-# Read a table of numbers, skipping blank and '#' lines
-# Returns a list of line number and fields, each line with exactly count numbers.
-proc read_number_table {path text count expected} {
+# Read a whole file of the run folder
+proc read_run_file {dir name} {
+    read_text_file [file join $dir $name]
+}
+
+# Read a table of fields, skipping blank and '#' lines
+# Returns a list of line number and fields, each line with exactly count fields.
+proc read_field_table {path text count expected} {
     set rows {}
     set line_number 0
     foreach line [split $text \n] {
@@ -100,12 +104,21 @@ proc read_number_table {path text count expected} {
         if {[llength $fields] != $count} {
             fail "$path line $line_number: expected $expected, got '$trimmed'"
         }
+        lappend rows [list $line_number $fields]
+    }
+    return $rows
+}
+
+# Read a table of numbers, the same but every field a finite number
+proc read_number_table {path text count expected} {
+    set rows [read_field_table $path $text $count $expected]
+    foreach row $rows {
+        lassign $row line_number fields
         foreach field $fields {
             if {![is_number $field] || ![finite $field]} {
                 fail "$path line $line_number: '$field' is not a finite number"
             }
         }
-        lappend rows [list $line_number $fields]
     }
     return $rows
 }

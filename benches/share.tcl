@@ -11,12 +11,7 @@ set products {855 885}
 # Read the window of one case: time, main current, auxiliary current and pin voltage
 proc read_case {path} {
     global window_start window_length min_samples
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text_file $path]
     set rows {}
     foreach row [read_number_table $path $text 6 "six columns"] {
         set fields [lindex $row 1]

@@ -15,24 +15,10 @@ set board_parameters {coil_l coil_q coil_pad}
 # phase, each a dict of code and complex multiplier.
 proc read_trim_map {path corner} {
     global level_codes phase_codes nominal_code
-    if {![file readable $path]} {
-        fail "cannot read the trim map $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text_file $path "the trim map"]
     set map [dict create level {} phase {}]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $trimmed]
-        if {[llength $fields] != 5} {
-            fail "$path line $line_number: expected 'level|phase CODE CORNER A E_DEG', got '$trimmed'"
-        }
+    foreach row [read_field_table $path $text 5 {'level|phase CODE CORNER A E_DEG'}] {
+        lassign $row line_number fields
         lassign $fields kind code map_corner a e
         if {$kind ni {level phase}} {
             fail "$path line $line_number: '$kind' is neither level nor phase"
@@ -402,12 +388,7 @@ proc main {} {
 # The file holds the share lines of both tone powers' captures, eight in all.
 proc choose_from_files {map_path shares_path} {
     set map [read_trim_map $map_path tt]
-    if {![file readable $shares_path]} {
-        fail "cannot read the shares $shares_path"
-    }
-    set channel [open $shares_path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text_file $shares_path "the shares"]
     set shares {}
     foreach share [parse_shares $text $shares_path 8] {
         lappend shares [lrange $share 2 3]

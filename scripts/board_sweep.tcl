@@ -1,19 +1,8 @@
 # Mauve board-spread sweep
 
 set folder build/board_sweep
-set corners {tt ss_cold ff_hot cross_ss cross_ff}
-if {[info exists ::env(CORNERS)]} {
-    set corners $::env(CORNERS)
-}
-set jobs 6
-if {[info exists ::env(JOBS)]} {
-    set jobs $::env(JOBS)
-}
 set box {--at coil_l=20.9n,22n,23.1n --at coil_pad=0.1p,0.5p --at coil_q=15,30 --at tone_dbm=-26,-36}
-
-require_tools
-file delete -force $folder
-file mkdir $folder
+lassign [sweep_setup $folder] corners jobs
 
 # Drop the rows that set board parts or tones of their own, so that the sweep's values alone set every run
 set sweep_config [config_without_parameter_rows $folder/sweep.toml]

@@ -106,6 +106,23 @@ proc table {bench corner text} {
     return 0
 }
 
+# Set up a sweep's folder, corners and jobs, which CORNERS and JOBS may override
+# Returns the corners and the jobs.
+proc sweep_setup {folder} {
+    set corners {tt ss_cold ff_hot cross_ss cross_ff}
+    if {[info exists ::env(CORNERS)]} {
+        set corners $::env(CORNERS)
+    }
+    set jobs 6
+    if {[info exists ::env(JOBS)]} {
+        set jobs $::env(JOBS)
+    }
+    require_tools
+    file delete -force $folder
+    file mkdir $folder
+    return [list $corners $jobs]
+}
+
 # Write the configuration without its rows that set parameters of their own (tones,
 # board parts), so that a run holds the nominal conditions alone, and return its path
 proc config_without_parameter_rows {path} {

@@ -22,6 +22,19 @@ proc write_shares {shares} {
     return $path
 }
 
+# Write a copy of the case map with one line edited, and return its path
+proc edited_map {pattern replacement} {
+    variable map
+    set channel [open $map r]
+    set text [read $channel]
+    close $channel
+    set path [file join [scratch_dir] map.txt]
+    set channel [open $path w]
+    puts $channel [regsub -line $pattern $text $replacement]
+    close $channel
+    return $path
+}
+
 proc choose {map shares} {
     variable script
     run_script $script -choose $map $shares
@@ -83,38 +96,17 @@ case "trim: a missing shares file fails" {
 }
 
 case "trim: a map without one code fails" {
-    set dir [scratch_dir]
-    set channel [open $map r]
-    set text [read $channel]
-    close $channel
-    set path [file join $dir map.txt]
-    set channel [open $path w]
-    puts $channel [regsub -line {^phase 6 tt .*$} $text ""]
-    close $channel
+    set path [edited_map {^phase 6 tt .*$} ""]
     expect_failure [choose $path [write_shares [lrepeat 8 1.0 0.0]]] {no phase code 6 for corner tt}
 }
 
 case "trim: a garbled map line fails" {
-    set dir [scratch_dir]
-    set channel [open $map r]
-    set text [read $channel]
-    close $channel
-    set path [file join $dir map.txt]
-    set channel [open $path w]
-    puts $channel [regsub -line {^level 3 tt \S+} $text "level 3 tt 0.6o"]
-    close $channel
+    set path [edited_map {^level 3 tt \S+} "level 3 tt 0.6o"]
     expect_failure [choose $path [write_shares [lrepeat 8 1.0 0.0]]] {not a finite number}
 }
 
 case "trim: a map whose nominal code is not 1 fails" {
-    set dir [scratch_dir]
-    set channel [open $map r]
-    set text [read $channel]
-    close $channel
-    set path [file join $dir map.txt]
-    set channel [open $path w]
-    puts $channel [regsub -line {^level 8 tt 1.0000} $text "level 8 tt 1.1000"]
-    close $channel
+    set path [edited_map {^level 8 tt 1.0000} "level 8 tt 1.1000"]
     expect_failure [choose $path [write_shares [lrepeat 8 1.0 0.0]]] {nominal level code 8}
 }
 
