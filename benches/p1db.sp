@@ -56,7 +56,7 @@ foreach aux 1 0
   set past = 0
 
   * Stop at the first point 1 dB under the -30 dBm gain, which is all the crossing needs.
-  foreach pdbm -30 -16 -14 -12 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2
+  foreach pdbm -30 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2
     * set the tone, half the EMF per side in antiphase
     let p = $pdbm
     let amp = sqrt(400*10^((p-30)/10))/2

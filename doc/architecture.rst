@@ -218,5 +218,5 @@ devices and commutates it with tanh(v_LO / V_s), each switch conducting with
 its own V_DS. The command bench ``model`` fits the model at each corner from
 runs of the extracted core and prints model.agreement_db at tt and
 model.im3_reduction_band_db. The project's row model_reduction_typ holds the
-model's own reduction at tt to at least 12 dB, and the lattice MIM fault must
-fail it. The design notes give the fit.
+model's own reduction at tt to at least 12 dB, and the fault of the auxiliary
+mirror drawn with a fifth of its fingers must fail it. The design notes give the fit.

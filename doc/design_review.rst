@@ -342,11 +342,12 @@ Figures are from the schematic at tt unless a row says otherwise.
        patched in the layout script and the schematic together, rebuilt with
        make extract so that the merged extraction the benches simulate
        carries it, and caught by the model's own reduction row.
-     - tests/faults/lattice_mim_default.patch as a [[fault]] of
-       signoff/mauve.toml on model_reduction_typ. In the CI run of commit
-       724ef89 the fault gave a lattice lag of 69.2 deg against 91.3 deg and
-       a model reduction of 8.73 dB in the low range (row: at least 12 dB),
-       with the transistors at 6.92 dB.
+     - tests/faults/lattice_mim_default.patch on model_reduction_typ caught
+       it in the CI run of 724ef89 (lattice lag 69.2 deg against 91.3 deg,
+       model reduction 8.73 dB). With the trim segments the patched layout
+       shorted RF_P to the substrate (clean-clone run of 4cc89ba), so the
+       fault was replaced by tests/faults/aux_mirror_narrow.patch on the same
+       row (design notes, Design failures).
    * - 31
      - The model's cubic holds near -26 dBm only, so IM3 against tone power is
        an extrapolation (review of the model plan).
@@ -459,7 +460,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        the pair would need about 50 times its IM3 per volt cubed.
      - make board-sweep, with the untrimmed figures in signoff/pending
        (untrimmed_board_high, untrimmed_board_low); the trimmed rows
-       trim_reduction_board_high and trim_reduction_board_low.
+       trim_reduction_board_high and trim_reduction_board_low, which ran in
+       the clean-clone run of 4cc89ba and then left CI for time (signoff/pending
+       row trim_board_rows, make trim-sweep).
    * - 40
      - The IF level hung on the load poly's sheet resistance.
      - The IF drop read 0.495 V at cross_ss and 0.704 V at cross_ff against
@@ -614,8 +617,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        the planned 1.95 times at the top, because the re-centring on the
        extraction raised the nominal current to 29.4 uA, near the 8/0.15 pair's
        knee (design notes, The IP3 trim).
-     - Rows trim_reduction_board_high and trim_reduction_board_low; the map
-       in doc/records/trim_map.txt; signoff/pending row trim_level_reach.
+     - The board rows of the clean-clone run of 4cc89ba (signoff/pending row
+       trim_board_rows); the map in doc/records/trim_map.txt; signoff/pending
+       row trim_level_reach.
    * - 56
      - A switch on the lattice gets no gate drive (review of the operating
        range).
@@ -717,8 +721,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        extraction then took the nominal current to 29.4 uA, where the top code
        reaches only 1.18 times at tt. The phase code range was centred by
        taking the 4-unit segment as nominal.
-     - Row trim_reduction_board_low at cross_ff; signoff/pending row
-       trim_level_reach.
+     - The 20.9 nH board's trimmed row at cross_ff, 8.95 dB in the clean-clone
+       run of 4cc89ba before it left CI (signoff/pending row trim_board_rows);
+       signoff/pending row trim_level_reach.
    * - 64
      - The gain and the gain loss were not judged at the trimmed code
        (review of the trim plan as built).

@@ -781,20 +781,27 @@ proc path_injection {paths} {
     expr {[fit::cabs [dict get $paths on i1]] / 2.0}
 }
 
-proc transistor_quad {context op injection} {
+# Start the transistor quad decks and return their pipes
+# They need only the transistor paths, so the bench runs them beside the path fits.
+proc transistor_quad_start {context op injection} {
     set text [transistor_preamble $context "Mauve transistor quad with currents at SUM"]
     append text [mixer_sources {}] [bias_sources] [lo_sources]
     append text "Xdut rf_p rf_n lo_p lo_n if_p if_n deg_p deg_n iref range aux_en tl0 tl1 tl2 tl3 tp0 tp1 tp2 vdd 0 mauve\n"
     append text [string map {%SUM_P% xdut.xcore.sum_p %SUM_N% xdut.xcore.sum_n} [quad_lines $injection]]
     append text ".options reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear\n.control\nset num_threads=1\n"
-    set decks {}
+    set pipes {}
     foreach range {high low} {
-        lappend decks tr_quad_$range "$text[range_runs tr_quad 870e6 $range].endc\n.end\n"
+        lappend pipes tr_quad_$range [start_deck $context tr_quad_$range "$text[range_runs tr_quad 870e6 $range].endc\n.end\n"]
     }
-    set logs [run_decks $context $decks]
+    return $pipes
+}
+
+proc transistor_quad_finish {context pipes} {
     set result [dict create]
-    foreach range {high low} {
-        dict set result $range [dict get [range_phasors [dict get $logs tr_quad_$range] tr_quad $range] $range]
+    foreach {name pipe} $pipes {
+        set range [string range $name [string length tr_quad_] end]
+        set log [finish_deck $context $name $pipe]
+        dict set result $range [dict get [range_phasors $log tr_quad $range] $range]
     }
     return $result
 }

@@ -12,7 +12,7 @@ set fit_tolerance 0.01
 set fit_tolerance_db 0.05
 set quad_tolerance_db 0.1
 set fit_iterations 8
-set parallel_decks 4
+set parallel_decks 5
 
 # Read the run's settings
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
@@ -95,6 +95,10 @@ foreach device $devices {
 set transistor_paths [transistor_paths $deck_context $op]
 print_path transistors $transistor_paths
 
+# Start the quad with two-tone currents at SUM on the transistors, beside the path fits
+set injection [path_injection $transistor_paths]
+set quad_pipes [transistor_quad_start $deck_context $op $injection]
+
 # Fit each path's cubic term to its transistor run, as a complex number
 set scale [dict create main 1.0 main_advance 0.0 aux 1.0 aux_advance 0.0 quad 1.0]
 set model_paths [model_paths $deck_context $op $devices $scale]
@@ -121,9 +125,8 @@ set model_paths [model_paths $deck_context $op $devices $scale]
 print_path "model after the fit" $model_paths
 check_paths $transistor_paths $model_paths
 
-# Run the quad with two-tone currents at SUM on the transistors
-set injection [path_injection $transistor_paths]
-set transistor_quad [transistor_quad $deck_context $op $injection]
+# Collect the quad's transistor runs
+set transistor_quad [transistor_quad_finish $deck_context $quad_pipes]
 print_quad transistors $transistor_quad
 
 # Fit the switches' edge of saturation to the high range's injected IM3
@@ -168,7 +171,7 @@ puts [format "im3_reduction_db = %.4f" [lindex [worst_reduction $model_tones] 1]
 # Sweep the band on the model
 if {[dict get $options band]} {
     set centres {}
-    for {set centre 840} {$centre <= 900} {incr centre 10} {
+    for {set centre 840} {$centre <= 900} {incr centre 15} {
         lappend centres $centre
     }
     set sweep [model_band $deck_context $op $devices $scale $centres]

@@ -29,8 +29,6 @@ set rows {
     im3_reduction_small_typ "IM3 reduction, small signal"       "-36 dBm per tone"                    dB   extracted 2
     trim_reduction_typ      "Trimmed IM3 reduction"             "-26 dBm per tone, nominal board, tt" dB   extracted 2
     trim_reduction          "Trimmed IM3 reduction, both powers" "worse of -26 and -36 dBm, nominal board" dB extracted 2
-    trim_reduction_board_high "Trimmed IM3 reduction, board spread" "23.1 nH, Q 15, 0.5 pF at cross_ss, both powers" dB extracted 2
-    trim_reduction_board_low "Trimmed IM3 reduction, board spread" "20.9 nH, Q 30, 0.1 pF at cross_ff, both powers" dB extracted 2
     trim_gain_high          "Conversion gain, high range, trimmed" "-26 and -36 dBm, nominal board"   dB   extracted 2
     trim_gain_loss          "Gain loss, trimmed"                "worse range and tone power, tt"      dB   extracted 2
     gain_loss               "Gain loss from the auxiliary path" "worse range, tt"                     dB   extracted 2

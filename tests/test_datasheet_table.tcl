@@ -7,7 +7,7 @@ proc values_text {gain_order} {
     set lines {row,where,value,unit,netlist}
     foreach row {function_range iip3_low im3_reduction nf_ssb aux_share input_passive
             input_passive_lossless if_level if_level_aux_off if_range_cm_step sum_headroom p1db_delta
-            im3_reduction_band trim_reduction trim_gain_high} {
+            im3_reduction_band trim_gain_high} {
         foreach corner {tt ss_cold ff_hot} value {2.0 1.0 3.0} {
             lappend lines "$row,$corner,$value,dB,schematic"
         }
@@ -15,10 +15,8 @@ proc values_text {gain_order} {
     foreach corner {tt ss_cold ff_hot} value {7.0 6.5 8.0} {
         lappend lines "im3_reduction_small_typ,$corner tone_dbm=-36,$value,dB,schematic"
     }
-    foreach row {trim_reduction_board_high trim_reduction_board_low} {
-        foreach corner {tt tt ss_cold ss_cold} tone {-26 -36 -26 -36} value {9.0 5.0 4.0 7.0} {
-            lappend lines "$row,$corner coil_l=23.1n tone_dbm=$tone,$value,dB,schematic"
-        }
+    foreach corner {tt tt ss_cold ss_cold} tone {-26 -36 -26 -36} value {9.0 5.0 4.0 7.0} {
+        lappend lines "trim_reduction,$corner coil_l=23.1n tone_dbm=$tone,$value,dB,schematic"
     }
     foreach corner {tt ss_cold ff_hot} value $gain_order {
         lappend lines "gain_high,$corner,$value,dB,schematic"
@@ -75,8 +73,8 @@ case "datasheet table: a row set at a parameter gives its typical, two runs at t
     set dir [written_table {11.0 11.5 10.4}]
     set fields [table_line $dir "IM3 reduction, small signal"]
     expect {[lrange $fields 4 6] eq {6.50 7.00 8.00}} "small-signal line reads $fields"
-    set fields [table_line $dir "Trimmed IM3 reduction, board spread"]
-    expect {[lrange $fields 10 11] eq {4.00 9.00}} "board line reads $fields"
+    set fields [table_line $dir "Trimmed IM3 reduction, both powers"]
+    expect {[lrange $fields 8 9] eq {4.00 9.00}} "trimmed line reads $fields"
 }
 
 case "datasheet table: mismatch rows give least and largest, with no typical" {
