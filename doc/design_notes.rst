@@ -718,8 +718,10 @@ trimmed gain loss 0.40 dB at tt. Two rows still miss. At tt the procedure
 keeps level 8, because the low range's share at 27 C (about 0.98) lies above
 the high range's (0.82) by more than a level step, so the least worst residual
 leaves the high range at 0.82 and 14.04 dB at -26 dBm, under the 15 dB row. At
-cross_ss the -36 dBm tones leave 9.89 dB, under the 10 dB row, because the
-share turns and shrinks from 27 C to -40 C more than the block runs showed.
+cross_ss the -36 dBm tones leave 9.89 dB, under the 10 dB row. There the
+trimmed share is 0.88 at -26 dBm and 1.19 at -36 dBm, a tone-power ratio of
+1.35 at -40 C, where the captures at 27 C read 1.13 to 1.15 at every corner,
+so no one level code set at 27 C holds both powers to 10 dB there.
 
 The same run judged the two worst boards, each trimmed for its own board.
 With the 23.1 nH, Q 15, 0.5 pF board at cross_ss the share at 27 C was 1.669
