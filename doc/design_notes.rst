@@ -1020,7 +1020,10 @@ Both circuit faults went uncaught after the trim
    1.22 dB. The faults are now slips in the bias, which the benches simulate as
    schematic: the stage-3 mirror with a fifth of its fingers, caught by the
    model's reduction, and the enable switches on AUX_EN in place of its
-   inverse, caught by the new row aux_off.
+   inverse, caught by the new row aux_off. In ``signoff run --only faults`` on
+   a clean clone of ea8c335 the first read a model reduction of 2.43 dB at tt
+   (row: at least 12 dB) and the second 18.4 to 42.3 uA with AUX_EN low at the
+   five corners (row: at most 1 uA).
 
 Convergence record
 ------------------

@@ -347,7 +347,8 @@ Figures are from the schematic at tt unless a row says otherwise.
        model reduction 8.73 dB). With the trim segments the patched layout
        shorted RF_P to the substrate (clean-clone run of 4cc89ba), so the
        fault was replaced by tests/faults/aux_mirror_narrow.patch on the same
-       row (design notes, Design failures).
+       row, which read a model reduction of 2.43 dB in a faults-only run of
+       ea8c335 (design notes, Design failures).
    * - 31
      - The model's cubic holds near -26 dBm only, so IM3 against tone power is
        an extrapolation (review of the model plan).
