@@ -1,13 +1,9 @@
 # Mauve datasheet marker helper
 
 # Replace the text between two marker comments of a document with the given lines
+# The caller sources benches/measure.tcl, for read_text_file and fail.
 proc replace_between_markers {path begin end lines} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text_file $path]
     set first [string first $begin $text]
     set last [string first $end $text]
     if {$first < 0 || $last < $first} {

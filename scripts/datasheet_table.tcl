@@ -4,11 +4,7 @@
 # Rewrites the table of the datasheet (doc/datasheet.rst) between its two marker
 # comments from the values.csv of a sign-off run.
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
 source [file join [file dirname [file normalize [info script]]] datasheet_markers.tcl]
 
 if {[llength $argv] < 2 || [llength $argv] > 3} {
@@ -47,12 +43,7 @@ set rows {
 }
 
 # Read the run's values
-if {![file readable $values_path]} {
-    fail "cannot read $values_path"
-}
-set channel [open $values_path r]
-set lines [split [string trim [read $channel]] \n]
-close $channel
+set lines [split [string trim [read_text_file $values_path]] \n]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     fail "$values_path does not start with the values header"
 }
