@@ -100,8 +100,8 @@ end
 if aux_p > unset & aux_n > unset
   let aux_tail_p = -aux_p*1e6
   let aux_tail_n = -aux_n*1e6
-  let aux_err_p = abs(aux_tail_p - 29.4)/29.4*100
-  let aux_err_n = abs(aux_tail_n - 29.4)/29.4*100
+  let aux_err_p = abs(aux_tail_p - 39)/39*100
+  let aux_err_n = abs(aux_tail_n - 39)/39*100
   echo "aux_tail_ua = $&aux_tail_p"
   echo "aux_tail_ua = $&aux_tail_n"
   echo "aux_ratio_err_pct = $&aux_err_p"

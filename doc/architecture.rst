@@ -65,7 +65,7 @@ mauve_gm_main    NMOS pair 160/0.15 behind 45 ohm gate stoppers, 1 pF           
 mauve_phase      lattice: 3.5 kohm res_high_po series arms, 2.45 um MIM cross   lag set on the
                  arms with three switched MIM segments each (phase trim),       extracted core
                  aux gate DC through the series arms
-mauve_gm_aux     NMOS pair 8/0.15, R_A 100 ohm between the sources, split       29 uA per side
+mauve_gm_aux     NMOS pair 8/0.15, R_A 100 ohm between the sources, split       39 uA per side
                  tails 10/2 gated by VTA, drains crossed onto SUM
 mauve_quad       four nfet_01v8_lvt 36/0.15 switches, 255 ohm res_high_po       load drop VDD/3
                  loads, low-range shunt of 2 x 165 ohm and 2 x 6 pF with a      or the loads' own
@@ -76,13 +76,14 @@ mauve_lo_buffer  two inverters per phase, last stage 54/18 for a crossing       
 mauve_bias       cascoded 1/40 tail replica on IREF for VTM, PMOS mirror for    0.2 mA
                  the VGM replica (1/0.3 over 40 times the tail resistor) and
                  the aux tail replica, AUX_EN inverter, IREF clamp, level
-                 trim of three mirror stages from a Widlar reference
+                 trim of three mirror stages from a cascoded IREF copy less
+                 V_SG/R
 ===============  =============================================================  ====================
 
 The auxiliary current is set from the IM3 balance, not from a share of the main
-current. An 8/0.15 pair at 29 uA per side at the nominal trim code sits near
-weak inversion, where its IM3 per unit fundamental is largest, so the gain
-loss stays near 0.4 dB. The IP3 trim scales that current from 8.4 to 87 uA
+current. An 8/0.15 pair at 39 uA per side at the nominal trim code sits at
+the edge of weak inversion, where its IM3 per unit fundamental is large, so the
+gain loss stays under 1 dB. The IP3 trim scales that current from 11 to 115 uA
 and switches the lattice's cross-arm capacitance, so that the cancellation can
 be centred for the user's board and signal level (design notes, The IP3
 trim). Its gate capacitance is the largest load
@@ -149,6 +150,15 @@ lag is an RC all-pass near 90 deg, which turns about 1 rad for each unit of
 ln(RC), and R and C move together by -27% to +31% between the passive corners,
 so the corners' phase term is the lattice's own. The design notes give the
 terms as measured.
+
+The auxiliary current comes from a cascoded copy of IREF less the V_SG of a
+PMOS diode over a poly resistor. It rises where the poly is high, against the
+loaded lattice's gain, which rises as RC falls, and it rises where it is hot,
+where the auxiliary IM3 per unit current falls. Neither term follows the
+supply. The nominal share is centred between slow transistors at 85 C with
+the poly high, where the main pair has least drain headroom and makes most IM3
+of its own, and slow transistors at 1.9 V with the poly low, where the share is
+largest. Both are rows of the project's own.
 
 Benches
 -------

@@ -43,23 +43,22 @@ XMPI ENB AUX_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * auxiliary tail reference and level trim
 * The reference passes three mirror stages, each scaled by its trim bits, so that the codes step
-* the auxiliary current by 14 to 20% from 8.4 to 87 uA at 27 C. The nominal code 8 gives 29.4 uA.
+* the auxiliary current by 14 to 20% from 11 to 115 uA at 27 C. The nominal code 8 gives 39 uA.
 
-* temperature law
-* The auxiliary IM3 rises about 12% from 27 to -40 C and falls about 17% at 85 C against the
-* main IM3. The reference of the level trim is therefore a Widlar current less a fixed one,
-* about 5 uA at 27 C, nearly proportional to absolute temperature.
-* one PG finger, 5 uA, into the Widlar's diode
-XMW0 WD PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 40/0.5 against 320/0.5 over 4.7 kohm: about 10 uA, rising with temperature
-XW1 WD WD VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=45.8 ps=57.25
-XW2 PW WD WS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64 ad=46.4 as=47.1 pd=366 ps=372
-XRW WS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20
-* one PG finger takes 5 uA of it, which doubles the relative slope of what the PW diode keeps
-XMWC PW PG VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* reference
+* The PW diode takes a cascoded copy of IREF less its own V_SG over a poly resistor, so its
+* current rises where the poly is high and where it is hot, as the share needs, and does not
+* follow VDD.
+* 2/0.5 over five times the tail reference's resistor: 1/5 of its copy, 10 uA
+XMTW WK IREF TSW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRTW TSW VSS VSS sky130_fd_pr__res_high_po w=1.41 l=53
+* cascode at VGM
+XMKW PW VGM WK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 200 kohm takes half the copy at 27 C
+XRW VDD PW VSS sky130_fd_pr__res_high_po w=0.35 l=220
 XMPW PW PW VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* stage 1: five 10/1 fingers from PW (25 uA at 27 C), plus one finger for bit 0 and two for bit 1
+* stage 1: five 10/1 fingers from PW (24 uA at 27 C), plus one finger for bit 0 and two for bit 1
 * Every finger is as wide as the diode's own, because narrow PMOS fingers mirror it 50% high.
 XML1 D1 PW VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=7.25 as=10.15 pd=51.45 ps=72.03
 XML1A DL0 PW VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -74,14 +73,16 @@ XMN1A DX2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=35 l=2 nf=7 ad=5.8 as=5.8 pd=45.8
 XSL2 D1 LB2 DX2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage 2: eight units into forty 2/1 units
-XMS2 P2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=45.8 ps=57.25
+* The cascode at VGM keeps the copy's drain near the diode's, so stage 2 does not follow VDD.
+XMS2K P2 VGM S2C VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS2 S2C D1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=45.8 ps=57.25
 XMP3 P2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.89 pd=91.6 ps=93.89
 
-* stage 3: 25 units into the tail diode, plus 62 for bit 3, 29.4 uA at the nominal code
-* The unit count sets the nominal share on the extracted core, about 1.56 times the 18.8 uA that
-* the core without the phase segments took. 90 units left cross_ss 0.02 dB under its 6 dB.
-XMP2 PA P2 VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=1 nf=25 ad=7.25 as=7.54 pd=57.25 ps=59.54
-XMP2A DL3 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=124 l=1 nf=62 ad=17.98 as=18.27 pd=141.98 ps=144.27
+* stage 3: 35 units into the tail diode, plus 88 for bit 3, 39 uA at the nominal code
+* The unit count centres the nominal share on the extracted core between ss at 85 C with the
+* poly high, where the share is least, and ss at 1.9 V with the poly low, where it is largest.
+XMP2 PA P2 VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=1 nf=35 ad=10.15 as=10.44 pd=80.15 ps=82.44
+XMP2A DL3 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=176 l=1 nf=88 ad=25.52 as=25.81 pd=201.52 ps=203.81
 XSL3 PA LB3 DL3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 20/0.15 switch: its source sits near the PMOS threshold, so it drops 25 to 90 mV,
 * which the mirror can spare

@@ -15,6 +15,8 @@ proc values_text {gain_order} {
     foreach corner {tt ss_cold ff_hot} value {7.0 6.5 8.0} {
         lappend lines "im3_reduction_small_typ,$corner tone_dbm=-36,$value,dB,schematic"
     }
+    lappend lines "im3_reduction_slow_hot,ss_cold temp=85.0,6.5,dB,schematic"
+    lappend lines "im3_reduction_slow_high_supply,cross_ss vdd=1.9,7.5,dB,schematic"
     foreach corner {tt tt ss_cold ss_cold} tone {-26 -36 -26 -36} value {9.0 5.0 4.0 7.0} {
         lappend lines "trim_reduction,$corner coil_l=23.1n tone_dbm=$tone,$value,dB,schematic"
     }
