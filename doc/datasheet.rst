@@ -233,7 +233,9 @@ come from 8 samples at tt.
 The two-tone figures use tones at 865 and 875 MHz of -26 dBm each, in a 200 ns
 coherent window that starts after 40 ns. The IM3 products then fall at 345 and
 375 MHz, and the reduction is taken at the worse of the two sidebands and the
-two ranges. The cancellation depth is -20 log10(abs(1 - a e^(j e))), where a is
+two ranges. Conversion gain is a voltage gain, the differential IF voltage
+across the 2 kohm load over half the source EMF, which is the voltage across a
+matched input. The cancellation depth is -20 log10(abs(1 - a e^(j e))), where a is
 the auxiliary IM3 over the main IM3 in magnitude and e the phase error between
 them.
 

@@ -43,7 +43,7 @@ project's own; the rest are the specification's.
 
 | Figure | Limit | tt | ss_cold | ff_hot | cross_ss | cross_ff | Bench |
 |---|---|---|---|---|---|---|---|
-| High-range conversion gain | at least 8 dB | 10.43 | 11.09 | 9.36 | 10.42 | 9.44 | twotone |
+| High-range conversion gain (voltage, IF over half the source EMF) | at least 8 dB | 10.43 | 11.09 | 9.36 | 10.42 | 9.44 | twotone |
 | Range step (dB) | 5 to 7 at tt, 4 to 8 | 5.55 | 5.65 | 5.26 | 5.60 | 5.12 | twotone |
 | IIP3, low range, -26 dBm per tone (dBm) | at least 0 | 15.5 | 9.3 | 9.8 | 4.7 | 9.6 | twotone |
 | IM3 reduction (dB) | at least 12 at tt, 6 | 13.08 | 9.67 | 12.62 | 6.31 | 9.40 | twotone |
