@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all build test convergence crossings board-sweep trim-sweep trim-map trim-power layout extract layout-png model records records-gather plots clean
+.PHONY: all build test convergence crossings board-sweep trim-sweep trim-corners trim-map trim-power layout extract layout-png model records records-gather plots clean
 
 all:
 	$(TCLSH) scripts/flow.tcl main
@@ -24,6 +24,9 @@ board-sweep:
 
 trim-sweep:
 	$(TCLSH) scripts/flow.tcl trim-sweep
+
+trim-corners:
+	$(TCLSH) scripts/flow.tcl trim-corners
 
 trim-map:
 	$(TCLSH) scripts/flow.tcl trim-map

@@ -145,8 +145,20 @@ set model_quad [model_quad $deck_context $op $devices $scale $injection]
 print_quad "model after the fit" $model_quad
 check_quad $transistor_quad $model_quad
 
+# Run the band's decks side by side; its 870 MHz centre is the model's two-tone test, so
+# that test is not run again
+set centres {}
+for {set centre 840} {$centre <= 900} {incr centre 15} {
+    lappend centres $centre
+}
+if {[dict get $options band]} {
+    set sweep [model_band $deck_context $op $devices $scale $centres]
+    set model_tones [dict get $sweep 870]
+} else {
+    set model_tones [model_twotone $deck_context $op $devices $scale 870e6 {high low}]
+}
+
 # Compare both two-tone tests
-set model_tones [model_twotone $deck_context $op $devices $scale 870e6 {high low}]
 print_twotone model $model_tones
 foreach range {high low} {
     lassign [cancellation $model_tones $range] a e
@@ -170,11 +182,6 @@ puts [format "im3_reduction_db = %.4f" [lindex [worst_reduction $model_tones] 1]
 
 # Sweep the band on the model
 if {[dict get $options band]} {
-    set centres {}
-    for {set centre 840} {$centre <= 900} {incr centre 15} {
-        lappend centres $centre
-    }
-    set sweep [model_band $deck_context $op $devices $scale $centres]
     set band_reductions {}
     foreach centre $centres {
         set tones [dict get $sweep $centre]

@@ -26,8 +26,8 @@ set rows {
     im3_reduction_slow_hot  "IM3 reduction, ss at 85 C"         "1.7 V, resistors and capacitors high" dB  extracted 2
     im3_reduction_slow_high_supply "IM3 reduction, ss at 1.9 V" "-40 C, resistors and capacitors low" dB   extracted 2
     trim_reduction_typ      "Trimmed IM3 reduction"             "-26 dBm per tone, nominal board, tt" dB   extracted 2
-    trim_reduction          "Trimmed IM3 reduction, both powers" "worse of -26 and -36 dBm, nominal board" dB extracted 2
-    trim_gain_high          "Conversion gain, high range, trimmed" "-26 and -36 dBm, nominal board"   dB   extracted 2
+    trim_reduction          "Trimmed IM3 reduction, both powers" "worse of -26 and -36 dBm, nominal board, tt" dB extracted 2
+    trim_gain_high          "Conversion gain, high range, trimmed" "-26 and -36 dBm, nominal board, tt" dB extracted 2
     trim_gain_loss          "Gain loss, trimmed"                "worse range and tone power, tt"      dB   extracted 2
     gain_loss               "Gain loss from the auxiliary path" "worse range, tt"                     dB   extracted 2
     nf_ssb                  "SSB noise figure, estimate"        "high range, 85 C, .noise, LO frozen" dB   extracted 2

@@ -318,11 +318,12 @@ switch -- [lindex $argv 0] {
     crossings { build; source [file join $root scripts crossings.tcl] }
     board-sweep { build; source [file join $root scripts board_sweep.tcl] }
     trim-sweep { build; source [file join $root scripts trim_sweep.tcl] }
+    trim-corners { build; source [file join $root scripts trim_corners.tcl] }
     trim-map { source [file join $root scripts trim_map.tcl] }
     trim-power { build; source [file join $root scripts trim_power.tcl] }
     trim-map-gather { set gather_only 1; source [file join $root scripts trim_map.tcl] }
     default {
-        say "usage: flow.tcl build|main|test|convergence|crossings|board-sweep|trim-sweep|trim-map|trim-power|trim-map-gather|layout|extract|layout-png|model|records|records-gather|plots"
+        say "usage: flow.tcl build|main|test|convergence|crossings|board-sweep|trim-sweep|trim-corners|trim-map|trim-power|trim-map-gather|layout|extract|layout-png|model|records|records-gather|plots"
         exit 2
     }
 }

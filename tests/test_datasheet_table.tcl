@@ -76,7 +76,7 @@ case "datasheet table: a row set at a parameter gives its typical, two runs at t
     set fields [table_line $dir "IM3 reduction, small signal"]
     expect {[lrange $fields 4 6] eq {6.50 7.00 8.00}} "small-signal line reads $fields"
     set fields [table_line $dir "Trimmed IM3 reduction, both powers"]
-    expect {[lrange $fields 8 9] eq {4.00 9.00}} "trimmed line reads $fields"
+    expect {[lrange $fields 9 10] eq {4.00 9.00}} "trimmed line reads $fields"
 }
 
 case "datasheet table: mismatch rows give least and largest, with no typical" {

@@ -1,0 +1,47 @@
+# Mauve trimmed nominal-board rows at the corners that CI leaves out
+# CI holds the trimmed rows at tt alone, because the trim bench's 18 transients a corner
+# took it past its two hours (design notes, CI time). This runs the same bench, with the
+# nominal board, at the other four corners and prints each run's figures.
+
+set folder build/trim_corners
+if {![info exists ::env(CORNERS)]} {
+    set ::env(CORNERS) {ss_cold ff_hot cross_ss cross_ff}
+}
+lassign [sweep_setup $folder] corners jobs
+set nominal [config_without_parameter_rows $folder/nominal.toml]
+
+# One run over the corners, side by side
+lassign [capture signoff sim $nominal trim --corner [join $corners ,] --samples 0 -j $jobs \
+    --out $folder/runs] status text
+if {$status} {
+    say "error: the trim runs failed"
+    exit 1
+}
+set results {}
+foreach corner $corners {
+    set row {}
+    foreach line [split $text \n] {
+        if {[regexp "^trim $corner: (.*)\$" $line -> figures]} {
+            set row [list $corner]
+            foreach name {im3_reduction_26_db im3_reduction_36_db gain_high_db level_code phase_code} {
+                if {![regexp "(?:^|, )$name=(\[-0-9.e+\]+)" $figures -> value]} {
+                    say "error: no $name in: $line"
+                    exit 1
+                }
+                lappend row $value
+            }
+        }
+    }
+    if {$row eq ""} {
+        say "error: the trim run at $corner printed no figures"
+        exit 1
+    }
+    lappend results $row
+}
+
+say ""
+say [format "%-9s %-13s %-13s %-10s %s" corner "-26 dBm (dB)" "-36 dBm (dB)" "gain (dB)" code]
+foreach row $results {
+    lassign $row corner low high gain level phase
+    say [format "%-9s %-13.2f %-13.2f %-10.2f %d, %d" $corner $low $high $gain $level $phase]
+}
