@@ -120,9 +120,11 @@ Budgets
 ===================  ====================================  ==============================
 Item                 Typical design                        Limit
 ===================  ====================================  ==============================
-Supply current       main 4.1, aux 0.14, LO buffer 1.1,    24 mW at typical
-                     bias 0.22, total about 5.6 mA
-Auxiliary share      about 4%                              20% at every corner
+Supply current       main 4.1, aux 0.08, LO buffer 1.1,    24 mW at typical
+                     bias 0.24; the power bench reads
+                     6.22 mA in all at tt
+Auxiliary share      about 1% (0.51 to 2.64% over the      20% at every corner
+                     corners, power bench)
 High-range gain      about 11 dB                           8 dB at every corner
 Range step           about 6 dB                            5 to 7 dB at typical,
                                                            4 to 8 dB at every corner

@@ -471,39 +471,62 @@ corner's temperature and supply at the same process and passives. The share
 bench runs the block (main transconductor with its board, the lattice and the
 auxiliary pair, SUM held at 0.75 V, schematic) at each corner and again at
 27 C and 1.8 V in the same run, at -26 and -36 dBm, and prints the residual
-that a perfect trim at 27 C leaves at the corner. Before the temperature law,
-the twotone bench on the extracted core of e42a6e8 left 0.21 at cross_ss and
-0.27 at ss_cold in the high range, where the auxiliary IM3 rose 1.12 to 1.21
-times against the main's from 27 C to -40 C. With the law, ``make trim-map``
-(block runs of commit 112f783, at a nominal 30 uA, 3% above today's 29.4 uA,
-doc/records/trim_share.txt)
-gives:
+that a perfect trim at 27 C leaves at the corner. A reference fixed against
+temperature left 0.21 at cross_ss and 0.27 at ss_cold in the high range (the
+twotone bench on the extracted core of e42a6e8), where the auxiliary IM3 rose
+1.12 to 1.21 times against the main's from 27 C to -40 C. With the level
+reference below, ``make trim-map`` (block runs of commit 499b2d0,
+doc/records/trim_share.txt) gives:
 
 ==========  ====================  ====================  ========  ===========
 Corner      Share at the corner   Share at 27 C, 1.8 V  Residual  -36 / -26
             (-26 dBm)             (-26 dBm)                       dBm ratio
 ==========  ====================  ====================  ========  ===========
-tt          0.741 at 11.8 deg     0.741 at 11.8 deg     0         1.169
-ss_cold     0.692 at 2.4 deg      0.712 at 0.5 deg      0.049     1.250
-ff_hot      0.723 at 23.0 deg     0.809 at 25.2 deg     0.149     1.119
-cross_ss    1.051 at 29.9 deg     1.038 at 25.9 deg     0.126     1.278
-cross_ff    0.497 at -1.9 deg     0.556 at 0.3 deg      0.143     1.105
+tt          0.815 at 13.5 deg     0.815 at 13.5 deg     0         1.137
+ss_cold     0.924 at 7.2 deg      0.837 at 3.9 deg      0.157     1.154
+ff_hot      0.711 at 22.9 deg     0.800 at 25.2 deg     0.153     1.124
+cross_ss    0.928 at 28.9 deg     0.949 at 24.8 deg     0.096     1.327
+cross_ff    0.589 at 1.2 deg      0.673 at 3.8 deg      0.149     1.070
 ==========  ====================  ====================  ========  ===========
 
 The residual is the larger of the two products and two tone powers. The block
 share is smaller than the whole mixer's, because SUM is held, so only the
 ratios carry over.
 
-Temperature law
+Level reference
 ~~~~~~~~~~~~~~~
 
-The auxiliary IM3 against the main's rose about 12% from 27 to -40 C and fell
-about 17% at 85 C. The level trim's reference is therefore a Widlar current
-(40/0.5 against 320/0.5 over 4.7 kohm of res_high_po) less one fixed 5 uA
-mirror finger, which doubles its relative slope: 3.6, 5.0 and 6.0 uA at -40,
-27 and 85 C at tt (operating points of the bias). It replaces the fixed 5 uA
-that fed the level stages, so the auxiliary current falls when cold, where its
-IM3 per unit current rises.
+The level trim's reference is the PW diode (a 10/1 PMOS), which takes a
+cascoded 1/5 copy of the main tail reference (a 2/0.5 NMOS over five times the
+reference's 2.6 kohm, 10 uA, its cascode gated by VGM) less the current that
+about 200 kohm of res_high_po from VDD takes at its V_SG. The diode's current,
+about 5 uA at tt and 27 C, rises where the poly is high and where it is hot,
+because V_SG/R falls there, and it does not follow the supply.
+Stage 2 of the mirror chain has a cascode at VGM for the same reason. The
+nominal code's auxiliary tail current (bias bench, schematic, commit 499b2d0)
+is:
+
+==========================================  ==================
+Condition                                   Tail (uA)
+==========================================  ==================
+tt, 27 C, 1.7 / 1.8 / 1.9 V                 38.7 / 39.0 / 39.2
+tt, -40 / 85 C                              32.7 / 44.5
+tt, res and cap high / low                  44.1 / 32.0
+ss / ff, 27 C                               36.3 / 41.5
+ss_cold                                     35.6
+ss, res and cap high, 85 C, 1.7 / 1.9 V     46.4 / 47.0
+cross_ss, 1.7 / 1.9 V                       21.8 / 22.2
+ss, res and cap low, 85 C, 1.7 / 1.9 V      35.0 / 35.4
+ff_hot                                      41.3
+cross_ff                                    51.1
+==========================================  ==================
+
+The poly term works against the loaded lattice, whose gain rises as RC falls,
+and the temperature term against the auxiliary IM3 per unit current, which
+falls when hot. Neither is an exact match, and above about 40 uA the 8/0.15
+pair's IM3 hardly follows its current, so at 85 C with slow transistors the
+share still falls (section Slow transistors at the supply and temperature
+ends).
 
 The auxiliary law toward cubic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -536,11 +559,11 @@ Trim hardware
 ~~~~~~~~~~~~~
 
 TRIM_LEVEL0 to 3 and TRIM_PHASE0 to 2 are static CMOS pins, each decoded by
-transistor inverters, with no logic. The level trim scales the Widlar
+transistor inverters, with no logic. The level trim scales the level
 reference through three mirror stages: bits 0 and 1 add one and two PMOS
 fingers to stage 1, bit 2 removes a second diode from the stage 1 load, and
-bit 3 adds 62 fingers to the 25 of stage 3. The auxiliary tail current then
-runs from 8.4 to 87 uA at 27 C, 29.4 uA at code 8.
+bit 3 adds 88 fingers to the 35 of stage 3. The auxiliary tail current then
+runs from 11.2 to 114.7 uA at tt and 27 C, 39.0 uA at code 8.
 
 The phase trim switches capacitance into each lattice cross arm beside a
 2.45 um fixed MIM. The arms carry VGM, so each segment is two MIMs in series
@@ -574,12 +597,12 @@ holds 12.98 dB at tt together with 6.54 dB at cross_ss. The bias was first
 given at code 8 the current that code 11 gave (stage 3 from 56 to 90 units,
 30.4 uA). A clean-clone CI run of that design (commit a9fada1, stopped after
 its twotone runs) read 13.60 dB at tt, 10.05 at ss_cold, 12.27 at ff_hot,
-9.75 at cross_ff and 5.98 dB at cross_ss, 0.02 dB under the locked 6 dB. Stage
-3 now has 87 units (29.4 uA): ``signoff sim`` twotone on the same extraction
-(commit 0e46b4a) reads 13.08 dB at tt, 14.56 dB at tt with -36 dBm tones and
-6.31 dB at cross_ss. The margin at tt is 0.1 dB above the design without the
-trim and the margin at cross_ss 0.23 dB below it. The nominal code stays in
-the middle of the code range.
+9.75 at cross_ff and 5.98 dB at cross_ss, 0.02 dB under the locked 6 dB. With
+87 units (29.4 uA), ``signoff sim`` twotone on the same extraction (commit
+0e46b4a) read 13.08 dB at tt, 14.56 dB at tt with -36 dBm tones and 6.31 dB at
+cross_ss. The level reference has since been replaced and the nominal code
+re-centred at 39 uA (section Level reference), which the locked and own rows
+judge. The nominal code stays in the middle of the code range.
 
 The map
 ~~~~~~~
@@ -587,35 +610,38 @@ The map
 ``make trim-map`` runs every level code at phase 4 and every phase code at
 level 8 as block runs at the five corners, and writes the multiplier of the
 share against the nominal code to doc/records/trim_map.txt (block runs of
-commit 112f783). At tt:
+commit 499b2d0). At tt:
 
 =====  =================  =====  ==================
 Level  Multiplier         Phase  Multiplier
 =====  =================  =====  ==================
-0      0.426 at -8.3 deg  0      1.155 at +29.5 deg
-2      0.563 at -6.6 deg  1      1.087 at +20.8 deg
-4      0.700 at -4.6 deg  2      1.051 at +13.5 deg
-6      0.863 at -2.1 deg  3      1.010 at +6.2 deg
+0      0.474 at -8.7 deg  0      1.160 at +29.3 deg
+2      0.614 at -6.5 deg  1      1.090 at +20.7 deg
+4      0.745 at -4.2 deg  2      1.053 at +13.5 deg
+6      0.891 at -1.9 deg  3      1.011 at +6.1 deg
 8      1                  4      1
-10     1.122 at +1.9 deg  5      0.977 at -6.2 deg
-12     1.180 at +3.3 deg  6      0.971 at -11.3 deg
-13     1.184 at +3.9 deg  7      0.959 at -16.4 deg
-15     1.128 at +4.5 deg
+9      1.048 at +0.9 deg  5      0.976 at -6.1 deg
+11     1.084 at +2.1 deg  6      0.970 at -11.3 deg
+13     1.041 at +2.9 deg  7      0.957 at -16.3 deg
+15     0.929 at +3.4 deg
 =====  =================  =====  ==================
 
 The two trims act apart: at the four corners of the code square the measured
-multiplier is within 3.2% and 2.1 deg of the product of the two, at every
+multiplier is within 2.9% and 1.3 deg of the product of the two, at every
 corner. The phase code 0 leads by 23 to 34 deg over the corners and code 7
 lags by 14 to 17 deg; the steps shrink toward code 7, because each added unit
-is a smaller part of the arm. The level trim reaches down to 0.38 to 0.49
-times, but up only to 1.18 times at tt (1.42 at ss_cold, 0.95 at ff_hot): at
-the 29.4 uA that the re-centring set, the 8/0.15 pair leaves weak inversion, and
-above about 50 uA its auxiliary IM3 falls again. The procedure searches every
-code, so the fall does no harm beyond the lost reach. Before the re-centring,
-at 18.8 uA, the same map reached 1.52 times at tt; a 16/0.15 pair, which stays
-in weak inversion to a higher current, spread the untrimmed share further over
-the corners in the sweep above. These three designs are the attempts at the
-upward reach that the plan asked for (about 1.95 times).
+is a smaller part of the arm. The level trim reaches down to 0.38 to 0.55
+times, but up only to 1.08 times at tt (1.42 at cross_ss, 1.03 at cross_ff):
+at the 39 uA of the nominal code the 8/0.15 pair has left weak inversion, and
+its auxiliary IM3 falls again above about 60 uA. The procedure searches every
+code, so the fall does no harm beyond the lost reach. The nominal current is
+set by the untrimmed rows, which need the share centred between ss at 85 C and
+ss at 1.9 V (design failures, The share left the window at slow transistors
+at 85 C and at 1.9 V), and the reach upward is what that centring leaves. At
+18.8 uA an earlier design's map reached 1.52 times at tt, and a 16/0.15 pair,
+which stays in weak inversion to a higher current, spread the untrimmed share
+further over the corners in the sweep above. These designs are the attempts at
+the upward reach that the plan asked for (about 1.95 times).
 
 Procedure and its bench
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -732,6 +758,39 @@ nominal auxiliary IM3; the top of the level trim (code 13, 1.18 times at tt)
 left 0.68 at -7 deg and 8.95 / 10.07 dB, under the row, as the map predicted
 (7.03 dB). These two rows then left CI for time (CI time below).
 
+The level reference of 499b2d0 (Level reference) moved the nominal share, and
+``make trim-map`` took the map again on that commit. The clean-clone run of
+commit c0ba8ef then ran the trim bench at the five corners with the nominal
+board (extracted core, LO buffer and bias schematic); the run was stopped at
+the session's end after its trim runs had finished. Shares as above, the
+untrimmed figure from the same run's twotone:
+
+==========  ===================  =====  =========  ==============================  ==============  ==========
+Corner      Share at 27 C, high  Code   Predicted  Trimmed share, high / low       Trimmed -26 /   Untrimmed
+            range, -26 dBm                                                         -36 dBm         -26 dBm
+==========  ===================  =====  =========  ==============================  ==============  ==========
+tt          0.929 at +5.8 deg    7, 4   15.32 dB   0.868 at +7.0 / 1.037 at -2.5   15.15 / 15.03   17.98
+ss_cold     0.906 at +15.9 deg   6, 2   14.00 dB   0.963 at -1.2 / 1.056 at -8.9   15.48 / 7.53    15.27
+ff_hot      1.023 at -6.6 deg    6, 6   15.34 dB   0.838 at +0.3 / 0.893 at -0.8   14.49 / 23.69   12.88
+cross_ss    1.107 at -8.1 deg    5, 6   15.65 dB   0.752 at -6.6 / 0.782 at -10.5  11.30 / 13.53   8.07
+cross_ff    0.830 at +9.6 deg    8, 3   15.38 dB   0.856 at -0.0 / 0.874 at +0.0   16.36 / 23.26   16.27
+==========  ===================  =====  =========  ==============================  ==============  ==========
+
+Both tt rows are met now (15.15 dB at -26 dBm, 15.03 dB for the worse power),
+and cross_ss holds 11.30 dB. At tt the trimmed -26 dBm figure lies under the
+untrimmed one, because the procedure spends it on the -36 dBm tones (12.13 dB
+untrimmed at tt). At ss_cold the -36 dBm tones leave 7.53 dB, under the 10 dB
+row, where the run of 4cc89ba read 10.36 dB: the trimmed share there is 0.95
+to 1.06 at -26 dBm and 1.20 to 1.32 at -36 dBm, a tone-power ratio of 1.25 at
+-40 C against 1.07 to 1.13 in the captures at 27 C, so no one level code set
+at 27 C holds both powers there. The level reference was shaped for the
+untrimmed share at the nominal code (Design failures); no attempt has been
+made yet on the cold tone-power ratio. The trimmed gain is 9.27 to 11.12 dB
+and the trimmed gain loss 0.44 dB at tt. Since commit cb56f3b CI holds the
+trimmed rows at tt alone (CI time below), and ``make trim-corners`` runs the
+trim bench at the other four corners; it has not been run, and the figures of
+this run stand in signoff/pending.
+
 CI time
 ~~~~~~~
 
@@ -770,6 +829,35 @@ among the project's own rows so that they start earlier, the band and P1dB
 cuts above were made, the model bench runs its transistor quad beside the path
 fits, and the enable fault is caught by the bias bench in seconds. The whole CI
 was not run again after these changes; the estimate is about 100 minutes.
+
+The two rows of the slow ends (Slow transistors at the supply and temperature
+ends) added ten transients, and the CI run of c0ba8ef was stopped at its two
+hours during the mixer's rows. In the clean-clone run of c0ba8ef on 8 cores,
+with nothing else running, the mixer's rows ran for about 140 min, with at
+least eight ngspice runs on the cores nearly all that time. A two-tone run of
+five 240 ns transients took 21 min there, about 250 s a transient, and a
+60 ns transient alone, without the sign-off's ngspice settings, took 48 s
+against the 28.8 s above. The rows held
+about 260 such transients: 80 in the two-tone runs, 90 in the five trim runs,
+about 70 in the model bench's transistor and model decks and 18 in the P1dB
+sweeps. Looser numerics do not serve: the tt two-tone deck with reltol 3e-5
+read 17.39 dB of reduction and moved the 375 MHz path-on bin by 1.2 dB, and
+with trtol 14 it read 17.87 dB with a floor 19 dB higher, against 17.98 dB as
+committed, for 25% and 17% less time a transient. Since commit cb56f3b CI
+holds the trimmed rows at tt alone, which takes 72 transients out, and the
+model bench takes its 870 MHz two-tone from its band run, which saves four
+model transients a corner.
+
+The clean-clone run of cb56f3b (``.ci/run`` with an empty HOME, 8 cores,
+nothing else running) took 126.6 min: tests 1.9 min, layout, extraction and
+model 0.4 min, the core's sign-off 5.0 min, the mixer's rows 98.8 min and its
+faults 20.5 min. The trimmed run at tt, dispatched after every locked row, and
+the model bench's quad fits at cross_ff and cross_ss, one deck at a time, ran
+last, with three or fewer ngspice runs on the cores in the rows' last 15 min.
+The faults phase is the model bench at tt with the narrow mirror, alone on the
+machine, whose fits also run one deck at a time. The CI machine ran the core's
+sign-off of c0ba8ef in 0.85 of this machine's time, which would put this run
+near 108 min there: under the two hours, far over the 45-minute aim.
 
 Design failures
 ---------------
@@ -1024,6 +1112,39 @@ Both circuit faults went uncaught after the trim
    a clean clone of ea8c335 the first read a model reduction of 2.43 dB at tt
    (row: at least 12 dB) and the second 18.4 to 42.3 uA with AUX_EN low at the
    five corners (row: at most 1 uA).
+
+The share left the window at slow transistors at 85 C and at 1.9 V
+   The locked corners pair slow transistors with -40 C and 1.7 V only.
+   twotone on the extracted core of ba9c84f at the nominal code read 5.73 dB
+   at ss, 1.7 V, 85 C with the poly and MIM high (high range a 0.54 at
+   +18 deg) and 4.87 dB at ss, 1.9 V, -40 C with them low (low range a 1.39 at
+   -20 deg). Scratch copies of those decks split the causes. With the LO
+   buffer and the quad gates at 1.9 V, the 85 C case read 20.15 dB (a 1.00),
+   so there the main pair's drain headroom (SUM 0.177 V over DEG at the LO
+   edges) makes IM3 that the auxiliary pair does not copy; DEG 60 mV lower
+   gave 7.30 dB, a higher LO crossing 6.06 dB and 8% smaller loads 5.84 dB.
+   With the bias alone at 1.7 V the 1.9 V case read 5.91 dB, so the Widlar
+   reference of the level trim made two thirds of its rise: its current rose
+   8% from 1.7 to 1.9 V and fell 1.5 times from res low to res high, which
+   widened the share's spread over the passives (0.74 at ss_cold against 1.26
+   at cross_ss). Three attempts on the level reference, each on scratch decks
+   of the worse range:
+
+   ============================================  ========  ========  ========  ======
+   Reference, stage 3 re-centred                 85 C      1.9 V     cross_ss  tt
+   ============================================  ========  ========  ========  ======
+   Widlar less 5 uA, as built                    5.73 dB   4.87 dB   6.31 dB   13.08
+   1. NMOS diode of 10 uA less V_GS/R,           7.55 dB   6.83 dB   7.81 dB   17.91
+      cascoded mirror
+   2. PMOS diode of a cascoded IREF copy less    7.76 dB   7.81 dB   8.14 dB   17.88
+      V_SG/R, stage 2 cascoded at VTM
+   3. 2 with the stage 2 cascode at VGM (built)  7.82 dB   7.69 dB   8.07 dB   17.98
+   ============================================  ========  ========  ========  ======
+
+   The first still rose 6% with the supply at cross_ss, because its subtraction
+   magnifies the supply term of the uncascoded IREF copy. The third is the
+   built design (section Level reference); its figures are from the clean-clone
+   run of cb56f3b.
 
 Convergence record
 ------------------
@@ -1301,6 +1422,37 @@ tried was lengthened to 2.8 um, which broke li.3, met1.2 and poly.5 spacing
 beside the guard ring, so the width was cut instead. The table above is from
 the run with 40 ohm stoppers, and ``make crossings`` was not repeated after
 the change.
+
+Slow transistors at the supply and temperature ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked corners pair slow transistors with -40 C and 1.7 V only. The
+twotone bench ran once outside CI at the other ends of both slow pairings,
+with ``signoff sim`` of the configuration without its parameter rows (as
+``make`` writes it) and ``--at`` for the supply and temperature, on the
+extracted core at the nominal code. Before is the design of commit ba9c84f,
+after the design of commit 499b2d0, whose level reference follows the poly
+and temperature (design failures, The share left the window at slow
+transistors at 85 C and at 1.9 V). The two cases that missed are the rows
+im3_reduction_slow_hot and im3_reduction_slow_high_supply, and their after
+figures come from the clean-clone run of cb56f3b.
+
+=================================  ========  ========  ========================
+ss, res and cap, VDD, temperature  Before    After     After: a, e, worse range
+=================================  ========  ========  ========================
+high, 1.7 V, 85 C (row)            5.73 dB   7.82 dB   0.64 at +14 deg, high
+high, 1.9 V, -40 C                 9.15 dB   11.94 dB  1.07 at +14 deg, high
+high, 1.9 V, 85 C                  7.29 dB   9.79 dB   0.77 at +15 deg, high
+low, 1.9 V, -40 C (row)            4.87 dB   7.69 dB   1.20 at -19 deg, low
+low, 1.7 V, 85 C                   13.95 dB  14.98 dB  1.01 at -10 deg, low
+low, 1.9 V, 85 C                   10.31 dB  12.46 dB  1.11 at -12 deg, low
+=================================  ========  ========  ========================
+
+No other end misses. At 85 C with the poly high the share stays lowest,
+because the main pair's drain headroom is least there at 1.7 V, and the level
+reference's temperature term cannot raise the auxiliary IM3 much above
+40 uA. At 1.9 V with the poly low it stays largest, with the lattice's phase
+error of about -20 deg on top, which no level holds.
 
 Behavioural model
 -----------------

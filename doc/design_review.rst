@@ -645,8 +645,9 @@ Figures are from the schematic at tt unless a row says otherwise.
        one code whose worst residual over all eight shares is least; each
        trim run judges both powers with that code. No RANGE-dependent level
        step was built, so the code takes the worse range.
-     - Rows trim_reduction and trim_reduction_typ; tests/test_trim.tcl
-       (the worst share decides, in both orders).
+     - Rows trim_reduction and trim_reduction_typ at tt, make trim-corners
+       at the other corners; tests/test_trim.tcl (the worst share decides,
+       in both orders).
    * - 58
      - Two magnitude readings do not give the share (review of the operating
        range).
@@ -764,4 +765,12 @@ Figures are from the schematic at tt unless a row says otherwise.
        so the procedure now applies the map's conjugate. The trimmed rows
        were not run again after the fix.
      - tests/test_trim.tcl (a share at -14 deg needs phase code 6, at
-       +14 deg code 2); signoff/pending row mauve:spec:trim_reduction.
+       +14 deg code 2); row trim_reduction at tt and make trim-corners
+       (signoff/pending row trim_corners).
+   * - 68
+     - Nominal share outside the 6 dB window at ss, 85 C, poly high and ss,
+       1.9 V, poly low.
+     - 5.73 and 4.87 dB, extracted, ba9c84f.
+     - serious
+     - Level reference follows poly and temperature, not VDD.
+     - Rows im3_reduction_slow_hot, im3_reduction_slow_high_supply.

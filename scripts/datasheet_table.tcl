@@ -86,7 +86,9 @@ foreach {row figure conditions unit view digits} $rows {
     if {[llength $typicals] == 1} {
         set typical [lindex $typicals 0]
     }
-    if {[llength $list] == 1} {
+    # A row held at tt alone gives its typical only; one held at one other condition gives
+    # its value as least and largest
+    if {[llength $list] == 1 && $typical ne ""} {
         set low ""
         set high ""
     }

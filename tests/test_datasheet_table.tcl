@@ -79,6 +79,14 @@ case "datasheet table: a row set at a parameter gives its typical, two runs at t
     expect {[lrange $fields 9 10] eq {4.00 9.00}} "trimmed line reads $fields"
 }
 
+case "datasheet table: a row at one condition other than tt gives its value as least and largest" {
+    set dir [written_table {11.0 11.5 10.4}]
+    set fields [table_line $dir "IM3 reduction, ss at 85 C"]
+    expect {[lrange $fields 6 8] eq {6.50 6.50 dB}} "slow-hot line reads $fields"
+    set fields [table_line $dir "IM3 reduction, ss at 1.9 V"]
+    expect {[lrange $fields 6 8] eq {7.50 7.50 dB}} "slow-supply line reads $fields"
+}
+
 case "datasheet table: mismatch rows give least and largest, with no typical" {
     set dir [written_table {11.0 11.5 10.4}]
     set fields [table_line $dir "IM3 reduction, mismatch"]

@@ -34,51 +34,54 @@ Every whole-mixer figure below comes from the drawn core's extraction (Magic's
 capacitances, fingers merged into nf) with the LO buffer and the bias as
 schematic, at the nominal trim code (level 8, phase 4) unless the row says
 trimmed. They are from `signoff run signoff/mauve.toml` in the clean-clone run
-of commit 4cc89ba with an empty HOME (run folder build/signoff/mauve), bench
-named in the last column; the clean-clone run of 0e46b4a and CI of ee03063
-gave the same figures. The sign-off command writes "met on the schematic" for
-these rows because the LO buffer and the bias have no layout. The noise figure
-is an estimate from .noise with the LO frozen. Rows marked (own) are the
-project's own; the rest are the specification's.
+of commit cb56f3b with an empty HOME (run folder build/signoff/mauve), bench
+named in the last column. The trimmed rows run at tt in CI; their figures at
+the other four corners are from the clean-clone run of c0ba8ef, the same
+design, where they ran at five corners, and `make trim-corners` runs them. The
+sign-off command writes "met on the schematic" for these rows because the LO
+buffer and the bias have no layout. The noise figure is an estimate from
+.noise with the LO frozen. Rows marked (own) are the project's own; the rest
+are the specification's.
 
 | Figure | Limit | tt | ss_cold | ff_hot | cross_ss | cross_ff | Bench |
 |---|---|---|---|---|---|---|---|
-| High-range conversion gain (voltage, IF over half the source EMF) | at least 8 dB | 10.43 | 11.09 | 9.36 | 10.42 | 9.44 | twotone |
-| Range step (dB) | 5 to 7 at tt, 4 to 8 | 5.55 | 5.65 | 5.26 | 5.60 | 5.12 | twotone |
-| IIP3, low range, -26 dBm per tone (dBm) | at least 0 | 15.5 | 9.3 | 9.8 | 4.7 | 9.6 | twotone |
-| IM3 reduction (dB) | at least 12 at tt, 6 | 13.08 | 9.67 | 12.62 | 6.31 | 9.40 | twotone |
-| IM3 reduction over 8 mismatch samples at tt (dB) | at least 6 | 11.71 to 14.71 | | | | | twotone |
-| IM3 reduction, -36 dBm per tone (dB, own) | at least 12 at tt | 14.56 | | | | | twotone |
-| Trimmed IM3 reduction, -26 dBm, nominal board (dB, own) | at least 15 at tt | 14.04 | | | | | trim |
-| Trimmed IM3 reduction, worse of -26 and -36 dBm, nominal board (dB, own) | at least 10 | 14.04 | 10.36 | 14.49 | 9.89 | 15.20 | trim |
-| Trimmed IM3 reduction, 23.1 nH, Q 15, 0.5 pF board, worse tone power (dB, own, left CI) | at least 10 | | | | 10.25 | | trim |
-| Trimmed IM3 reduction, 20.9 nH, Q 30, 0.1 pF board, worse tone power (dB, own, left CI) | at least 10 | | | | | 8.95 | trim |
-| Code set by the trim procedure, level, phase | | 8, 3 | 9, 2 | 6, 5 | 5, 6 | 12, 2 | trim |
-| High-range gain with the trimmed code (dB, own) | at least 8 | 10.50 | 11.18 | 9.42 | 10.41 | 9.28 | trim |
-| Gain loss with the trimmed code (dB, own) | at most 1.5 at tt | 0.40 | | | | | trim |
-| Gain loss from the auxiliary path (dB) | at most 1.5 at tt | 0.37 | | | | | twotone |
-| SSB noise figure, high range, at 85 C (dB) | at most 14 | 12.72 | 13.24 | 12.04 | 12.84 | 12.60 | noise |
-| Supply power (mW) | at most 24 at tt | 11.19 | | | | | power |
-| Auxiliary share of the supply current (%) | at most 20 | 0.55 | 0.99 | 1.12 | 0.62 | 1.53 | power |
-| Least input resistance through the match (ohm) | at least 0 | 11.35 | 11.77 | 10.73 | 9.80 | 11.59 | stability |
-| The same through a lossless board (ohm, own) | at least 0 | 3.57 | 3.91 | 3.18 | 1.83 | 3.73 | stability |
-| VDD minus the IF common mode, AUX_EN high / low (V, own) | 0.53 to 0.66 | 0.600 / 0.599 | 0.580 / 0.575 | 0.622 / 0.618 | 0.555 / 0.554 | 0.621 / 0.612 | twotone |
-| IF loop overshoot after a step, worse state (%, own) | at most 10 | 0 | 0.34 | 0.16 | 0.05 | 0.74 | if_cm_loop |
-| IF drop after a ramp from zero (V, own) | 0.53 to 0.66 | 0.599 | 0.578 | 0.622 | 0.555 | 0.619 | if_cm_startup |
-| Lowest SUM above DEG, sample by sample (V, own) | at least 0.15 | 0.359 | 0.257 | 0.471 | 0.285 | 0.281 | twotone |
+| High-range conversion gain (voltage, IF over half the source EMF) | at least 8 dB | 10.34 | 10.89 | 9.37 | 10.48 | 9.23 | twotone |
+| Range step (dB) | 5 to 7 at tt, 4 to 8 | 5.55 | 5.64 | 5.26 | 5.60 | 5.10 | twotone |
+| IIP3, low range, -26 dBm per tone (dBm) | at least 0 | 12.1 | 10.5 | 10.0 | 5.6 | 13.1 | twotone |
+| IM3 reduction (dB) | at least 12 at tt, 6 | 17.98 | 15.27 | 12.88 | 8.07 | 16.27 | twotone |
+| IM3 reduction over 8 mismatch samples at tt (dB) | at least 6 | 13.90 to 17.54 | | | | | twotone |
+| IM3 reduction, -36 dBm per tone (dB, own) | at least 12 at tt | 12.13 | | | | | twotone |
+| IM3 reduction at 85 C, ss_cold otherwise (dB, own) | at least 6 | | 7.82 | | | | twotone |
+| IM3 reduction at 1.9 V, cross_ss otherwise (dB, own) | at least 6 | | | | 7.69 | | twotone |
+| Trimmed IM3 reduction, -26 dBm, nominal board (dB, own) | at least 15 at tt | 15.15 | | | | | trim |
+| Trimmed IM3 reduction, worse of -26 and -36 dBm, nominal board (dB, own; outside CI at four corners, run of c0ba8ef) | at least 10 | 15.03 | 7.53 | 14.49 | 11.30 | 16.36 | trim |
+| Trimmed IM3 reduction, 23.1 nH, Q 15, 0.5 pF board, worse tone power (dB, own, left CI, run of 4cc89ba) | at least 10 | | | | 10.25 | | trim |
+| Trimmed IM3 reduction, 20.9 nH, Q 30, 0.1 pF board, worse tone power (dB, own, left CI, run of 4cc89ba) | at least 10 | | | | | 8.95 | trim |
+| Code set by the trim procedure, level, phase | | 7, 4 | 6, 2 | 6, 6 | 5, 6 | 8, 3 | trim |
+| High-range gain with the trimmed code (dB, own; outside CI at four corners, run of c0ba8ef) | at least 8 | 10.40 | 11.12 | 9.37 | 10.46 | 9.27 | trim |
+| Gain loss with the trimmed code (dB, own) | at most 1.5 at tt | 0.44 | | | | | trim |
+| Gain loss from the auxiliary path (dB) | at most 1.5 at tt | 0.47 | | | | | twotone |
+| SSB noise figure, high range, at 85 C (dB) | at most 14 | 12.85 | 13.47 | 12.02 | 12.77 | 12.86 | noise |
+| Supply power (mW) | at most 24 at tt | 11.20 | | | | | power |
+| Auxiliary share of the supply current (%) | at most 20 | 0.74 | 1.91 | 1.10 | 0.51 | 2.64 | power |
+| Least input resistance through the match (ohm) | at least 0 | 11.35 | 11.77 | 10.73 | 9.81 | 11.59 | stability |
+| The same through a lossless board (ohm, own) | at least 0 | 3.57 | 3.92 | 3.18 | 1.83 | 3.73 | stability |
+| VDD minus the IF common mode, AUX_EN high / low (V, own) | 0.53 to 0.66 | 0.600 / 0.599 | 0.585 / 0.575 | 0.622 / 0.618 | 0.555 / 0.554 | 0.627 / 0.612 | twotone |
+| IF loop overshoot after a step, worse state (%, own) | at most 10 | 0 | 0.07 | 0.16 | 0.05 | 0.85 | if_cm_loop |
+| IF drop after a ramp from zero (V, own) | 0.53 to 0.66 | 0.600 | 0.583 | 0.622 | 0.555 | 0.625 | if_cm_startup |
+| Lowest SUM above DEG, sample by sample (V, own) | at least 0.15 | 0.358 | 0.256 | 0.472 | 0.286 | 0.279 | twotone |
 
 The drawn core (signoff/mauve_core.toml) passes DRC in both decks and LVS, its
 own gain row holds, and its planted layout fault is caught (SIGNOFF PASS in the
-same run). Every locked row is met at the five corners at the nominal code.
-The thinnest margins are the reduction at cross_ss (0.31 dB) and the typical
-reduction (1.08 dB). The trim raises the worse reduction over both tone powers to
-at least 9.89 dB at every corner (6.31 dB untrimmed at cross_ss); only tt with
--36 dBm tones falls, from 14.56 to 14.13 dB. Three trimmed
-figures miss and stand in signoff/pending: 14.04 dB at tt against the 15 dB
-row, 9.89 dB at cross_ss with -36 dBm tones, and 8.95 dB with the 20.9 nH
-board at cross_ff. The two board rows left CI after this run for time. The
-design notes ("The IP3 trim") give the drift with temperature, the map, the
-attempts, the residual budget term by term and the trimmed figures.
+same run). Every locked row is met at the five corners at the nominal code,
+and so are the two rows at ss with 85 C and with 1.9 V.
+The thinnest margins are the reduction at 1.9 V with the passives low
+(1.69 dB), at 85 C with them high (1.82 dB) and at cross_ss (2.07 dB), and the
+-36 dBm reduction at tt (0.13 dB). Trimmed, both tt rows are met (15.15 and
+15.03 dB). Two trimmed figures miss and stand in signoff/pending: 7.53 dB at
+ss_cold with -36 dBm tones, and 8.95 dB with the 20.9 nH board at cross_ff.
+The design notes ("The IP3 trim") give the drift with temperature, the map,
+the attempts, the residual budget term by term and the trimmed figures.
 
 ## Pins
 
@@ -131,6 +134,7 @@ make crossings        # short benches and twotone at sf and fs, outside CI
 make board-sweep      # untrimmed twotone at -36 dBm over the board tolerance's twelve corners, outside CI (CORNERS, JOBS)
 make trim-map         # block runs of every trim code and of the share at five corners into doc/records
 make trim-sweep       # the trim bench over the board tolerance box at five corners, outside CI
+make trim-corners     # the trim bench with the nominal board at ss_cold, ff_hot, cross_ss and cross_ff, outside CI
 make convergence      # two-tone convergence record, outside CI
 make model            # compile model/mauve.va with OpenVAF into build/model
 make records          # model records outside CI (tone power, band, mismatch), then the plots
@@ -178,18 +182,20 @@ figures.
 ## Open items
 
 signoff/pending lists every row that is not met yet, with its best figure.
-Three trimmed rows miss: the typical trimmed reduction at -26 dBm, the
-trimmed reduction at cross_ss, where the -36 dBm tones set it, and the
-20.9 nH, Q 30, 0.1 pF board at cross_ff. Upward, the level trim reaches only
-1.18 times the nominal code's auxiliary IM3 at tt, because the nominal 29.4 uA
-that the re-centring set is near the 8/0.15 pair's knee, and that board halves
-the share. The untrimmed small-signal and board figures left CI for
-`make board-sweep` and stand in the list with their last figures, from before
-the trim hardware. `make trim-sweep` has not been run on this design. The LO
-buffer and the bias are not drawn yet, so their locked limit files have no
-configuration. With the trim hardware a transient costs about twice what it
-did, so CI runs past its 45-minute aim: the clean-clone run of 4cc89ba took
-107 min, and the cuts made after it were not timed by a whole run. The plot of the reduction
-against tone power (`make trim-power`) has not been made. The stretch rows on
-P1dB and on the model's band, and the convergence record's slope with the
-auxiliary path on, stay open as before (design notes, Convergence record).
+Two trimmed figures miss: at ss_cold the -36 dBm tones leave 7.53 dB, because
+the share's tone-power ratio grows from about 1.1 at 27 C, where the part is
+trimmed, to 1.25 at -40 C, and the 20.9 nH, Q 30, 0.1 pF board at cross_ff
+needs more auxiliary IM3 than the level trim reaches (1.08 times the nominal
+code's at tt, because the nominal 39 uA is near the 8/0.15 pair's knee). A
+trim run takes 18 transients, and at five corners the trimmed rows took CI
+past its two hours, so CI holds them at tt and `make trim-corners` runs the
+other four corners; it has not been run, and the figures above are from the
+clean-clone run of c0ba8ef. The untrimmed small-signal and board figures left
+CI for `make board-sweep` and stand in the list with their last figures, from
+before the trim hardware. `make trim-sweep` has not been run on this design.
+The LO buffer and the bias are not drawn yet, so their locked limit files have
+no configuration. CI runs past its 45-minute aim (design notes, CI time). The
+plot of the reduction against tone power (`make trim-power`) has not been
+made. The stretch row on P1dB misses at every corner, the model's band is not
+measured at cross_ss, and the convergence record's slope with the auxiliary
+path on stays open (design notes, Convergence record).
