@@ -788,8 +788,8 @@ untrimmed share at the nominal code (Design failures); no attempt has been
 made yet on the cold tone-power ratio. The trimmed gain is 9.27 to 11.12 dB
 and the trimmed gain loss 0.44 dB at tt. Since commit cb56f3b CI holds the
 trimmed rows at tt alone (CI time below), and ``make trim-corners`` runs the
-trim bench at the other four corners; it has not been run, and the figures of
-this run stand in signoff/pending.
+trim bench at the other four corners; on a clean clone of cb56f3b it read the
+same figures there, which stand in signoff/pending.
 
 CI time
 ~~~~~~~

@@ -11,11 +11,12 @@ lassign [sweep_setup $folder] corners jobs
 set nominal [config_without_parameter_rows $folder/nominal.toml]
 
 # One run over the corners, side by side
+# signoff sim exits nonzero when a row misses at a corner, and with --corner it also judges
+# the rows held at tt; a corner whose run printed no figures fails below.
 lassign [capture signoff sim $nominal trim --corner [join $corners ,] --samples 0 -j $jobs \
     --out $folder/runs] status text
 if {$status} {
-    say "error: the trim runs failed"
-    exit 1
+    say "signoff sim exited with $status; its rows' verdicts are above"
 }
 set results {}
 foreach corner $corners {

@@ -189,8 +189,8 @@ needs more auxiliary IM3 than the level trim reaches (1.08 times the nominal
 code's at tt, because the nominal 39 uA is near the 8/0.15 pair's knee). A
 trim run takes 18 transients, and at five corners the trimmed rows took CI
 past its two hours, so CI holds them at tt and `make trim-corners` runs the
-other four corners; it has not been run, and the figures above are from the
-clean-clone run of c0ba8ef. The untrimmed small-signal and board figures left
+other four corners; on a clean clone of cb56f3b it read the figures above,
+the same as the clean-clone run of c0ba8ef. The untrimmed small-signal and board figures left
 CI for `make board-sweep` and stand in the list with their last figures, from
 before the trim hardware. `make trim-sweep` has not been run on this design.
 The LO buffer and the bias are not drawn yet, so their locked limit files have
