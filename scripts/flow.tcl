@@ -106,6 +106,20 @@ proc table {bench corner text} {
     return 0
 }
 
+# Read the named figures from the figures part of a signoff sim line, in order
+# Exits on a figure that the line does not hold.
+proc sim_figures {figures names line} {
+    set values {}
+    foreach name $names {
+        if {![regexp "(?:^|, )$name=(\[-0-9.e+\]+)" $figures -> value]} {
+            say "error: no $name in: $line"
+            exit 1
+        }
+        lappend values $value
+    }
+    return $values
+}
+
 # Set up a sweep's folder, corners and jobs, which CORNERS and JOBS may override
 # Returns the corners and the jobs.
 proc sweep_setup {folder} {

@@ -23,14 +23,8 @@ foreach corner $corners {
     set row {}
     foreach line [split $text \n] {
         if {[regexp "^trim $corner: (.*)\$" $line -> figures]} {
-            set row [list $corner]
-            foreach name {im3_reduction_26_db im3_reduction_36_db gain_high_db level_code phase_code} {
-                if {![regexp "(?:^|, )$name=(\[-0-9.e+\]+)" $figures -> value]} {
-                    say "error: no $name in: $line"
-                    exit 1
-                }
-                lappend row $value
-            }
+            set row [list $corner {*}[sim_figures $figures \
+                {im3_reduction_26_db im3_reduction_36_db gain_high_db level_code phase_code} $line]]
         }
     }
     if {$row eq ""} {

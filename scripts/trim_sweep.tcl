@@ -22,13 +22,7 @@ foreach corner $corners {
                 dict set board $name $value
             }
             set row [list $run_corner [dict get $board coil_l] [dict get $board coil_pad] [dict get $board coil_q]]
-            foreach name {im3_reduction_26_db im3_reduction_36_db level_code phase_code} {
-                if {![regexp "(?:^|, )$name=(\[-0-9.e+\]+)" $figures -> value]} {
-                    say "error: no $name in: $line"
-                    exit 1
-                }
-                lappend row $value
-            }
+            lappend row {*}[sim_figures $figures {im3_reduction_26_db im3_reduction_36_db level_code phase_code} $line]
             lappend results $row
         }
     }
