@@ -95,7 +95,7 @@ proc table {bench corner text} {
     foreach line [split $text \n] {
         if {[string first $prefix $line] == 0} {
             say ""
-            say [format "%-22s %12s" figure "$corner, schematic"]
+            say [format "%-22s %12s" figure "$corner, extracted"]
             foreach pair [split [string range $line [string length $prefix] end] ,] {
                 lassign [split [string trim $pair] =] name value
                 say [format "%-22s %12s" $name $value]
